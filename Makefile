@@ -1,0 +1,67 @@
+# NOWLIP build, simulation and sign-off
+
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIG := signoff/nowlip.toml
+LIMITS := signoff/nowlip.limits.toml
+BUILD := build
+CORNER ?= tt
+TEMP ?=
+VDD ?=
+
+CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(LIMITS) | head -n 3)
+AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD) --at vddd=$(VDD))
+
+.PHONY: all cosim tables sim corner test signoff logic-bench reset-test layout model longruns clean
+
+all: cosim
+
+# Logic in d_cosim
+# vlnggen names the library after its first Verilog file and works in the current folder.
+$(BUILD)/cosim/tune_sar_cosim.so: rtl/tune_sar_cosim.v rtl/tune_sar.sv
+	rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
+	cd $(BUILD)/cosim && ngspice vlnggen ../../rtl/tune_sar_cosim.v ../../rtl/tune_sar.sv > vlnggen.log 2>&1 \
+	  || { tail -n 30 vlnggen.log; exit 1; }
+	test -s $@
+
+cosim: $(BUILD)/cosim/tune_sar_cosim.so
+
+tables:
+	$(PYTHON) scripts/tables.py
+
+# Whole circuit at one corner
+sim: corner cosim
+	signoff sim $(CONFIG) whole --corner $(CORNER) $(AT)
+
+corner:
+	@if ! grep -qx "$(CORNER)" <<< "$$(printf '%s\n' $(CORNERS))"; then \
+	  echo "make sim: unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2; fi
+
+# RTL benches, run by sign-off as command benches
+$(BUILD)/logic/tb: rtl/tune_sar.sv tests/logic/tb_tune_sar.sv
+	rm -rf $(BUILD)/logic && mkdir -p $(BUILD)/logic
+	verilator --binary --timing -Wall -Wno-DECLFILENAME -Wno-PROCASSINIT --Mdir $(BUILD)/logic -o tb \
+	  --top-module tb_tune_sar rtl/tune_sar.sv tests/logic/tb_tune_sar.sv > $(BUILD)/logic/build.log 2>&1 \
+	  || { tail -n 30 $(BUILD)/logic/build.log; exit 1; }
+
+logic-bench: $(BUILD)/logic/tb
+	$(BUILD)/logic/tb
+
+$(BUILD)/reset/reset: rtl/tune_sar.sv tests/logic/tb_reset.sv
+	mkdir -p $(BUILD)/reset
+	iverilog -g2012 -o $@ rtl/tune_sar.sv tests/logic/tb_reset.sv
+
+reset-test: $(BUILD)/reset/reset
+	vvp -n $(BUILD)/reset/reset
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	signoff run $(CONFIG)
+
+layout model longruns:
+	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 1
+
+clean:
+	rm -rf $(BUILD)

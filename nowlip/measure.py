@@ -1,0 +1,233 @@
+"""Figures that the benches take from simulated waveforms and responses."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """The input does not hold what the measure needs."""
+
+
+def _arrays(*columns, length=3):
+    arrays = []
+    for column in columns:
+        try:
+            array = np.asarray(column)
+        except (TypeError, ValueError) as error:
+            raise MeasureError(f"not a numeric array: {error}") from None
+        if array.ndim != 1 or array.size < length:
+            raise MeasureError(f"need a 1-D array of at least {length} points, got shape {array.shape}")
+        if not np.issubdtype(array.dtype, np.number) or not np.all(np.isfinite(array)):
+            raise MeasureError("array holds non-numeric or non-finite values")
+        arrays.append(array)
+    if len({array.size for array in arrays}) > 1:
+        raise MeasureError("arrays differ in length")
+    return arrays
+
+
+def _ascending(frequency):
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError("frequencies must be positive and strictly ascending")
+
+
+# Frequency response
+
+def f3db(frequency, response):
+    """First frequency where |H| falls 3.01 dB below its value at the lowest frequency."""
+    frequency, response = _arrays(frequency, response)
+    _ascending(frequency)
+    gain = 20 * np.log10(np.abs(response))
+    target = gain[0] - 10 * np.log10(2)
+    below = np.nonzero(gain < target)[0]
+    if below.size == 0 or below[0] == 0:
+        raise MeasureError("the response never falls 3 dB below its low-frequency value")
+    high = below[0]
+    low = high - 1
+    share = (gain[low] - target) / (gain[low] - gain[high])
+    return float(np.exp(np.log(frequency[low]) + share * (np.log(frequency[high]) - np.log(frequency[low]))))
+
+
+def group_delay(frequency, response):
+    """Group delay -d(phase)/d(omega) at each frequency, by central differences of the unwrapped phase."""
+    frequency, response = _arrays(frequency, response)
+    _ascending(frequency)
+    phase = np.unwrap(np.angle(response))
+    return -np.gradient(phase, 2 * np.pi * frequency)
+
+
+def group_delay_variation(frequency, response, start=30e6, stop=None):
+    """Largest |tau(f) - tau(start)| from start to stop (default f-3dB), in percent of tau(start)."""
+    frequency, response = _arrays(frequency, response)
+    stop = f3db(frequency, response) if stop is None else stop
+    if not frequency[0] <= start < stop <= frequency[-1]:
+        raise MeasureError(f"the sweep {frequency[0]:.3g} to {frequency[-1]:.3g} Hz does not cover {start:.3g} to {stop:.3g} Hz")
+    delay = group_delay(frequency, response)
+    reference = np.interp(np.log(start), np.log(frequency), delay)
+    if reference <= 0:
+        raise MeasureError("the group delay at the start frequency is not positive")
+    inside = (frequency >= start) & (frequency <= stop)
+    edge = np.interp(np.log(stop), np.log(frequency), delay)
+    spread = np.abs(np.append(delay[inside], edge) - reference)
+    return float(100 * spread.max() / reference)
+
+
+def gain_db(frequency, response, at):
+    """|H| in dB at one frequency, interpolated on a log axis."""
+    frequency, response = _arrays(frequency, response)
+    _ascending(frequency)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at:.3g} Hz is outside the sweep")
+    return float(np.interp(np.log(at), np.log(frequency), 20 * np.log10(np.abs(response))))
+
+
+# Loop gain
+
+def phase_margin(frequency, loop_gain):
+    """Phase margin in degrees at the first unity crossing of a negative-feedback loop gain T.
+
+    T is written so that the loop is stable when its phase at the crossing lies above -180 degrees,
+    so its phase at the lowest frequency must lie near 0 (a loop gain of the wrong sign fails).
+    """
+    frequency, loop_gain = _arrays(frequency, loop_gain)
+    _ascending(frequency)
+    magnitude = np.abs(loop_gain)
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    if abs(phase[0]) > 90:
+        raise MeasureError(f"the loop gain starts at {phase[0]:.0f} degrees: the feedback is positive or its sign is swapped")
+    if magnitude[0] <= 1:
+        raise MeasureError("the loop gain is below 1 at the lowest frequency")
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0:
+        raise MeasureError("the loop gain never falls below 1 in the sweep")
+    high = below[0]
+    low = high - 1
+    share = np.log(magnitude[low]) / (np.log(magnitude[low]) - np.log(magnitude[high]))
+    crossing_phase = phase[low] + share * (phase[high] - phase[low])
+    crossing = np.exp(np.log(frequency[low]) + share * (np.log(frequency[high]) - np.log(frequency[low])))
+    return float(180 + crossing_phase), float(crossing)
+
+
+def tian_loop_gain(voltage_run_current, voltage_run_voltage, current_run_current, current_run_voltage):
+    """Loop gain from the two AC runs of a Tian probe.
+
+    The probe is a voltage source from the injection node (its + terminal) to the rest of the loop,
+    and a current source into the injection node. The first run drives the voltage source, the
+    second the current source. Each run gives the probe source's current and the injection node's
+    voltage.
+    """
+    iv, vv, ii, vi = _arrays(voltage_run_current, voltage_run_voltage, current_run_current, current_run_voltage)
+    return -1 / (1 - 1 / (2 * (iv * vi - vv * ii) + vv + ii))
+
+
+# Waveforms
+
+def _uniform(time, value, start, stop, points):
+    time, value = _arrays(time, value)
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time must not run backwards")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s lies outside the run {time[0]:.4g} to {time[-1]:.4g} s")
+    grid = np.linspace(start, stop, points, endpoint=False)
+    return np.interp(grid, time, value)
+
+
+def harmonics(time, value, frequency, periods, stop=None, points_per_period=256, count=5):
+    """Amplitudes of the fundamental and its harmonics over whole periods that end at stop."""
+    if periods < 1 or frequency <= 0:
+        raise MeasureError("need at least one whole period of a positive frequency")
+    stop = np.asarray(time)[-1] if stop is None else stop
+    start = stop - periods / frequency
+    samples = _uniform(time, value, start, stop, int(periods * points_per_period))
+    spectrum = np.abs(np.fft.rfft(samples - samples.mean())) * 2 / samples.size
+    bins = [int(periods * order) for order in range(1, count + 1)]
+    if bins[-1] >= spectrum.size:
+        raise MeasureError("too few points per period for the harmonics asked")
+    return spectrum[bins]
+
+
+def hd3_dbc(time, value, frequency, periods, stop=None):
+    """Third harmonic relative to the fundamental, in dBc."""
+    amplitudes = harmonics(time, value, frequency, periods, stop)
+    if amplitudes[0] <= 0:
+        raise MeasureError("no fundamental")
+    return float(20 * np.log10(max(amplitudes[2], 1e-30) / amplitudes[0]))
+
+
+def tone_gain_db(time, source, output, frequency, periods, stop=None):
+    """Ratio of the output's fundamental to the source's, in dB."""
+    into = harmonics(time, source, frequency, periods, stop)[0]
+    out = harmonics(time, output, frequency, periods, stop)[0]
+    if into <= 0:
+        raise MeasureError("the source carries no tone")
+    return float(20 * np.log10(out / into))
+
+
+def crossings(time, value, level, rising=True):
+    """Every time the waveform crosses level in the given direction, interpolated."""
+    time, value = _arrays(time, value, length=2)
+    above = value > level
+    index = np.nonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))[0]
+    share = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def crossing(time, value, level, rising=True, after=None):
+    """First time the waveform crosses level in the given direction, at or after 'after'."""
+    found = crossings(time, value, level, rising)
+    start = np.asarray(time)[0] if after is None else after
+    found = found[found >= start]
+    if found.size == 0:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {start:.4g} s")
+    return float(found[0])
+
+
+def calibration_cycles(time, reset, done, clock, level):
+    """Reference cycles from the rise of reset to the rise of done, counted by the clock's rising edges.
+
+    A cycle is counted for each rising clock edge after reset rises, up to and including the edge
+    that raises done, which is the last edge at or before done crosses its threshold.
+    """
+    released = crossing(time, reset, level)
+    finished = crossing(time, done, level, after=released)
+    edges = crossings(time, clock, level)
+    counted = np.count_nonzero((edges > released) & (edges <= finished))
+    if counted == 0:
+        raise MeasureError("no clock edge between the release of reset and done")
+    return int(counted)
+
+
+def power_mw(time, currents_and_volts, start, stop):
+    """Mean power from supply currents (A, into the circuit) and their voltages, over a window, in mW."""
+    total = 0.0
+    for current, volts in currents_and_volts:
+        samples = _uniform(time, current, start, stop, 2000)
+        total += float(np.mean(samples)) * volts
+    return 1e3 * total
+
+
+# Static DAC figures
+
+def dac_figures(currents):
+    """DNL (worst |DNL|), INL (worst |INL|), both in end-point LSB, and whether every step rises."""
+    (currents,) = _arrays(currents, length=4)
+    if currents.size & (currents.size - 1):
+        raise MeasureError("a binary DAC has a power-of-two number of codes")
+    lsb = (currents[-1] - currents[0]) / (currents.size - 1)
+    if lsb == 0:
+        raise MeasureError("the end points are equal")
+    steps = np.diff(currents) / lsb
+    line = currents[0] + lsb * np.arange(currents.size)
+    return {
+        "dnl_lsb": float(np.max(np.abs(steps - 1))),
+        "inl_lsb": float(np.max(np.abs((currents - line) / lsb))),
+        "monotonic": int(np.all(np.diff(currents) * np.sign(lsb) > 0)),
+    }
+
+
+def worst(values, bound, above=True):
+    """The value of a list that lies nearest to, or furthest past, a bound."""
+    if len(values) == 0:
+        raise MeasureError("nothing to pick from")
+    values = [float(value) for value in values]
+    if not all(np.isfinite(values)):
+        raise MeasureError("a value is not finite")
+    return min(values) if above else max(values)

@@ -1,0 +1,119 @@
+// Start-up bandwidth calibration of NOWLIP.
+// After rst_n is released and synchronised, the search powers the loop, applies code 32 and
+// decides one bit every 12 reference cycles, most significant first: 2 cycles with the
+// integrator in reset, 8 cycles of integration with the drive reversed in the order
+// + - - + + - - +, 1 strobe cycle and 1 decide cycle. A comparator result of 1 means the
+// replica is slower than the switched-capacitor resistor, so the trial bit is kept. The loop
+// is powered down and done is raised 75 cycles after rst_n rises; the code is then held until
+// the next reset, and code 32 stands while rst_n is low.
+//
+// The phase controls (run, int_rst, rev, strobe) are issued one cycle ahead of the cycle
+// they govern. The loop retimes them on its own clock edges, so the reversal and the
+// commutation switch inside the non-overlap gaps of phi1 and phi2.
+
+`timescale 1ns / 1ps
+
+module tune_sar #(
+    parameter int BITS = 6,
+    parameter int SETTLE = 2,
+    parameter int INTEGRATE = 8
+) (
+    input  logic            clk,
+    input  logic            rst_n,
+    input  logic            cmp,
+    output logic [BITS-1:0] code,
+    output logic            done,
+    output logic            cal_en,
+    output logic            run,
+    output logic            int_rst,
+    output logic            rev,
+    output logic            strobe
+);
+
+  localparam int STROBE = SETTLE + INTEGRATE;
+  localparam int DECIDE = STROBE + 1;
+  localparam int PHASES = DECIDE + 1;
+
+  typedef enum logic [1:0] {
+    IDLE,
+    SEARCH,
+    HOLD
+  } state_t;
+
+  state_t state;
+  logic [1:0] sync;
+  logic [$clog2(PHASES)-1:0] phase;
+  logic [$clog2(BITS)-1:0] bit_index;
+  logic last_phase, last_bit;
+
+  // Reset synchroniser
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) sync <= '0;
+    else sync <= {sync[0], 1'b1};
+  end
+
+  // The loop is powered from the synchroniser's release until done rises.
+  assign cal_en = sync[1] & ~done;
+
+  // Drive polarity of each integrate cycle: + - - + + - - +
+  function automatic logic reversed(input logic [1:0] cycle);
+    return cycle[0] ^ cycle[1];
+  endfunction
+
+  // Controls of one phase of a bit, as {run, int_rst, rev, strobe}
+  function automatic logic [3:0] controls(input int step);
+    logic run_step, reset_step, rev_step, strobe_step;
+    run_step = step < STROBE;
+    reset_step = step < SETTLE;
+    rev_step = step >= SETTLE && step < STROBE && reversed(2'(step - SETTLE));
+    strobe_step = step == STROBE;
+    return {run_step, reset_step, rev_step, strobe_step};
+  endfunction
+
+  assign last_phase = phase == ($clog2(PHASES))'(DECIDE);
+  assign last_bit = bit_index == '0;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state <= IDLE;
+      phase <= '0;
+      bit_index <= ($clog2(BITS))'(BITS - 1);
+      code <= BITS'(1) << (BITS - 1);
+      done <= 1'b0;
+      {run, int_rst, rev, strobe} <= 4'b0100;
+    end else begin
+      case (state)
+        IDLE: begin
+          if (sync[1]) begin
+            state <= SEARCH;
+            {run, int_rst, rev, strobe} <= controls(1);
+          end
+        end
+
+        SEARCH: begin
+          if (last_phase) begin
+            phase <= '0;
+            if (!cmp) code[bit_index] <= 1'b0;
+            if (last_bit) begin
+              state <= HOLD;
+              done <= 1'b1;
+              {run, int_rst, rev, strobe} <= 4'b0100;
+            end else begin
+              code[bit_index-1] <= 1'b1;
+              bit_index <= bit_index - 1'b1;
+              {run, int_rst, rev, strobe} <= controls(1);
+            end
+          end else begin
+            phase <= phase + 1'b1;
+            if (int'(phase) + 2 < PHASES) {run, int_rst, rev, strobe} <= controls(int'(phase) + 2);
+            else if (last_bit) {run, int_rst, rev, strobe} <= 4'b0100;
+            else {run, int_rst, rev, strobe} <= controls(0);
+          end
+        end
+
+        default: state <= HOLD;
+      endcase
+    end
+  end
+
+endmodule
