@@ -2,14 +2,15 @@
 // After rst_n is released and synchronised, the search powers the loop, applies code 32 and
 // decides one bit every 12 reference cycles, most significant first: 2 cycles with the
 // integrator in reset, 8 cycles of integration with the drive reversed in the order
-// + - - + + - - +, 1 strobe cycle and 1 decide cycle. A comparator result of 1 means the
+// + - - + + - - +, 1 strobe cycle and 1 decide cycle, in both of which the integrator holds. A comparator result of 1 means the
 // replica is slower than the switched-capacitor resistor, so the trial bit is kept. The loop
 // is powered down and done is raised 75 cycles after rst_n rises; the code is then held until
 // the next reset, and code 32 stands while rst_n is low.
 //
-// The phase controls (run, int_rst, rev, strobe) are issued one cycle ahead of the cycle
-// they govern. The loop retimes them on its own clock edges, so the reversal and the
-// commutation switch inside the non-overlap gaps of phi1 and phi2.
+// The phase controls (run, int_rst, rev, strobe) change on the falling edge and carry the
+// values of the cycle that follows. The loop latches them in the gap before phi1, so the
+// reversal and the commutation move between packets whatever the delay of this logic, and the
+// half of Cs that charges on phi2 already sees the next cycle's polarity.
 
 `timescale 1ns / 1ps
 
@@ -33,6 +34,8 @@ module tune_sar #(
   localparam int STROBE = SETTLE + INTEGRATE;
   localparam int DECIDE = STROBE + 1;
   localparam int PHASES = DECIDE + 1;
+  // Integrator held in reset, phases stopped
+  localparam logic [3:0] IDLE_CONTROLS = 4'b0100;
 
   typedef enum logic [1:0] {
     IDLE,
@@ -63,10 +66,10 @@ module tune_sar #(
   // Controls of one phase of a bit, as {run, int_rst, rev, strobe}
   function automatic logic [3:0] controls(input int step);
     logic run_step, reset_step, rev_step, strobe_step;
-    run_step = step < STROBE;
+    run_step = 1'b1;
     reset_step = step < SETTLE;
     rev_step = step >= SETTLE && step < STROBE && reversed(2'(step - SETTLE));
-    strobe_step = step == STROBE;
+    strobe_step = step >= STROBE;
     return {run_step, reset_step, rev_step, strobe_step};
   endfunction
 
@@ -80,15 +83,9 @@ module tune_sar #(
       bit_index <= ($clog2(BITS))'(BITS - 1);
       code <= BITS'(1) << (BITS - 1);
       done <= 1'b0;
-      {run, int_rst, rev, strobe} <= 4'b0100;
     end else begin
       case (state)
-        IDLE: begin
-          if (sync[1]) begin
-            state <= SEARCH;
-            {run, int_rst, rev, strobe} <= controls(1);
-          end
-        end
+        IDLE: if (sync[1]) state <= SEARCH;
 
         SEARCH: begin
           if (last_phase) begin
@@ -97,23 +94,28 @@ module tune_sar #(
             if (last_bit) begin
               state <= HOLD;
               done <= 1'b1;
-              {run, int_rst, rev, strobe} <= 4'b0100;
             end else begin
               code[bit_index-1] <= 1'b1;
               bit_index <= bit_index - 1'b1;
-              {run, int_rst, rev, strobe} <= controls(1);
             end
           end else begin
             phase <= phase + 1'b1;
-            if (int'(phase) + 2 < PHASES) {run, int_rst, rev, strobe} <= controls(int'(phase) + 2);
-            else if (last_bit) {run, int_rst, rev, strobe} <= 4'b0100;
-            else {run, int_rst, rev, strobe} <= controls(0);
           end
         end
 
         default: state <= HOLD;
       endcase
     end
+  end
+
+  // Controls of the next cycle, on the falling edge
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) {run, int_rst, rev, strobe} <= IDLE_CONTROLS;
+    else if (state == IDLE && sync[1]) {run, int_rst, rev, strobe} <= controls(0);
+    else if (state != SEARCH) {run, int_rst, rev, strobe} <= IDLE_CONTROLS;
+    else if (!last_phase) {run, int_rst, rev, strobe} <= controls(int'(phase) + 1);
+    else if (!last_bit) {run, int_rst, rev, strobe} <= controls(0);
+    else {run, int_rst, rev, strobe} <= IDLE_CONTROLS;
   end
 
 endmodule

@@ -45,6 +45,7 @@ module tb_tune_sar;
   // One calibration from reset release to done
   task automatic calibrate(input real value);
     int cycles, integrate, strobes, resets;
+    logic strobe_seen;
     logic [7:0] pattern;
     target = value;
     cases++;
@@ -58,21 +59,24 @@ module tb_tune_sar;
     strobes = 0;
     resets = 0;
     pattern = '0;
+    strobe_seen = 1'b0;
     while (!done && cycles < 200) begin
       @(posedge clk);
       #(PERIOD / 10);
       cycles++;
       if (cycles == 2) check(cal_en, "loop not powered two cycles after release");
       if (done) break;
-      if (strobe_q) begin
+      if (strobe_q && !strobe_seen) begin
         strobes++;
         check(integrate == 8, $sformatf("strobe after %0d integrate cycles", integrate));
         check(pattern == 8'b0110_0110, $sformatf("drive order %b", pattern));
         integrate = 0;
         pattern = '0;
       end
+      strobe_seen = strobe_q;
       if (reset_q && cycles >= 3) resets++;
-      if (run_q && !reset_q) begin
+      check(run_q || cycles < 3, "phases stopped during the search");
+      if (run_q && !reset_q && !strobe_q) begin
         pattern = {pattern[6:0], rev_q};
         integrate++;
       end
