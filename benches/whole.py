@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from nowlip import measure  # noqa: E402
 from nowlip.measure import MeasureError  # noqa: E402
+from nowlip.spicedata import read_wrdata  # noqa: E402
 
 PARENTS = ["circuits/biquad.spice", "circuits/lpf.spice", "circuits/nowlip.spice"]
 COSIM = ROOT / "build/cosim/tune_sar_cosim.so"
@@ -159,17 +160,6 @@ def simulate(folder, name, deck):
         sys.exit(f"whole: ngspice failed in {name}; see {log}")
 
 
-def columns(path, count, complex_values=False):
-    if not path.is_file():
-        raise MeasureError(f"{path.name} was not written")
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != count * (3 if complex_values else 2):
-        raise MeasureError(f"{path.name} has {data.shape} values, not {count} columns")
-    if complex_values:
-        return data[:, 0], [data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2] for index in range(count)]
-    return data[:, 0], [data[:, 2 * index + 1] for index in range(count)]
-
-
 def main():
     started = time.monotonic()
     env = environment()
@@ -181,7 +171,7 @@ def main():
 
     stop = RESET_AT + CYCLE_BUDGET * PERIOD + SETTLE_AFTER_DONE + TONE_PERIODS / TONE
     simulate(folder, "transient", transient_deck(env, vdd, vddd, stop))
-    time_axis, (clock, reset, done, _, inp, inn, outp, outn, supply, supplyd, *bits) = columns(folder / "transient.txt", 16)
+    time_axis, (clock, reset, done, _, inp, inn, outp, outn, supply, supplyd, *bits) = read_wrdata(folder / "transient.txt", 16)
 
     half = vddd / 2
     cycles = measure.calibration_cycles(time_axis, reset, done, clock, half)
@@ -199,7 +189,7 @@ def main():
     power = measure.power_mw(time_axis, [(-supply, vdd), (-supplyd, vddd)], window_stop - TONE_PERIODS / TONE, window_stop)
 
     simulate(folder, "ac", ac_deck(env, vdd, vddd, code))
-    frequency, (response,) = columns(folder / "response.txt", 1, complex_values=True)
+    frequency, (response,) = read_wrdata(folder / "response.txt", 1, complex_values=True)
     bandwidth = measure.f3db(frequency, response)
     variation = measure.group_delay_variation(frequency, response)
 

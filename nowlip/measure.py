@@ -33,17 +33,7 @@ def _ascending(frequency):
 
 def f3db(frequency, response):
     """First frequency where |H| falls 3.01 dB below its value at the lowest frequency."""
-    frequency, response = _arrays(frequency, response)
-    _ascending(frequency)
-    gain = 20 * np.log10(np.abs(response))
-    target = gain[0] - 10 * np.log10(2)
-    below = np.nonzero(gain < target)[0]
-    if below.size == 0 or below[0] == 0:
-        raise MeasureError("the response never falls 3 dB below its low-frequency value")
-    high = below[0]
-    low = high - 1
-    share = (gain[low] - target) / (gain[low] - gain[high])
-    return float(np.exp(np.log(frequency[low]) + share * (np.log(frequency[high]) - np.log(frequency[low]))))
+    return level_crossing(frequency, response, 10 * np.log10(2))
 
 
 def group_delay(frequency, response):
@@ -79,20 +69,57 @@ def gain_db(frequency, response, at):
     return float(np.interp(np.log(at), np.log(frequency), 20 * np.log10(np.abs(response))))
 
 
+def level_crossing(frequency, response, drop_db):
+    """First frequency where |H| falls drop_db below its value at the lowest frequency."""
+    frequency, response = _arrays(frequency, response)
+    _ascending(frequency)
+    gain = 20 * np.log10(np.abs(response))
+    target = gain[0] - drop_db
+    below = np.nonzero(gain < target)[0]
+    if below.size == 0 or below[0] == 0:
+        raise MeasureError(f"the response never falls {drop_db:g} dB below its low-frequency value")
+    high = below[0]
+    low = high - 1
+    share = (gain[low] - target) / (gain[low] - gain[high])
+    return float(np.exp(np.log(frequency[low]) + share * (np.log(frequency[high]) - np.log(frequency[low]))))
+
+
+def biquad_fit(frequency, response):
+    """f0 and Q of a second-order low-pass fitted to its magnitude at the -1 dB and -3 dB points.
+
+    With x = f/f0, a low-pass biquad has |H(0)/H|^2 - 1 = x^2 (1/Q^2 - 2) + x^4, which the two
+    points solve exactly.
+    """
+    first, third = level_crossing(frequency, response, 1.0), level_crossing(frequency, response, 3.0)
+    m_first, m_third = 10 ** 0.1 - 1, 10 ** 0.3 - 1
+    square = (m_first / first**2 - m_third / third**2) / (first**2 - third**2)
+    inverse_f0_squared = np.sqrt(max(square, 0.0))
+    # At the -1 dB point of a biquad x^2 is well above 0.05; below that the x^4 term is noise.
+    if inverse_f0_squared * first**2 < 0.05:
+        raise MeasureError("the magnitude is not that of a second-order low-pass")
+    damping = (m_first / first**2 - first**2 * inverse_f0_squared**2) / inverse_f0_squared
+    if damping + 2 <= 0:
+        raise MeasureError("the magnitude gives no real Q")
+    return float(1 / np.sqrt(inverse_f0_squared)), float(1 / np.sqrt(damping + 2))
+
+
 # Loop gain
 
 def phase_margin(frequency, loop_gain):
-    """Phase margin in degrees at the first unity crossing of a negative-feedback loop gain T.
+    """Phase margin in degrees, and the frequency, at the first unity crossing of a negative-feedback loop gain T.
 
-    T is written so that the loop is stable when its phase at the crossing lies above -180 degrees,
-    so its phase at the lowest frequency must lie near 0 (a loop gain of the wrong sign fails).
+    T is written so that the loop is stable when its phase lag at the crossing is under 180 degrees.
+    Its phase at the lowest frequency must lie within 135 degrees of zero (an integrating loop
+    starts near -90), so a loop gain of the wrong sign fails. The phase at the crossing is taken as
+    a lag between 0 and 360 degrees, because a loop with a slow integrating path can wind its
+    phase by a whole turn below the crossing.
     """
     frequency, loop_gain = _arrays(frequency, loop_gain)
     _ascending(frequency)
     magnitude = np.abs(loop_gain)
-    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
-    if abs(phase[0]) > 90:
-        raise MeasureError(f"the loop gain starts at {phase[0]:.0f} degrees: the feedback is positive or its sign is swapped")
+    start = np.degrees(np.angle(loop_gain[0]))
+    if abs(start) > 135:
+        raise MeasureError(f"the loop gain starts at {start:.0f} degrees: the feedback is positive or its sign is swapped")
     if magnitude[0] <= 1:
         raise MeasureError("the loop gain is below 1 at the lowest frequency")
     below = np.nonzero(magnitude < 1)[0]
@@ -101,9 +128,11 @@ def phase_margin(frequency, loop_gain):
     high = below[0]
     low = high - 1
     share = np.log(magnitude[low]) / (np.log(magnitude[low]) - np.log(magnitude[high]))
-    crossing_phase = phase[low] + share * (phase[high] - phase[low])
+    pair = np.degrees(np.unwrap(np.angle(loop_gain[low:high + 1])))
+    crossing_phase = pair[0] + share * (pair[1] - pair[0])
+    lag = -np.mod(-crossing_phase, 360.0)
     crossing = np.exp(np.log(frequency[low]) + share * (np.log(frequency[high]) - np.log(frequency[low])))
-    return float(180 + crossing_phase), float(crossing)
+    return float(180 + lag), float(crossing)
 
 
 def tian_loop_gain(voltage_run_current, voltage_run_voltage, current_run_current, current_run_voltage):

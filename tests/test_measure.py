@@ -250,3 +250,38 @@ def test_garbled_dac_fails():
 def test_worst_of_nothing_fails():
     with pytest.raises(MeasureError):
         measure.worst([], 0)
+
+
+# Biquad fit
+
+@pytest.mark.parametrize("f0, q", [(532e6, 0.577), (475e6, 0.62), (345e6, 0.9)])
+def test_biquad_fit_recovers_f0_and_q(f0, q):
+    frequency = sweep()
+    fitted_f0, fitted_q = measure.biquad_fit(frequency, 0.98 * biquad(frequency, f0, q))
+    assert fitted_f0 == pytest.approx(f0, rel=2e-3)
+    assert fitted_q == pytest.approx(q, rel=2e-3)
+
+
+def test_biquad_fit_refuses_a_first_order_response():
+    frequency = sweep()
+    with pytest.raises(MeasureError):
+        measure.biquad_fit(frequency, 1 / (1 + 1j * frequency / 300e6))
+
+
+def test_phase_margin_of_loop_with_integrating_path():
+    # A slow integrator in parallel with the main path winds the phase by a turn below the crossing.
+    frequency = sweep(1e3, 1e10, 4001)
+    s = 2j * np.pi * frequency
+    loop = two_pole_loop(frequency, gain=100, first=1e5, second=200e6) * (1 + 2 * np.pi * 1e4 / s)
+    margin, _ = measure.phase_margin(frequency, loop)
+    direct, _ = measure.phase_margin(frequency, two_pole_loop(frequency, gain=100, first=1e5, second=200e6))
+    assert margin == pytest.approx(direct, abs=1.0)
+    assert 0 < margin < 180
+
+
+def test_phase_margin_turns_negative_for_an_unstable_loop():
+    frequency = sweep(1e3, 1e11, 20001)
+    s = 1j * frequency
+    loop = 1e4 / ((1 + s / 1e5) * (1 + s / 1e7) * (1 + s / 2e7))
+    margin, _ = measure.phase_margin(frequency, loop)
+    assert margin < 0
