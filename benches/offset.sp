@@ -23,7 +23,7 @@ Rsrcp src inp 100
 Rsrcn src inn 100
 
 * device under test
-XDUT inp inn outp outn itail vcm vcmc vdd 0 lpf
+XDUT inp inn outp outn itail vcm vcmc vbcn vdd 0 lpf
 
 * load, one gm-cell input pair and 30 fF a side
 Iitailload vddload itailload {itail}

@@ -42,9 +42,8 @@ def biquad(folder):
 
 
 def dac(folder):
-    """dac.txt holds the code and both legs' currents, one row a code."""
-    data = read_wrdata(folder / "dac.txt", 3)[1]
-    codes, main, replica = data
+    """dac.txt holds both legs' currents against the code, one row a code."""
+    codes, (main, replica) = read_wrdata(folder / "dac.txt", 2)
     if not np.array_equal(np.round(codes), np.arange(64)):
         raise MeasureError("dac.txt does not hold codes 0 to 63 in order")
     legs = {"itail": measure.dac_figures(main), "irep": measure.dac_figures(replica)}
@@ -57,7 +56,22 @@ def dac(folder):
     print(f"half_lsb_ratio = {np.mean(main - replica) / lsb:.4f}")
 
 
-FIGURES = {"loopgain": loopgain, "biquad": biquad, "dac": dac}
+def startup(folder):
+    """startup_fast.txt and startup_slow.txt hold the supply, the bias outputs, the DAC output and the injector current."""
+    settle = {}
+    for ramp in ("fast", "slow"):
+        time, (supply, *currents, injector) = read_wrdata(folder / f"startup_{ramp}.txt", 6)
+        settled = measure.crossing(time, supply, 0.99 * supply[-1])
+        settle[ramp] = max(measure.settling_time(time, current, 0.02, settled) for current in currents[:3])
+        print(f"settle_{ramp}_ns = {settle[ramp] * 1e9:.2f}")
+        print(f"itail_settle_{ramp}_ns = {measure.settling_time(time, currents[3], 0.02, settled) * 1e9:.2f}")
+        if ramp == "fast":
+            print(f"startup_on_ua = {np.max(np.abs(injector)) * 1e6:.3f}")
+        print(f"startup_off_na_{ramp} = {abs(injector[-1]) * 1e9:.4f}")
+    print(f"settle_ns = {max(settle.values()) * 1e9:.2f}")
+
+
+FIGURES = {"loopgain": loopgain, "biquad": biquad, "dac": dac, "startup": startup}
 
 
 def main():

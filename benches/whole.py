@@ -57,17 +57,17 @@ def includes(env):
     return "\n".join(lines)
 
 
-def output_load():
-    return f"""xload outp outn loadp loadn load_tail vdd vss gm_input_load
-cloadp outp vss {LOAD_FARADS}
-cloadn outn vss {LOAD_FARADS}
-rloadp loadp vdd 10k
-rloadn loadn vdd 10k
-iload load_tail vss 1m
-.subckt gm_input_load inp inn outp outn tail vdd vss
-xpair_p outp inp tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpair_n outn inn tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends"""
+def output_load(vdd):
+    """One gm cell's input pair (the next stage, on its own supply and bias) and 30 fF a side."""
+    return f"""vload vdd_load 0 {vdd}
+iload_tail vdd_load load_itail 100u
+xload_bias load_itail load_vbcn load_vbcp vdd_load vss lpf_bias
+xload outp outn loadp loadn loadp loadn vcm_load load_vcmc load_itail load_vbcn load_vbcp vdd_load vss gm_cell
+vload_vcm vcm_load 0 {VCM}
+cloadp loadp vss 0.75p
+cloadn loadn vss 0.75p
+cload_outp outp vss {LOAD_FARADS}
+cload_outn outn vss {LOAD_FARADS}"""
 
 
 def transient_deck(env, vdd, vddd, stop):
@@ -97,7 +97,7 @@ rinn inn_source inn {SOURCE_OHMS}
 
 * device under test
 xdut inp inn outp outn clk_ref code0 code1 code2 code3 code4 code5 cal_en run int_rst rev strobe cmp vdd vddd vss nowlip
-{output_load()}
+{output_load(vdd)}
 
 * calibration logic
 alogic_in [clk_ref rst_n cmp] [d_clk d_rst_n d_cmp] logic_in
@@ -112,7 +112,7 @@ alogic_out [{bits}] [{analog}] logic_out
 .options method=gear reltol=1e-3
 .control
 set num_threads=1
-tran 20p {stop} 0 50p
+tran 0.5n {stop} 0 0.5n
 wrdata transient.txt v(clk_ref) v(rst_n) v(done) v(cmp) v(inp_source) v(inn_source) v(outp) v(outn) i(vsupply) i(vsupplyd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 .endc
 .end
@@ -137,7 +137,7 @@ rinp inp_source inp {SOURCE_OHMS}
 rinn inn_source inn {SOURCE_OHMS}
 
 xdut inp inn outp outn clk_ref code0 code1 code2 code3 code4 code5 cal_en run int_rst rev strobe cmp vdd vddd vss nowlip
-{output_load()}
+{output_load(vdd)}
 
 .save v(outp) v(outn)
 .control

@@ -1,6 +1,6 @@
 * lpf: fourth-order gm-C low-pass, two biquads and their bias
 
-.subckt lpf inp inn outp outn itail vcm vcmc vdd vss
+.subckt lpf inp inn outp outn itail vcm vcmc vbcn vdd vss
 
 XBIAS itail vbcn vbcp vdd vss lpf_bias
 

@@ -159,18 +159,30 @@ def _uniform(time, value, start, stop, points):
     return np.interp(grid, time, value)
 
 
-def harmonics(time, value, frequency, periods, stop=None, points_per_period=256, count=5):
-    """Amplitudes of the fundamental and its harmonics over whole periods that end at stop."""
+def harmonics(time, value, frequency, periods, stop=None, count=5):
+    """Amplitudes of the fundamental and its harmonics over whole periods that end at stop.
+
+    The amplitudes are a least-squares fit of a mean and count harmonics to the simulator's own
+    time points in the window, so no interpolation between uneven steps enters the spectrum.
+    """
+    time, value = _arrays(time, value)
     if periods < 1 or frequency <= 0:
         raise MeasureError("need at least one whole period of a positive frequency")
-    stop = np.asarray(time)[-1] if stop is None else stop
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time must not run backwards")
+    stop = time[-1] if stop is None else stop
     start = stop - periods / frequency
-    samples = _uniform(time, value, start, stop, int(periods * points_per_period))
-    spectrum = np.abs(np.fft.rfft(samples - samples.mean())) * 2 / samples.size
-    bins = [int(periods * order) for order in range(1, count + 1)]
-    if bins[-1] >= spectrum.size:
-        raise MeasureError("too few points per period for the harmonics asked")
-    return spectrum[bins]
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s lies outside the run {time[0]:.4g} to {time[-1]:.4g} s")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 8 * count * periods:
+        raise MeasureError(f"only {np.count_nonzero(inside)} points in the window, too few for {count} harmonics")
+    phase = 2 * np.pi * frequency * time[inside]
+    basis = [np.ones_like(phase)]
+    for order in range(1, count + 1):
+        basis += [np.cos(order * phase), np.sin(order * phase)]
+    weights, *_ = np.linalg.lstsq(np.column_stack(basis), value[inside], rcond=None)
+    return np.hypot(weights[1::2], weights[2::2])
 
 
 def hd3_dbc(time, value, frequency, periods, stop=None):
@@ -222,6 +234,24 @@ def calibration_cycles(time, reset, done, clock, level):
     if counted == 0:
         raise MeasureError("no clock edge between the release of reset and done")
     return int(counted)
+
+
+def settling_time(time, value, tolerance, after):
+    """Time from 'after' until the waveform last leaves a band of +-tolerance around its final value (0 if never).
+
+    The final value is the last point's, so the waveform must stay in the band for the last tenth of the run.
+    """
+    time, value = _arrays(time, value)
+    final = value[-1]
+    if final == 0:
+        raise MeasureError("the final value is zero, so a relative band means nothing")
+    if not time[0] <= after <= time[-1]:
+        raise MeasureError(f"{after:.4g} s lies outside the run")
+    outside = np.nonzero(np.abs(value / final - 1) > tolerance)[0]
+    last = time[outside[-1] + 1] if outside.size else time[0]
+    if last > time[-1] - 0.1 * (time[-1] - time[0]):
+        raise MeasureError("the waveform has not settled by the last tenth of the run")
+    return float(max(last - after, 0.0))
 
 
 def power_mw(time, currents_and_volts, start, stop):

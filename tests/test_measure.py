@@ -285,3 +285,41 @@ def test_phase_margin_turns_negative_for_an_unstable_loop():
     loop = 1e4 / ((1 + s / 1e5) * (1 + s / 1e7) * (1 + s / 2e7))
     margin, _ = measure.phase_margin(frequency, loop)
     assert margin < 0
+
+
+def test_hd3_exact_on_sparse_uneven_steps():
+    # About 25 points a period, as the simulator takes at half-nanosecond steps
+    time = uneven_time(200e-9, 400, seed=5)
+    value = tone(time, 0.1, 50e6, third=0.1 * 10 ** (-45 / 20))
+    assert measure.hd3_dbc(time, value, 50e6, 4) == pytest.approx(-45, abs=0.05)
+
+
+def test_too_few_points_fail():
+    time = np.linspace(0, 200e-9, 60)
+    with pytest.raises(MeasureError):
+        measure.hd3_dbc(time, tone(time, 0.1, 50e6), 50e6, 4)
+
+
+# Settling
+
+def test_settling_time_of_exponential():
+    time = np.linspace(0, 2e-6, 20001)
+    value = 10e-6 * (1 - np.exp(-np.clip(time - 100e-9, 0, None) / 50e-9))
+    # within 2% after 50 ns * ln(50) from the start at 100 ns
+    assert measure.settling_time(time, value, 0.02, 100e-9) == pytest.approx(50e-9 * np.log(50), rel=2e-3)
+
+
+def test_settling_picks_the_last_excursion_in_both_orders():
+    time = np.linspace(0, 1e-6, 1001)
+    value = np.ones_like(time)
+    value[200] = 1.5
+    value[600] = 0.5
+    assert measure.settling_time(time, value, 0.02, 0) == pytest.approx(601e-9, rel=1e-6)
+    value[200], value[600] = 0.5, 1.5
+    assert measure.settling_time(time, value, 0.02, 0) == pytest.approx(601e-9, rel=1e-6)
+
+
+def test_unsettled_waveform_fails():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError):
+        measure.settling_time(time, np.sin(2e7 * time) + 0.01 * (time > 0.99e-6), 0.02, 0)

@@ -1,0 +1,87 @@
+* cal_integrator: gain-boosted common-gate current integrator with commutated Cint
+
+.subckt cal_integrator xp xn sp sn outp outn vcm ib st st_b cr cr_b ys ys_b en vdd vss
+
+* enable
+XIEp enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIEn enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPDP ib en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPDN vbn enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPDC vcf enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bias, 20 uA from ib_cal; PMOS unit W=4 L=1 is 10 uA, NMOS unit W=2 L=1 is 10 uA
+XMB0 ib ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+XMB1 vbn ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB2 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB3 vry ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* about 0.5 V for the common mode of Cint
+XRY vry vss vss sky130_fd_pr__res_high_po_0p35 L=50
+
+* X sources, 200 uA, feed the common-gate devices
+XMXP xp ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=80 nf=4 ad=11.6 as=17.4 pd=81.2 ps=122
+XMXN xn ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=80 nf=4 ad=11.6 as=17.4 pd=81.2 ps=122
+
+* common-gate devices, 200 uA a side
+* The body is tied to the source to keep the gate above the follower sink.
+XMGP yp gp xp xp sky130_fd_pr__pfet_01v8 L=0.15 W=80 nf=4 ad=11.6 as=17.4 pd=81.2 ps=122
+XMGN yn gn xn xn sky130_fd_pr__pfet_01v8 L=0.15 W=80 nf=4 ad=11.6 as=17.4 pd=81.2 ps=122
+
+* boost amplifiers, 80 uA tail and a 120 uA follower a side
+* They sense X through sp/sn, which the top level ties to xp/xn. The
+* separate pins let a testbench open the loop for a loop-gain probe.
+* The 4x4 um cap sets the crossover near 0.46 GHz with 66 deg margin.
+XMAP1 op sp tp vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMAP2 mp vcm tp vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMAP3 op mp vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=12 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
+XMAP4 mp mp vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=12 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
+XMAP5 tp vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=16 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2
+XCAP op vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
+XMFP vdd op gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSP gp vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=24 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
+
+XMAN1 on sn tn vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMAN2 mn vcm tn vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMAN3 on mn vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=12 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
+XMAN4 mn mn vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=12 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
+XMAN5 tn vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=16 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2
+XCAN on vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
+XMFN vdd on gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSN gn vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=24 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
+
+* output sinks, 140 uA fixed and 60 uA from the common-mode loop
+XMYP yp vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=28 nf=2 ad=4.06 as=8.12 pd=28.6 ps=57.2
+XMYN yn vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=28 nf=2 ad=4.06 as=8.12 pd=28.6 ps=57.2
+XMQP yp vcf vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=12 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMQN yn vcf vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=12 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+
+* common-mode loop, one PMOS pair a side against vry
+XMCT1 sa ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCT2 sc ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCA vss yp sa vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCB vcf vry sa vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCC vss yn sc vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCD vcf vry sc vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCF vcf vcf vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Cint, one grounded plate cap a side, 0.29 pF plus the comparator gates
+* A grounded pair holds the plates' common mode against the 60 fC kicks
+* that the sc_res top-plate switches send through X at each phase edge,
+* and it moves with the plates at a swap, so it adds nothing to the leak.
+XCIP outp vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
+XCIN outn vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
+
+* commutation, small switches to keep the parasitic on yp/yn low
+XSS1n yp st outp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSS1p yp st_b outp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSS2n yn st outn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSS2p yn st_b outn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSC1n yp cr outn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSC1p yp cr_b outn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSC2n yn cr outp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSC2p yn cr_b outp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reset and hold short
+XSYn yp ys yn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSYp yp ys_b yn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends cal_integrator
