@@ -109,10 +109,11 @@ alogic_out [{bits}] [{analog}] logic_out
 
 .save v(clk_ref) v(rst_n) v(done) v(cmp) v(inp_source) v(inn_source) v(outp) v(outn) i(vsupply) i(vsupplyd)
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 .control
 set num_threads=1
 tran 0.5n {stop} 0 0.5n
+rusage time
 wrdata transient.txt v(clk_ref) v(rst_n) v(done) v(cmp) v(inp_source) v(inn_source) v(outp) v(outn) i(vsupply) i(vsupplyd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 .endc
 .end
