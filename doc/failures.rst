@@ -53,3 +53,109 @@ Figures that changed with the run folder
    Decks run from another folder missed the ``.spiceinit`` that sets ngspice's
    hsa mode, and read 16.74 mW instead of 17.13 mW. Every bench now runs under
    sign-off, which writes its own start-up file.
+
+CMFB trim fixed while the tail moves
+   The slow CMFB path fed a fixed current into ``vcmc``, while the load
+   current it must trim scales with the tail (2.7, 6.5 and 10.6 uA at
+   ``itail`` of 49, 100 and 169 uA). Every code change had to be re-trimmed
+   by the slow integrator, and the output common mode sat 161 mV off 200 ns
+   after start-up. The trim is now an NMOS pair on a tail mirrored from
+   ``vbn``, referenced to the slow amplifier's own diode, and the error is
+   9 mV.
+
+Common mode runs away after a tail step (open)
+   In ``cm_startup`` the output common mode still moves by hundreds of
+   millivolts after every tail step, and the 50 MHz tone does not pass. The
+   main tails sit at only 0.23 to 0.29 V, so each cell's output common mode
+   follows its input common mode with a gain near one, and the integrator and
+   feedback cells of a biquad close a positive common-mode loop. The fast
+   CMFB can add only about 20% of the load current when the outputs are low,
+   and the slow amplifier is starved (its tail at 45 mV). A fix needs more
+   tail headroom and more upward range in the fast CMFB path. Doubling every
+   device on ``vbn`` let the tone through but did not stop the movement.
+
+Tuning and bias
+---------------
+
+DAC reference 4% low
+   The first NMOS units of the bias block were small, ``ib_dac`` came out 4%
+   low and one mismatch sample 13% low. The units are now W = 8 um,
+   L = 4 um and the bias resistor was trimmed.
+
+Reference drift with temperature
+   A plain resistor-ladder reference drifted with temperature. It was
+   replaced by a Vbe plus I*R core and a ladder ratio for the taps.
+
+Tap buffers
+   The first OTAs of the tap buffers had input pairs in triode, two loops had
+   the wrong feedback sign, and a pass device at the wrong current density
+   gave 40 mV of offset. Each was corrected in turn.
+
+MIM multiplier ignored
+   The kit's MIM model ignores ``MF``, so capacitors are drawn as repeated
+   plates.
+
+vcm collapses under the calibration loop (open)
+   In the whole circuit, ``vcm`` rose to 1.67 V once the switched capacitor
+   started, and ``vrp - vrn`` read 335 mV before calibration and fell to
+   40 mV during it. The switched capacitor's top plates and the integrator
+   reference ``vcm``, which draws a DC current out of what was a bare ladder
+   tap, and the reference core had not settled 500 ns after the supply. The
+   filter's common mode follows ``vcm``, so the whole circuit failed.
+
+Calibration loop
+----------------
+
+Starved boost amplifier
+   The first PMOS mirror of the boost amplifier (W = 2 um) left its diode at
+   0.46 V. It is now W = 12 um, L = 0.25 um for a higher mirror pole.
+
+Floating Cint lost its common mode
+   With one floating 0.4 pF Cint, the plates' common mode rested on the
+   parasitics only, and the 60 fC kicks of the top-plate switches swung the
+   plates from 0.14 to 0.74 V a phase. Cint is now one grounded capacitor a
+   plate.
+
+Tap charge in the virtual ground
+   The bottom-plate switches turned off with the top-plate switches, so part
+   of their tap-dependent channel charge reached the virtual ground. The
+   bottom-plate phases now lag by one delay cell.
+
+Ringing packets
+   With 100 uA in the common-gate device and a 200 MHz boost loop, each
+   packet rang with the switch resistance and the buffer's inductive input,
+   and had not settled at the end of its phase. The buffer current was
+   doubled and the crossover raised to about 460 MHz.
+
+Logic edges split packets
+   ``rev`` and ``int_rst`` arrive an unknown delay after the clock edge. They
+   now pass through latches that open only in the non-overlap gap after the
+   rising edge, and the logic changes them on the falling edge.
+
+Comparator offset of 5 mV
+   The first comparator (8 um2 input devices, minimum latch devices) had an
+   offset sigma near 5 mV. The input pair is now 24 um2 and the latch devices
+   L = 0.3 um, for 3.3 mV over 8 samples.
+
+Replica pin at 1.43 V
+   The replica stacked a cascode diode on its tail diode, which put ``irep``
+   at 1.43 V and left the DAC's replica leg 0.27 V at 1.7 V. The replica's
+   cascodes now take the main cells' gate line ``vbcn``, and ``irep`` is a
+   plain diode near 0.7 V.
+
+Residual gm error of 3.4 to 3.8% (open)
+   At tt the search ends with the replica's small-signal gm 3.4 to 3.8% below
+   Cs times fclk. The comparator agrees with the integrator, the charge-phase
+   settling and the tap impedance move it by 0.05% and 0.25%, and the known
+   effects (chord gm, virtual-ground shift) push the other way. The cause has
+   not been found.
+
+Whole circuit
+-------------
+
+Whole bench over 10 minutes
+   The first whole transient used Sparse and a 50 ps step limit and had not
+   finished after 20 minutes. KLU and a 0.5 ns limit bring it to about
+   12 minutes at tt. The calibration cycles still take about 270 time points
+   each, because the phase generator's cells switch in chains after every
+   clock edge.
