@@ -1,67 +1,70 @@
-* vcm_ref under switched-capacitor load: vcm_v vr_mv vr_idle_mv vr_droop_pct vr_settle_pct ivdd_ua
+* vcm_ref under its switched-capacitor load and a stepped vcm current: vcm_v vr_mv vcm_load_mv ivdd_ua
 
 * include
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/bias.spice
 .include ../circuits/vcm_ref.spice
+.include ../circuits/sc_res.spice
 
 * options
-.option method=gear reltol=1e-4 vntol=1e-7
+.options klu
+.option method=gear reltol=1e-4
 
 * parameters
 .param vdd=1.8
-.param tstart=0.3u
-.param tstop={tstart+4u}
+.param tramp=10n
+.param tsc=200n
+.param iload=20u
+.param tstop=1.6u
+.param voff=0
 .csparam tstop={tstop}
-.csparam tstart={tstart}
 
 * supplies and stimuli
-Vvdd vdd 0 {vdd}
-Vvdda vdda 0 {vdd}
+Vvdd vdd 0 PWL(0 0 {tramp} {vdd})
 Vvss vss 0 0
-* switch clocks, 20 ns so each half is reversed on every 10 ns cycle
-* a: half A direct, b: half A crossed, c: half B direct, d: half B crossed
-Vcka cka 0 PULSE(0 {vdd} {tstart+0n+0.25n} 100p 100p 4.4n 20n)
-Vcba cba 0 PULSE({vdd} 0 {tstart+0n+0.25n} 100p 100p 4.4n 20n)
-Vckb ckb 0 PULSE(0 {vdd} {tstart+10n+0.25n} 100p 100p 4.4n 20n)
-Vcbb cbb 0 PULSE({vdd} 0 {tstart+10n+0.25n} 100p 100p 4.4n 20n)
-Vckc ckc 0 PULSE(0 {vdd} {tstart+5n+0.25n} 100p 100p 4.4n 20n)
-Vcbc cbc 0 PULSE({vdd} 0 {tstart+5n+0.25n} 100p 100p 4.4n 20n)
-Vckd ckd 0 PULSE(0 {vdd} {tstart+15n+0.25n} 100p 100p 4.4n 20n)
-Vcbd cbd 0 PULSE({vdd} 0 {tstart+15n+0.25n} 100p 100p 4.4n 20n)
+* vcm_ref alone on its own supply for the current reading
+Vvref vddr vdd 0
+* Every phase source follows vdd through its high level, so the PMOS switches
+* stay off during the ramp. The switches park like phase_gen (phi2 side on)
+* until tsc, then run at 100 MHz with 0.4 ns gaps and the bottom plates 0.2 ns late.
+Ephi1 phi1_s 0 VOL='v(vdd)*v(ck1)'
+Ephi2 phi2_s 0 VOL='v(vdd)*v(ck2)'
+Ebot1 bot1_s 0 VOL='v(vdd)*v(ck3)'
+Ebot2 bot2_s 0 VOL='v(vdd)*v(ck4)'
+Vck1 ck1 0 PULSE(1 0 {tsc+0.3n} 100p 100p 4.4n 10n)
+Vck2 ck2 0 PULSE(0 1 {tsc} 100p 100p 5.3n 10n)
+Vck3 ck3 0 PULSE(1 0 {tsc+0.5n} 100p 100p 4.4n 10n)
+Vck4 ck4 0 PULSE(0 1 {tsc+0.2n} 100p 100p 5.3n 10n)
+Rphi1 phi1_s phi1_b 50
+Rphi2 phi2_s phi2_b 50
+Rna bot1_s na_b 50
+Rpb bot1_s pb_b 50
+Rpa bot2_s pa_b 50
+Rnb bot2_s nb_b 50
+* replica drive not reversed
+Rrv rv vss 1k
+Rrvb rv_b vdd 1k
+* integrator virtual grounds, held at vcm plus its offset
+Ex vxs 0 VOL='v(vcm)+{voff}'
+Rxp vxs xp 200
+Rxn vxs xn 200
+
+* vcm sources iload from 0.8 us and sinks it from 1.2 us
+Iload vcm 0 PWL(0 0 800n 0 801n {iload} 1200n {iload} 1201n {-iload})
 
 * device under test
-Xbias ib_dac ib_vcm ib_cal vdda vss bias
-Vl1 vdda ib_dac 0.9
-Vl2 vdda ib_cal 0.9
-Vl3 vdda 0.9
-Xvcm vcm vrp vrn ib_vcm vdd vss vcm_ref
+Xbias ib_dac ib_vcm ib_cal vdd vss bias
+Xvcm vcm vrp vrn ib_vcm vddr vss vcm_ref
 
-* switched-capacitor resistor, two 2.2 pF halves
-XCSA sa1 sa2 sky130_fd_pr__cap_mim_m3_1 W=33.2 L=33.2 MF=1
-XCSB sb1 sb2 sky130_fd_pr__cap_mim_m3_1 W=33.2 L=33.2 MF=1
-XSN0 vrp cka sa1 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.5 ps=23
-XSP0 vrp cba sa1 vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=3.6 pd=22 ps=26
-XSN1 vrn cka sa2 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.5 ps=23
-XSP1 vrn cba sa2 vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=3.6 pd=22 ps=26
-XSN2 vrn ckb sa1 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.5 ps=23
-XSP2 vrn cbb sa1 vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=3.6 pd=22 ps=26
-XSN3 vrp ckb sa2 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.5 ps=23
-XSP3 vrp cbb sa2 vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=3.6 pd=22 ps=26
-XSN4 vrp ckc sb1 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.5 ps=23
-XSP4 vrp cbc sb1 vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=3.6 pd=22 ps=26
-XSN5 vrn ckc sb2 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.5 ps=23
-XSP5 vrn cbc sb2 vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=3.6 pd=22 ps=26
-XSN6 vrn ckd sb1 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.5 ps=23
-XSP6 vrn cbd sb1 vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=3.6 pd=22 ps=26
-XSN7 vrp ckd sb2 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.5 ps=23
-XSP7 vrp cbd sb2 vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=3.6 pd=22 ps=26
-Cwire_vrp vrp vss 0.2p
-Cwire_vrn vrn vss 0.2p
-* replica gm cell input pair
-XGP0 vss vrp vss vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=3.6 pd=22 ps=26
-XGN0 vss vrn vss vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=3.6 pd=22 ps=26
-* CMFB reference gates and the calibration loop on vcm, long route
+* loads
+* tuning DAC and integrator mirror inputs on the other bias outputs
+XLdac ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=4 ad=2.32 as=2.9 pd=19 ps=23
+XLcal ib_cal ib_cal vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+Xsc vrp vrn vcm xp xn rinp rinn phi1_b phi2_b pa_b na_b pb_b nb_b rv rv_b vdd sc_res
+* replica input pair
+XGP0 vss rinp vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGN0 vss rinn vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* CMFB references of the eight cells and the integrator boost pairs
 XGC0 vss vcm vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGC1 vss vcm vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGC2 vss vcm vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -71,35 +74,38 @@ XGC5 vss vcm vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 
 XGC6 vss vcm vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGC7 vss vcm vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGC8 vss vcm vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGC9 vss vcm vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* decoupling placed on vcm at the filter
+XCL vcm vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+* vcm runs across the filter and the calibration loop
 Cwire_vcm vcm vss 0.5p
+Cwire_vrp vrp vss 0.2p
+Cwire_vrn vrn vss 0.2p
 
 * measures
-Bvd vd 0 V=v(vrp)-v(vrn)
-.save v(vcm) v(vd) i(Vvdd)
+.save v(vcm) v(vrp) v(vrn) i(Vvref)
 
 * control
 .control
 set num_threads=1
-tran 20p $&tstop
-let t_idle = tstart - 100n
-let t_avg = tstart + 3.8u
-* half A packet 0.25 ns into a cycle pair, end of its phase at 4.75 ns
-let t_pre = tstart + 3.98u + 0.2n
-let t_end = tstart + 3.98u + 4.7n
-meas tran vr_idle avg v(vd) from=$&t_idle to=$&tstart
-meas tran vr_avg avg v(vd) from=$&t_avg to=$&tstop
-meas tran vcm_avg avg v(vcm) from=$&t_avg to=$&tstop
-meas tran ivdd avg i(Vvdd) from=$&t_avg to=$&tstop
-meas tran vr_pre find v(vd) at=$&t_pre
-meas tran vr_end find v(vd) at=$&t_end
-if vr_avg > 0 and vr_idle > 0 and vr_pre > 0 and vr_end > 0
-  let vcm_v = vcm_avg
-  let vr_mv = vr_avg * 1000
-  let vr_idle_mv = vr_idle * 1000
-  let vr_droop_pct = 100 * (vr_end - vr_avg) / vr_end
-  let vr_settle_pct = 100 * (vr_pre - vr_end) / vr_pre
-  let ivdd_ua = -ivdd * 1e6
-  print vcm_v vr_mv vr_idle_mv vr_droop_pct vr_settle_pct ivdd_ua
+tran 0.5n $&tstop
+let vd = v(vrp) - v(vrn)
+meas tran vcm0 avg v(vcm) from=700n to=800n
+meas tran vd0 avg vd from=700n to=800n
+meas tran vcmp avg v(vcm) from=1100n to=1200n
+meas tran vcmn avg v(vcm) from=1500n to=1600n
+meas tran iref avg i(Vvref) from=700n to=800n
+if vcm0 > 0 and vd0 > 0 and vcmp > 0 and vcmn > 0
+  let vcm_v = vcm0
+  let vr_mv = vd0 * 1000
+  let err_source = abs(vcmp - vcm0)
+  let err_sink = abs(vcmn - vcm0)
+  let vcm_load_mv = 1000 * max(err_source, err_sink)
+  let ivdd_ua = -iref * 1e6
+  echo "vcm_v = $&vcm_v"
+  echo "vr_mv = $&vr_mv"
+  echo "vcm_load_mv = $&vcm_load_mv"
+  echo "ivdd_ua = $&ivdd_ua"
 end
 .endc
 .end

@@ -140,6 +140,11 @@ rinn inn_source inn {SOURCE_OHMS}
 xdut inp inn outp outn clk_ref code0 code1 code2 code3 code4 code5 cal_en run int_rst rev strobe cmp vdd vddd vss nowlip
 {output_load(vdd)}
 
+* The filter's common mode has a second, latched state, so the operating point starts from
+* the intended one on every signal node.
+.nodeset v(outp)={VCM} v(outn)={VCM} v(xdut.xlpf.midp)={VCM} v(xdut.xlpf.midn)={VCM}
+.nodeset v(xdut.xlpf.xbq1.n1p)={VCM} v(xdut.xlpf.xbq1.n1n)={VCM} v(xdut.xlpf.xbq2.n1p)={VCM} v(xdut.xlpf.xbq2.n1n)={VCM}
+
 .save v(outp) v(outn)
 .control
 set num_threads=1

@@ -26,7 +26,11 @@ Xt2 p2 vss vss vddd vddd phi2_b sky130_fd_sc_hd__inv_8
 * between packets whatever the logic delay. The logic changes them on the falling edge,
 * well ahead of that gap.
 Xgp p1 p2 vss vss vddd vddd gaps sky130_fd_sc_hd__nor2_1
-Xgr gaps ckg vss vss vddd vddd gap sky130_fd_sc_hd__and2_1
+Xgr gaps ckg vss vss vddd vddd gapr sky130_fd_sc_hd__and2_1
+* With the phases stopped there is no gap, so the latches are held open and the logic's
+* idle values (integrator in reset) reach the loop.
+Xgi run vss vss vddd vddd runb sky130_fd_sc_hd__inv_1
+Xgo gapr runb vss vss vddd vddd gap sky130_fd_sc_hd__or2_1
 Xl1 rev gap vss vss vddd vddd revl sky130_fd_sc_hd__dlxtp_1
 Xl2 int_rst gap vss vss vddd vddd rstl sky130_fd_sc_hd__dlxtp_1
 Xl3 strobe gap vss vss vddd vddd stbl sky130_fd_sc_hd__dlxtp_1

@@ -5,29 +5,34 @@
 * bias mirrors, 5 uA unit
 XMPB ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPN vnb ibias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNB vnb vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+* The NMOS side uses short units (W=2 L=1) to keep vnb light. With the older
+* L=4 units and the vcm sink on it, vnb took about 200 ns to charge from 5 uA.
+XMNB vnb vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * core, Vbe falls and I*R rises with temperature
 * R is trimmed for a flat vref near 27 C
 XMPR vref ibias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRR vref vbe vss sky130_fd_pr__res_high_po_0p35 L=117.5
 XQR vss vss vbe sky130_fd_pr__pnp_05v5_W3p40L3p40
-XCR vref vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+* small filter cap, about 40 ns with the 107 kohm leg
+XCR vref vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 
 * ladder regulator
-* Every pass device runs at the current density of its OTA load, so the pass
-* gate sits at the load gate voltage and the systematic offset stays small.
-XMAT vta vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+* Wide loads and pass keep vga near 1.18 V, well above the floor set by vta,
+* so MAP has drive left when vref overshoots at start-up. MAK discharges the
+* ladder after the supply ramp has pulled it up.
+XMAT vta vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMA1 vla vfb vta vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMA2 vga vref vta vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMA3 vla vla vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMA4 vga vla vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMAP vfb vga vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA3 vla vla vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XMA4 vga vla vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XMAP vfb vga vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=2 nf=4 ad=4.64 as=5.8 pd=37.2 ps=46.3
+XMAK vfb vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCAC vfb vga sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 
 * resistor ladder, 5 kohm unit, 5 uA
-* vfb is held at vref. Nine units lower is rtop, then vcm and rbot one unit
-* apart, then 41 units to vss, so vcm = vref*42/52 and the taps are vcm +- vcm/42.
+* vfb is held at vref. Nine units lower is rtop, then vmid and rbot one unit
+* apart, then 41 units to vss, so vmid = vref*42/52 and the taps are vmid +- vmid/42.
 XRL_a vfb ra01 vss sky130_fd_pr__res_high_po_0p35 L=5
 XRL_a01 ra01 ra02 vss sky130_fd_pr__res_high_po_0p35 L=5
 XRL_a02 ra02 ra03 vss sky130_fd_pr__res_high_po_0p35 L=5
@@ -37,8 +42,8 @@ XRL_a05 ra05 ra06 vss sky130_fd_pr__res_high_po_0p35 L=5
 XRL_a06 ra06 ra07 vss sky130_fd_pr__res_high_po_0p35 L=5
 XRL_a07 ra07 ra08 vss sky130_fd_pr__res_high_po_0p35 L=5
 XRL_a08 ra08 rtop vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_t rtop vcm vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_b vcm rbot vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL_t rtop vmid vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL_b vmid rbot vss sky130_fd_pr__res_high_po_0p35 L=5
 XRL_00 rbot rl01 vss sky130_fd_pr__res_high_po_0p35 L=5
 XRL_01 rl01 rl02 vss sky130_fd_pr__res_high_po_0p35 L=5
 XRL_02 rl02 rl03 vss sky130_fd_pr__res_high_po_0p35 L=5
@@ -80,16 +85,14 @@ XRL_37 rl37 rl38 vss sky130_fd_pr__res_high_po_0p35 L=5
 XRL_38 rl38 rl39 vss sky130_fd_pr__res_high_po_0p35 L=5
 XRL_39 rl39 rl40 vss sky130_fd_pr__res_high_po_0p35 L=5
 XRL_40 rl40 vss vss sky130_fd_pr__res_high_po_0p35 L=5
-XCVCM vcm vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 
 * vrp buffer, PMOS pass sources the switched-capacitor current
-XMBT vtb vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XMBT vtb vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB1 vlb vrp vtb vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB2 vgb rtop vtb vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB3 vlb vlb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB4 vgb vlb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBP vrp vgb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=8 ad=5.8 as=6.4 pd=46 ps=50
-XMBK vrp vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XCBC vrp vgb sky130_fd_pr__cap_mim_m3_1 W=40 L=40 MF=1
 
 * vrn buffer, PMOS input for the low pass gate, NMOS pass sinks the current
@@ -99,8 +102,25 @@ XMC2 vgc rbot vtc vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=2.9 p
 XMC3 vlc vlc vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMC4 vgc vlc vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCP vrn vgc vss vss sky130_fd_pr__nfet_01v8_lvt W=40 L=2 nf=8 ad=5.8 as=6.4 pd=46 ps=50
-XMCK vrn ibias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCCC vrn vgc sky130_fd_pr__cap_mim_m3_1 W=40 L=40 MF=1
+
+* tap bleed, 2.5 kohm
+* It carries 20 uA from vrp to vrn, so each tap buffer can correct in both
+* directions through its own pass device instead of a 5 uA counter source.
+XRBL1 vrp vrn vss sky130_fd_pr__res_high_po_0p35 L=5
+XRBL2 vrp vrn vss sky130_fd_pr__res_high_po_0p35 L=5
+
+* vcm buffer, 10 uA pair and 60 uA output stage
+* MDK sets the sink capability (about 60 uA), MDP sources far more.
+XMDT vtd vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDT2 vtd vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD1 vld vcm vtd vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD2 vgd vmid vtd vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD3 vld vld vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD4 vgd vld vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDP vcm vgd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=4 ad=2.9 as=3.6 pd=22 ps=26
+XMDK vcm vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=4 ad=2.9 as=3.6 pd=22 ps=26
+XCDC vcm vgd sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1
 
 * tap decoupling, floating across the taps for the differential packets
 * the MIM model ignores MF, so the 36 pF floating cap is five repeated plates

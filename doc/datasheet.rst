@@ -14,13 +14,14 @@ telescopic gm cells (input, damping, feedback and integrator) with grounded
 MIM capacitors on its two nodes. Every cell's tail is a x10 mirror of the
 tuning DAC's output ``itail``, so one code sets the gm of all eight cells.
 
-After ``rst_n`` rises, the logic synchronises it and powers the calibration
-loop. A one-eighth replica of the gm cell, driven with 50 mV, delivers its
+While ``rst_n`` is low, the calibration loop is powered with its clock
+phases stopped, so its references settle before the search starts. A
+one-eighth replica of the gm cell, driven with 50 mV, delivers its
 current into a gain-boosted common-gate integrator, and a switched capacitor
 Cs of 5.06 pF clocked at 100 MHz takes the same charge back when the replica's
 gm equals Cs times fclk. The difference integrates over 8 reference cycles,
 with the drive reversed in the order + - - + + - - + so that every offset
-cancels, and a StrongARM comparator reads its sign. A successive-approximation
+cancels, and a StrongARM comparator reads its sign. After ``rst_n`` rises and is synchronised, a successive-approximation
 search decides one bit in 12 cycles, from code 32, and ``done`` rises 75
 cycles after ``rst_n``. The replica's leg carries half an LSB less than the
 main leg, so the search ends on the nearest code. The loop is then powered
@@ -51,8 +52,9 @@ Pins
      - 100 MHz reference clock at vddd levels
    * - ``rst_n``
      - in
-     - active low. Calibration starts when it rises, which must be at least
-       500 ns after the supplies have settled.
+     - active low. Calibration starts when it rises. It must stay low for at
+       least 500 ns on every reset, counted from the settled supplies at
+       power-up.
    * - ``done``
      - out
      - calibration finished

@@ -121,3 +121,71 @@ Second review
        The replica and the plates take ``rev`` only in the gap after the
        rising edge.
      - ``calloop`` and ``whole`` (the search converges on transistors).
+
+Review of the changed plan
+--------------------------
+
+The first circuits moved the controls to the falling edge, latched them in
+the non-overlap gap, powered the loop during reset, buffered ``vcm`` and fed
+the replica's cascodes from the main cells. A fresh reviewer who saw only the
+requirements and the plan, with these changes described, worked them by
+hand. No circuit was simulated in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 32 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The gap latches switch about six cell stages after the gap opens, but
+       the gap is about 150 ps at ff, so the commutation can land after half
+       A starts to dump, a 1 to 2% gm error.
+     - High
+     - Open. The measured gap is 0.43 ns at tt and 0.32 ns at ff. The
+       latches need to open from the gated clock's edge or the gap after the
+       rising edge must grow, and a ``phase_gen`` row must show the margin at
+       ff and ss.
+     - Listed in ``signoff/pending``.
+   * - The floating 36 pF across the taps droops at every charge phase. The
+       replica sees the mean and Cs the peak, so the bandwidth comes out
+       about 1.3% high.
+     - High
+     - Open. ``vcm`` measures the droop at 1.16% at tt. Cs is sized against
+       the whole filter's calibrated bandwidth, which takes the mean offset
+       in. Its spread over the corners remains.
+     - ``whole`` at three corners; listed in ``signoff/pending``.
+   * - With the clock stopped there is no gap, so the gap latches hold random
+       values in reset and the integrator is not held.
+     - High
+     - Fixed. The latches are held open while ``run`` is low, so the
+       logic's idle values (integrator in reset) reach the loop.
+     - ``whole``. A second calibration after ``done`` is not yet benched.
+   * - No minimum ``rst_n`` width is given, and the loop is off after
+       ``done``, so a short pulse leaves it 50 ns to start.
+     - Medium
+     - The datasheet requires ``rst_n`` low for at least 500 ns on every
+       reset.
+     - Not yet benched (second pulse in ``whole``).
+   * - The replica's loads follow ``vcmc``, which moves with the main tail
+       line after each code step, so up to 22% of the replica's current
+       flows into the integrator as common mode.
+     - Medium
+     - Open.
+     - Listed in ``signoff/pending``.
+   * - Half A's polarity latch opens before ``rev`` changes, so at a
+       transition half A first charges with the wrong polarity and draws
+       three times the charge from the taps.
+     - Medium
+     - Open. The packet itself has the right sign.
+     - Listed in ``signoff/pending``.
+   * - The new ``vcm`` buffer and the two tap buffers are feedback amplifiers
+       with no stability bench.
+     - Medium
+     - Open.
+     - Listed in ``signoff/pending``.
+
+The reviewer found the cycle count (75 of 96), the clock gating by ``run``,
+the polarity of both halves in every cycle and the nearest-code rounding of
+the half LSB sound.

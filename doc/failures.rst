@@ -102,6 +102,20 @@ vcm collapses under the calibration loop (open)
    reference ``vcm``, which draws a DC current out of what was a bare ladder
    tap, and the reference core had not settled 500 ns after the supply. The
    filter's common mode follows ``vcm``, so the whole circuit failed.
+   ``vcm`` now has a buffer (10 uA amplifier, PMOS output against a 60 uA
+   sink) and holds 1.05 V within 1.2 mV under a 20 uA step. The ladder
+   regulator's pass device was widened, the long bias devices on ``vnb`` were
+   shortened so the amplifiers are biased from about 250 ns, and a 2.5 kOhm
+   resistor between the taps replaces their 5 uA counter sources. ``vcm``
+   still takes 466 ns to settle, set by the bias block's slow start, and the
+   tap difference still misses 50 mV +-2% (47.3 mV with the switched
+   capacitor running, 53 mV at DC from the tap drivers' offset).
+
+Loop started cold
+   The integrator and the taps were powered only when ``rst_n`` rose, and the
+   virtual grounds reached 1.74 V while the first bit was being decided. The
+   loop is now powered while ``rst_n`` is low, with its phases stopped, so
+   it has the 500 ns before the release to settle.
 
 Calibration loop
 ----------------

@@ -1,11 +1,12 @@
 // Start-up bandwidth calibration of NOWLIP.
-// After rst_n is released and synchronised, the search powers the loop, applies code 32 and
-// decides one bit every 12 reference cycles, most significant first: 2 cycles with the
-// integrator in reset, 8 cycles of integration with the drive reversed in the order
-// + - - + + - - +, 1 strobe cycle and 1 decide cycle, in both of which the integrator holds. A comparator result of 1 means the
-// replica is slower than the switched-capacitor resistor, so the trial bit is kept. The loop
-// is powered down and done is raised 75 cycles after rst_n rises; the code is then held until
-// the next reset, and code 32 stands while rst_n is low.
+// While rst_n is low the calibration loop is powered with its phases stopped and code 32
+// applied. After rst_n is released and synchronised, the search decides one bit every 12
+// reference cycles, most significant first: 2 cycles with the integrator in reset, 8 cycles of
+// integration with the drive reversed in the order + - - + + - - +, 1 strobe cycle and 1 decide
+// cycle, in both of which the integrator holds. A comparator result of 1 means the replica is
+// slower than the switched-capacitor resistor, so the trial bit is kept. The loop is powered
+// down and done is raised 75 cycles after rst_n rises, and the code is then held until the
+// next reset.
 //
 // The phase controls (run, int_rst, rev, strobe) change on the falling edge and carry the
 // values of the cycle that follows. The loop latches them in the gap before phi1, so the
@@ -55,8 +56,9 @@ module tune_sar #(
     else sync <= {sync[0], 1'b1};
   end
 
-  // The loop is powered from the synchroniser's release until done rises.
-  assign cal_en = sync[1] & ~done;
+  // The loop is powered in reset too, so its references and virtual grounds have settled
+  // before the first bit. It is switched off when done rises.
+  assign cal_en = ~done;
 
   // Drive polarity of each integrate cycle: + - - + + - - +
   function automatic logic reversed(input logic [1:0] cycle);

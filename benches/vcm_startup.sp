@@ -1,0 +1,139 @@
+* vcm_ref start-up with the bias block and the switched-capacitor load: vcm_settle_ns vr_settle_ns
+
+* include
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuits/bias.spice
+.include ../circuits/vcm_ref.spice
+.include ../circuits/sc_res.spice
+
+* options
+.options klu
+.option method=gear reltol=1e-4
+
+* parameters
+.param vdd=1.8
+.param tramp=100n
+.param tsc=500n
+.param tstop=800n
+.param voff=0
+.csparam tramp={tramp}
+.csparam tstop={tstop}
+
+* supplies and stimuli
+Vvdd vdd 0 PWL(0 0 {tramp} {vdd})
+Vvss vss 0 0
+* Every phase source follows vdd through its high level, so the PMOS switches
+* stay off during the ramp. The switches park like phase_gen (phi2 side on)
+* until tsc, then run at 100 MHz with 0.4 ns gaps and the bottom plates 0.2 ns late.
+Ephi1 phi1_s 0 VOL='v(vdd)*v(ck1)'
+Ephi2 phi2_s 0 VOL='v(vdd)*v(ck2)'
+Ebot1 bot1_s 0 VOL='v(vdd)*v(ck3)'
+Ebot2 bot2_s 0 VOL='v(vdd)*v(ck4)'
+Vck1 ck1 0 PULSE(1 0 {tsc+0.3n} 100p 100p 4.4n 10n)
+Vck2 ck2 0 PULSE(0 1 {tsc} 100p 100p 5.3n 10n)
+Vck3 ck3 0 PULSE(1 0 {tsc+0.5n} 100p 100p 4.4n 10n)
+Vck4 ck4 0 PULSE(0 1 {tsc+0.2n} 100p 100p 5.3n 10n)
+Rphi1 phi1_s phi1_b 50
+Rphi2 phi2_s phi2_b 50
+Rna bot1_s na_b 50
+Rpb bot1_s pb_b 50
+Rpa bot2_s pa_b 50
+Rnb bot2_s nb_b 50
+* replica drive not reversed
+Rrv rv vss 1k
+Rrvb rv_b vdd 1k
+* integrator virtual grounds, held at vcm plus its offset
+Ex vxs 0 VOL='v(vcm)+{voff}'
+Rxp vxs xp 200
+Rxn vxs xn 200
+
+* device under test
+Xbias ib_dac ib_vcm ib_cal vdd vss bias
+Xvcm vcm vrp vrn ib_vcm vdd vss vcm_ref
+
+* loads
+* tuning DAC and integrator mirror inputs on the other bias outputs
+XLdac ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=4 ad=2.32 as=2.9 pd=19 ps=23
+XLcal ib_cal ib_cal vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+Xsc vrp vrn vcm xp xn rinp rinn phi1_b phi2_b pa_b na_b pb_b nb_b rv rv_b vdd sc_res
+* replica input pair
+XGP0 vss rinp vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGN0 vss rinn vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* CMFB references of the eight cells and the integrator boost pairs
+XGC0 vss vcm vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGC1 vss vcm vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGC2 vss vcm vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGC3 vss vcm vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGC4 vss vcm vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGC5 vss vcm vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGC6 vss vcm vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGC7 vss vcm vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGC8 vss vcm vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGC9 vss vcm vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* decoupling placed on vcm at the filter
+XCL vcm vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+* vcm runs across the filter and the calibration loop
+Cwire_vcm vcm vss 0.5p
+Cwire_vrp vrp vss 0.2p
+Cwire_vrn vrn vss 0.2p
+
+* measures
+.save v(vdd) v(vcm) v(vrp) v(vrn)
+
+* control
+.control
+set num_threads=1
+tran 0.5n $&tstop
+* Both figures are read from a 10 ns running mean, one clock period, because the
+* plate packets move the taps by a few mV inside every cycle.
+linearize v(vcm) v(vrp) v(vrn)
+let t99 = 0.99 * $&tramp
+let vc = v(vcm)
+let vd = v(vrp) - v(vrn)
+let n = length(time)
+let step = time[1] - time[0]
+let win = floor(10n / step + 0.5)
+let vc_mean = vc * 0
+let vd_mean = vd * 0
+let sum_c = 0
+let sum_d = 0
+let k = 0
+while k < n
+  let sum_c = sum_c + vc[k]
+  let sum_d = sum_d + vd[k]
+  if k >= win
+    let sum_c = sum_c - vc[k - win]
+    let sum_d = sum_d - vd[k - win]
+  end
+  let vc_mean[k] = sum_c / win
+  let vd_mean[k] = sum_d / win
+  let k = k + 1
+end
+let vc_final = vc_mean[n - 1]
+let t_vc = 0
+let t_vd = 0
+let k = win
+while k < n
+  if abs(vc_mean[k] - vc_final) > 10m
+    let t_vc = time[k]
+  end
+  if abs(vd_mean[k] - 50m) > 1m
+    let t_vd = time[k]
+  end
+  let k = k + 1
+end
+* a band that is left in the last 50 ns counts as never settled
+let t_end = time[n - 1] - 50n
+echo "vcm_final_v = $&vc_final"
+let vd_final_mv = vd_mean[n - 1] * 1000
+echo "vr_final_mv = $&vd_final_mv"
+if t_vc < t_end
+  let vcm_settle_ns = (t_vc - t99) * 1e9
+  echo "vcm_settle_ns = $&vcm_settle_ns"
+end
+if t_vd < t_end
+  let vr_settle_ns = (t_vd - t99) * 1e9
+  echo "vr_settle_ns = $&vr_settle_ns"
+end
+.endc
+.end

@@ -13,7 +13,7 @@ NOWLIP is a fourth-order linear-phase gm-C low-pass filter on SKY130 for the ADC
  clk_ref ─► phase_gen (φ1, φ2, gap latches) ──────────────────────────────────┘
 ```
 
-The signal path is two identical biquads, each a two-integrator loop of four telescopic gm cells (nfet_01v8_lvt pairs) on cap_mim_m3_1. A 6-bit PMOS current-steering DAC sets every tail from 0.49 to 1.69 times nominal. After `rst_n` rises, the search in `rtl/tune_sar.sv` decides one bit every 12 reference cycles and raises `done` 75 cycles later, when the loop is powered down.
+The signal path is two identical biquads, each a two-integrator loop of four telescopic gm cells (nfet_01v8_lvt pairs) on cap_mim_m3_1. A 6-bit PMOS current-steering DAC sets every tail from 0.49 to 1.69 times nominal. The calibration loop is powered while `rst_n` is low. After `rst_n` rises, the search in `rtl/tune_sar.sv` decides one bit every 12 reference cycles and raises `done` 75 cycles later, when the loop is powered down.
 
 ## Results
 
@@ -51,7 +51,7 @@ SKY130 (`$PDK_ROOT/sky130A`) provides the device models, the standard cells at t
 | `inp`, `inn` | in | vdd | differential input, CM 1.05 V +-50 mV |
 | `outp`, `outn` | out | vdd | differential output, CM 1.05 V, load one gm-cell input pair and 30 +-10 fF a side |
 | `clk_ref` | in | vddd | 100 MHz reference clock |
-| `rst_n` | in | vddd | active-low reset, released at least 500 ns after the supplies settle |
+| `rst_n` | in | vddd | active-low reset, low for at least 500 ns on every reset (from the settled supplies at power-up) |
 | `done` | out | vddd | calibration finished, code held |
 | `code[5:0]` | out | vddd | calibrated DAC code |
 | `vdd` | supply | | analog, 1.7 to 1.9 V |
