@@ -68,12 +68,92 @@ Pins
 Characteristics
 ---------------
 
-CHARACTERISTICS_TABLE
+Figures from the sign-off run of commit ``ae0260b`` made by ``.ci/run`` on a
+clean clone, on the schematics with estimated wire loads. Typical is tt,
+1.8 V, 27 C; the extremes are ss, 1.7 V, -20 C with high passives and ff,
+1.9 V, 85 C with low passives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+   * - Calibrated -3 dB bandwidth
+     - 290.8
+     - 296.9
+     - 296.9
+     - MHz
+     - 282 to 318
+   * - Group-delay variation, 30 MHz to f-3dB
+     - 2.80
+     - 3.16
+     - 5.45
+     - %
+     - at most 10
+   * - HD3, 200 mVpp-diff output, 50 MHz
+     - -45.5
+     - -45.2
+     - -39.7
+     - dBc
+     - at most -35
+   * - Gain of a 50 MHz tone
+     - -1.20
+     - -0.15
+     - -0.05
+     - dB
+     - -1.5 to 0.5
+   * - Calibration time
+     - 75
+     - 75
+     - 75
+     - cycles
+     - at most 96
+   * - Output offset sigma (30 samples, tt)
+     -
+     - 6.5
+     -
+     - mV
+     - at most 8
+   * - Supply power after calibration
+     - 14.0
+     - 17.3
+     - 18.2
+     - mW
+     - at most 24 at tt
+   * - Calibrated code
+     - 8
+     - 25
+     - 48
+     -
+     - 0 to 63
+
+The calibrated code is 8 at ff, 25 at tt and 48 at ss, so the tuning range
+keeps 8 codes at the bottom and 15 at the top over the three corners. The
+crossings of the supply and temperature range with the other process and
+passive corners have not been run yet.
+
+Known limits of this revision
+-----------------------------
+
+- The output common mode of the filter does not recover from a large tail
+  step; at ss the calibration ends with it at 1.53 V while the tone still
+  passes.
+- The CMFB phase margin is 54.9 degrees at ff (60 required).
+- The gm cell's DC gain is 42.8 dB at code 63 at ff (46 wanted).
+- With mismatch, the calibration loop's residual gm error ranges from -6.8%
+  to 23.6% over 10 samples.
+
 
 Plots
 -----
 
-The plots below were made by ``scripts/plots.py`` from the run of the
-``whole`` bench named under each.
+The plots were made by ``scripts/plots.py`` from the ``whole`` bench at tt
+in the same sign-off run.
 
-PLOTS
+.. image:: plots/response_tt.png
+
+.. image:: plots/calibration_tt.png

@@ -25,7 +25,7 @@ First review
        filter's response, so the nominal output conductance is absorbed.
      - ``biquad`` bench (``a0_db`` at codes 0, nominal and 63, row
        ``cell_dc_gain`` of at least 46 dB); rows ``bandwidth`` and
-       ``group_delay``. Open: 43.8 dB at code 63.
+       ``group_delay``. Open: 42.8 dB at code 63 at ff.
    * - Chopping by swapping the integrator's inputs leaves the virtual-ground
        offset and the buffer's bias mismatch in full (4% and 17% of gm).
      - Calibration fails
@@ -78,8 +78,9 @@ First review
      - Row ``hd3`` at every corner; crossing runs (not yet run).
    * - The 50 mV drive compresses the replica's chord gm by 0.5 to 1.6%.
      - About 0.6% of bandwidth
-     - Kept. Cs is chosen to centre the mean, and the model is to carry the
-       rest.
+     - Kept. Cs is sized 6% above gm_rep/fclk, which centres the whole
+       filter's calibrated bandwidth over the three corners (290.8 to
+       296.9 MHz), and the model is to carry the rest.
      - Row ``bandwidth``; row ``model_agreement`` (model not built yet).
 
 Second review

@@ -170,6 +170,14 @@ Whole circuit
 Whole bench over 10 minutes
    The first whole transient used Sparse and a 50 ps step limit and had not
    finished after 20 minutes. KLU and a 0.5 ns limit bring it to about
-   12 minutes at tt. The calibration cycles still take about 270 time points
+   8 minutes a corner in CI and 15 minutes when many other simulations share
+   the machine. The calibration cycles still take about 270 time points
    each, because the phase generator's cells switch in chains after every
    clock edge.
+
+Dead filter in the AC run at ss
+   At ss the transient calibrated to code 48 with the tone passing, but the
+   AC run's operating point found the filter's latched common-mode state and
+   a flat response near zero. The AC deck now sets every signal node to
+   1.05 V as a nodeset. The latched state itself is the open common-mode
+   fault above.
