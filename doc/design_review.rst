@@ -121,7 +121,9 @@ Second review
        logic changes ``rev`` on the falling edge with the next cycle's value.
        The replica and the plates take ``rev`` only in the gap after the
        rising edge.
-     - ``calloop`` and ``whole`` (the search converges on transistors).
+     - ``calloop`` and ``whole`` (the search converges on transistors at
+       three corners); the timing diagram is in the calibration loop's
+       timing document.
 
 Review of the changed plan
 --------------------------

@@ -109,4 +109,4 @@ The analog top `circuits/nowlip.spice` takes the logic's outputs (`code0` to `co
 | Layout, DRC, LVS, extraction | not drawn yet |
 | Model | not built yet |
 
-Open rows and parts are listed in `signoff/pending`. The design review is kept in `doc/design_review.rst`, design failures in `doc/failures.rst` and the datasheet in `doc/datasheet.rst`.
+Open rows and parts are listed in `signoff/pending`. The datasheet is `doc/datasheet.rst`, the calibration loop's timing `doc/calibration.rst`, the design review `doc/design_review.rst` and the design failures `doc/failures.rst`.
