@@ -7,8 +7,9 @@ and charges on phi2 of the cycle before. Half B charges on phi1 and dumps on
 phi2 of the same cycle. phi1 is high while ``clk_ref`` is high and phi2 while
 it is low, each shortened by the non-overlap gap.
 
-The logic changes ``rev`` on the falling edge of ``clk_ref``, about 0.5 ns
-after it, with the polarity of the next cycle. Half A's polarity latch is
+The logic changes ``rev`` on the falling edge of ``clk_ref`` (about 0.5 ns
+after it in the ``whole`` bench, through the flop delay, the bridge and a kit
+buffer), with the polarity of the next cycle. Half A's polarity latch is
 open while phi2 is high, so it charges under the next cycle's polarity and
 holds it through its dump on phi1. The replica's drive, the commutation of
 Cint and half B take ``rev`` through a latch that opens only in the gap

@@ -37,7 +37,8 @@ First review
      - Calibration fails
      - Drive reversed every cycle, Cs in two antiphase halves, Cint of
        0.29 pF a plate to ground.
-     - ``calamp`` bench prints ``swing_v`` (0.16 V at a three-sigma offset);
+     - ``calamp`` bench prints ``swing_v`` (0.16 to 0.18 V at a three-sigma
+       offset over the three corners, sign-off run of commit ``144a78e``);
        ``calloop``.
    * - The replica's own CMFB senses nothing on the integrator's virtual
        ground and runs to a rail.
@@ -67,8 +68,9 @@ First review
        moves by half the difference of the node shares. C1 and C2 were
        ambiguous between per-side and floating values.
      - Row missed at ss
-     - C1 and C2 are per side. The measured shares are about 0.32 on node 1
-       and 0.06 on node 2, an estimated 1.5% of Q. No dummy gate capacitance
+     - C1 and C2 are per side. Cell capacitances from a hand run at tt give
+       shares of about 0.32 on node 1 and 0.06 on node 2, an estimated 1.5%
+       of Q. No dummy gate capacitance
        has been added yet.
      - ``biquad`` bench at ss and ff; row ``group_delay`` at every corner.
    * - The calibrated overdrive of 0.14 V at the cold, low-cap crossing gives
@@ -146,7 +148,8 @@ hand. No circuit was simulated in that review.
        the gap is about 150 ps at ff, so the commutation can land after half
        A starts to dump, a 1 to 2% gm error.
      - High
-     - Open. The measured gap is 0.43 ns at tt and 0.32 ns at ff. The
+     - Open. The phase_gen bench, run by hand, gave a gap of 0.43 ns at tt,
+       and an earlier version of the block 0.32 ns at ff. The
        latches need to open from the gated clock's edge or the gap after the
        rising edge must grow, and a ``phase_gen`` row must show the margin at
        ff and ss.
@@ -155,7 +158,8 @@ hand. No circuit was simulated in that review.
        replica sees the mean and Cs the peak, so the bandwidth comes out
        about 1.3% high.
      - High
-     - Open. ``vcm`` measures the droop at 1.16% at tt. Cs is sized against
+     - Open. The ``vcm`` bench, run by hand at tt before the ``vcm`` buffer
+       was added, gave a droop of 1.16%. Cs is sized against
        the whole filter's calibrated bandwidth, which takes the mean offset
        in. Its spread over the corners remains.
      - ``whole`` at three corners; listed in ``signoff/pending``.

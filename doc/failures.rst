@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each failure met while designing NOWLIP, with its cause and the fix. The newest
-are at the end of each block's list.
+are at the end of each block's list. Figures come from hand runs of the
+blocks' benches at tt unless a note names another run.
 
 Signal path
 -----------
@@ -181,3 +182,19 @@ Dead filter in the AC run at ss
    a flat response near zero. The AC deck now sets every signal node to
    1.05 V as a nodeset. The latched state itself is the open common-mode
    fault above.
+
+Phase margin of 427 degrees
+   The first read of the CMFB loop gain unwrapped its phase over the whole
+   sweep, and the slow integrating path winds the phase by a full turn below
+   the crossover. The phase at the crossing is now taken as a lag between 0
+   and 360 degrees, which gives 67 degrees, and a test covers such a loop.
+
+DAC currents summed into one column
+   ngspice read ``wrdata dac.txt -i(a) -i(b)`` as one expression, the
+   difference of the two currents. The bench now names each current as a
+   vector before writing it.
+
+Stale gap-latch values in reset
+   With the phases stopped the gap latches never opened, so they kept their
+   power-up values and the integrator was not held in reset before the first
+   bit. They are now held open while ``run`` is low.
