@@ -1,7 +1,6 @@
 # NOWLIP build, simulation and sign-off
 
 SHELL := /bin/bash
-PYTHON ?= python3
 CONFIG := signoff/nowlip.toml
 LIMITS := signoff/nowlip.limits.toml
 BUILD := build
@@ -9,12 +8,28 @@ CORNER ?= tt
 TEMP ?=
 VDD ?=
 
+# Python environment
+# Benches, tests and scripts run on the packages of requirements.txt in a virtual environment
+# of the project's own, which sign-off's commands reach through PATH.
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python3
+WITH_VENV := PATH="$(abspath $(VENV))/bin:$$PATH"
+TESTS ?= tests
+
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(LIMITS) | head -n 3)
 AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD) --at vddd=$(VDD))
 
-.PHONY: all cosim tables sim corner test signoff logic-bench reset-test layout model longruns clean
+.PHONY: all venv cosim tables sim corner test signoff logic-bench reset-test layout model longruns clean
 
-all: cosim
+all: venv cosim
+
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV) || { echo "make: python3 -m venv failed; install python3-venv" >&2; exit 1; }
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+venv: $(VENV)/installed
 
 # Logic in d_cosim
 # vlnggen names the library after its first Verilog file and works in the current folder.
@@ -26,12 +41,12 @@ $(BUILD)/cosim/tune_sar_cosim.so: rtl/tune_sar_cosim.v rtl/tune_sar.sv
 
 cosim: $(BUILD)/cosim/tune_sar_cosim.so
 
-tables:
+tables: venv
 	$(PYTHON) scripts/tables.py
 
 # Whole circuit at one corner
-sim: corner cosim
-	signoff sim $(CONFIG) whole --corner $(CORNER) $(AT)
+sim: corner venv cosim
+	$(WITH_VENV) signoff sim $(CONFIG) whole --corner $(CORNER) $(AT)
 
 corner:
 	@if ! grep -qx "$(CORNER)" <<< "$$(printf '%s\n' $(CORNERS))"; then \
@@ -54,11 +69,11 @@ $(BUILD)/reset/reset: rtl/tune_sar.sv tests/logic/tb_reset.sv
 reset-test: $(BUILD)/reset/reset
 	vvp -n $(BUILD)/reset/reset
 
-test:
-	$(PYTHON) -m pytest -q tests
+test: venv
+	$(PYTHON) -m pytest -q $(TESTS)
 
-signoff: cosim
-	signoff run $(CONFIG)
+signoff: venv cosim
+	$(WITH_VENV) signoff run $(CONFIG)
 
 layout model longruns:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 1
