@@ -19,7 +19,7 @@ TESTS ?= tests
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(LIMITS) | head -n 3)
 AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD) --at vddd=$(VDD))
 
-.PHONY: all venv cosim tables sim corner test signoff logic-bench reset-test layout model longruns clean
+.PHONY: all venv cosim tables sim corner crossings test signoff logic-bench reset-test layout model longruns clean
 
 all: venv cosim
 
@@ -47,6 +47,10 @@ tables: venv
 # Whole circuit at one corner
 sim: corner venv cosim
 	$(WITH_VENV) signoff sim $(CONFIG) whole --corner $(CORNER) $(AT)
+
+# The whole bench at the crossings of the specification's ranges, side by side, outside CI
+crossings: venv cosim
+	$(PYTHON) scripts/crossings.py
 
 corner:
 	@if ! grep -qx "$(CORNER)" <<< "$$(printf '%s\n' $(CORNERS))"; then \

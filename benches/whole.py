@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """whole: supply ramp, reset, calibration and a 50 MHz tone through NOWLIP, then AC at the found code.
 
-Prints f3db_mhz, gd_var_pct, cal_cycles, hd3_dbc, tone_gain_db, power_mw, code, swing_mvpp, run_s.
+With the argument recal it runs no tone, pulses rst_n low for 500 ns after done and calibrates again.
 """
 
 import os
@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from nowlip import measure  # noqa: E402
 from nowlip.measure import MeasureError  # noqa: E402
-from nowlip.spicedata import read_wrdata  # noqa: E402
+from nowlip.spicedata import read_operating_point, read_wrdata  # noqa: E402
 
 PARENTS = ["circuits/biquad.spice", "circuits/lpf.spice", "circuits/nowlip.spice"]
 COSIM = ROOT / "build/cosim/tune_sar_cosim.so"
@@ -29,14 +29,25 @@ CYCLE_BUDGET = 96
 TONE = 50e6
 TONE_PERIODS = 4
 SETTLE_AFTER_DONE = 60e-9
+SECOND_RESET_AT = RESET_AT + CYCLE_BUDGET * PERIOD + 40e-9
+SECOND_RESET_LOW = 500e-9
 SOURCE_OHMS = 100
 CLOCK_OHMS = 50
 LOAD_FARADS = 30e-15
 VCM = 1.05
+HELD_VOLTS = 0.020
 # 200 mVpp-diff at the output of a unity-gain filter
 TONE_PEAK_PER_SIDE = 0.05
 LOGIC_DELAY = 300e-12
 EDGE = 50e-12
+# signal nodes whose common mode is read, each as its two sides
+SIGNAL_NODES = {
+    "out": ("outp", "outn"),
+    "mid": ("xdut.xlpf.midp", "xdut.xlpf.midn"),
+    "bq1_n1": ("xdut.xlpf.xbq1.n1p", "xdut.xlpf.xbq1.n1n"),
+    "bq2_n1": ("xdut.xlpf.xbq2.n1p", "xdut.xlpf.xbq2.n1n"),
+}
+NODE_VECTORS = " ".join(f"v({side})" for pair in SIGNAL_NODES.values() for side in pair)
 LOGIC_OUTPUTS = ["strobe", "rev", "int_rst", "run", "cal_en", "done", "code5", "code4", "code3", "code2", "code1", "code0"]
 
 
@@ -57,8 +68,13 @@ def includes(env):
     return "\n".join(lines)
 
 
+def load_farads():
+    """The output load a side: 30 fF, or the crossings' cload parameter."""
+    return float(os.environ.get("SIGNOFF_CLOAD", LOAD_FARADS))
+
+
 def output_load(vdd):
-    """One gm cell's input pair (the next stage, on its own supply and bias) and 30 fF a side."""
+    """One gm cell's input pair (the next stage, on its own supply and bias) and the load capacitance a side."""
     return f"""vload vdd_load 0 {vdd}
 iload_tail vdd_load load_itail 100u
 xload_bias load_itail load_vbcn load_vbcp vdd_load vss lpf_bias
@@ -66,14 +82,25 @@ xload outp outn loadp loadn loadp loadn vcm_load load_vcmc load_itail load_vbcn 
 vload_vcm vcm_load 0 {VCM}
 cloadp loadp vss 0.75p
 cloadn loadn vss 0.75p
-cload_outp outp vss {LOAD_FARADS}
-cload_outn outn vss {LOAD_FARADS}"""
+cload_outp outp vss {load_farads()}
+cload_outn outn vss {load_farads()}"""
 
 
-def transient_deck(env, vdd, vddd, stop):
+def reset_wave(vddd, again):
+    """rst_n from the source: released once, or released, pulsed low for 500 ns after the first calibration and released again."""
+    points = [(0, 0), (RESET_AT, 0), (RESET_AT + EDGE, vddd)]
+    if again:
+        back = SECOND_RESET_AT + SECOND_RESET_LOW
+        points += [(SECOND_RESET_AT, vddd), (SECOND_RESET_AT + EDGE, 0), (back, 0), (back + EDGE, vddd)]
+    return " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
+
+
+def transient_deck(env, vdd, vddd, stop, again=False):
+    tone = 0 if again else TONE_PEAK_PER_SIDE
     bits = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
     analog = " ".join(LOGIC_OUTPUTS)
-    return f"""* whole: reset, calibration and a 50 MHz tone at {env['corner']}
+    title = "two calibrations with a reset pulse between them" if again else "reset, calibration and a 50 MHz tone"
+    return f"""* whole: {title} at {env['corner']}
 {includes(env)}
 
 * supplies
@@ -86,12 +113,12 @@ vground vss 0 0
 * reference clock and reset
 vclock clock_source 0 pulse(0 {vddd} {RAMP + 5e-9} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
 rclock clock_source clk_ref {CLOCK_OHMS}
-vreset reset_source 0 pwl(0 0 {RESET_AT} 0 {RESET_AT + EDGE} {vddd})
+vreset reset_source 0 pwl({reset_wave(vddd, again)})
 rreset reset_source rst_n {CLOCK_OHMS}
 
 * input tone
-vinp inp_source 0 dc {VCM} sin({VCM} {TONE_PEAK_PER_SIDE} {TONE} 0 0 0)
-vinn inn_source 0 dc {VCM} sin({VCM} {-TONE_PEAK_PER_SIDE} {TONE} 0 0 0)
+vinp inp_source 0 dc {VCM} sin({VCM} {tone} {TONE} 0 0 0)
+vinn inn_source 0 dc {VCM} sin({VCM} {-tone} {TONE} 0 0 0)
 rinp inp_source inp {SOURCE_OHMS}
 rinn inn_source inn {SOURCE_OHMS}
 
@@ -109,12 +136,14 @@ alogic_out [{bits}] [{analog}] logic_out
 
 .save v(clk_ref) v(rst_n) v(done) v(cmp) v(inp_source) v(inn_source) v(outp) v(outn) i(vsupply) i(vsupplyd)
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+.save {NODE_VECTORS}
 .options method=gear reltol=1e-3 klu
 .control
 set num_threads=1
 tran 0.5n {stop} 0 0.5n
 rusage time
 wrdata transient.txt v(clk_ref) v(rst_n) v(done) v(cmp) v(inp_source) v(inn_source) v(outp) v(outn) i(vsupply) i(vsupplyd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+wrdata nodes.txt {NODE_VECTORS}
 .endc
 .end
 """
@@ -140,14 +169,11 @@ rinn inn_source inn {SOURCE_OHMS}
 xdut inp inn outp outn clk_ref code0 code1 code2 code3 code4 code5 cal_en run int_rst rev strobe cmp vdd vddd vss nowlip
 {output_load(vdd)}
 
-* The filter's common mode has a second, latched state, so the operating point starts from
-* the intended one on every signal node.
-.nodeset v(outp)={VCM} v(outn)={VCM} v(xdut.xlpf.midp)={VCM} v(xdut.xlpf.midn)={VCM}
-.nodeset v(xdut.xlpf.xbq1.n1p)={VCM} v(xdut.xlpf.xbq1.n1n)={VCM} v(xdut.xlpf.xbq2.n1p)={VCM} v(xdut.xlpf.xbq2.n1n)={VCM}
-
-.save v(outp) v(outn)
+.save {NODE_VECTORS}
 .control
 set num_threads=1
+op
+wrdata operating_point.txt {NODE_VECTORS}
 ac dec 100 1meg 3g
 wrdata response.txt v(outp)-v(outn)
 .endc
@@ -166,14 +192,46 @@ def simulate(folder, name, deck):
         sys.exit(f"whole: ngspice failed in {name}; see {log}")
 
 
+def code_at(time_axis, bits, at, half):
+    return sum(int(np.interp(at, time_axis, bit) > half) << index for index, bit in enumerate(bits))
+
+
+def recalibration(folder, env, vdd, vddd):
+    """Two calibrations with a 500 ns rst_n pulse between them: both cycle counts and codes."""
+    released_again = SECOND_RESET_AT + SECOND_RESET_LOW + EDGE
+    stop = released_again + CYCLE_BUDGET * PERIOD + 20e-9
+    simulate(folder, "recal", transient_deck(env, vdd, vddd, stop, again=True))
+    time_axis, columns = read_wrdata(folder / "transient.txt", 16)
+    clock, reset, done, bits = columns[0], columns[1], columns[2], columns[10:]
+
+    half = vddd / 2
+    first_cycles = measure.calibration_cycles(time_axis, reset, done, clock, half)
+    first_code = code_at(time_axis, bits, SECOND_RESET_AT, half)
+    if np.interp(released_again - 10e-9, time_axis, done) > half:
+        raise MeasureError("done is still high at the end of the second reset pulse")
+    second_cycles = measure.calibration_cycles(time_axis, reset, done, clock, half, after=SECOND_RESET_AT + EDGE)
+    second_code = code_at(time_axis, bits, time_axis[-1], half)
+    print(f"cal_cycles_first = {first_cycles}")
+    print(f"cal_cycles_second = {second_cycles}")
+    print(f"code_first = {first_code}")
+    print(f"code_second = {second_code}")
+    print(f"recal_code_change = {abs(second_code - first_code)}")
+
+
 def main():
     started = time.monotonic()
+    if sys.argv[1:] not in ([], ["recal"]):
+        sys.exit("usage: whole.py [recal]")
     env = environment()
     folder = Path(env["dir"])
     vdd = float(env["vdd"])
     vddd = logic_supply(vdd)
     if not COSIM.is_file():
         sys.exit(f"whole: {COSIM.relative_to(ROOT)} is missing; run make cosim")
+    if sys.argv[1:] == ["recal"]:
+        recalibration(folder, env, vdd, vddd)
+        print(f"run_s = {time.monotonic() - started:.1f}")
+        return
 
     stop = RESET_AT + CYCLE_BUDGET * PERIOD + SETTLE_AFTER_DONE + TONE_PERIODS / TONE
     simulate(folder, "transient", transient_deck(env, vdd, vddd, stop))
@@ -185,7 +243,7 @@ def main():
     window_stop = time_axis[-1]
     if window_stop - TONE_PERIODS / TONE < finished + 20e-9:
         raise MeasureError("the run ends before the tone window clears the end of calibration")
-    code = sum(int(np.interp(window_stop, time_axis, bit) > half) << index for index, bit in enumerate(bits))
+    code = code_at(time_axis, bits, window_stop, half)
     source = inp - inn
     output = outp - outn
     hd3 = measure.hd3_dbc(time_axis, output, TONE, TONE_PERIODS)
@@ -194,10 +252,23 @@ def main():
     swing = 1e3 * (output[window].max() - output[window].min())
     power = measure.power_mw(time_axis, [(-supply, vdd), (-supplyd, vddd)], window_stop - TONE_PERIODS / TONE, window_stop)
 
+    # common mode of every signal node over the tone window
+    window_start = window_stop - TONE_PERIODS / TONE
+    node_time, node_waves = read_wrdata(folder / "nodes.txt", 2 * len(SIGNAL_NODES))
+    sides = dict(zip((side for pair in SIGNAL_NODES.values() for side in pair), node_waves))
+    cm_errors = {name: measure.common_mode_error(node_time, sides[plus], sides[minus], VCM, window_start, window_stop)
+                 for name, (plus, minus) in SIGNAL_NODES.items()}
+
     simulate(folder, "ac", ac_deck(env, vdd, vddd, code))
     frequency, (response,) = read_wrdata(folder / "response.txt", 1, complex_values=True)
     bandwidth = measure.f3db(frequency, response)
     variation = measure.group_delay_variation(frequency, response)
+
+    # The AC run counts only if its operating point is the state that the transient holds.
+    operating_point = read_operating_point(folder / "operating_point.txt", len(sides))
+    held = {side: measure.window_mean(node_time, wave, window_start, window_stop) for side, wave in sides.items()}
+    op_offsets = {side: abs(value - held[side]) for side, value in zip(sides, operating_point)}
+    worst_side = max(op_offsets, key=op_offsets.get)
 
     print(f"cal_cycles = {cycles}")
     print(f"code = {code}")
@@ -207,7 +278,14 @@ def main():
     print(f"tone_gain_db = {gain:.4f}")
     print(f"swing_mvpp = {swing:.2f}")
     print(f"power_mw = {power:.4f}")
+    for name, error in cm_errors.items():
+        print(f"cm_error_{name}_mv = {1e3 * error:.3f}")
+    print(f"cm_error_mv = {1e3 * max(cm_errors.values()):.3f}")
+    print(f"op_offset_mv = {1e3 * op_offsets[worst_side]:.3f}")
     print(f"run_s = {time.monotonic() - started:.1f}")
+    if op_offsets[worst_side] > HELD_VOLTS:
+        raise MeasureError(f"the AC run's operating point has {worst_side} {1e3 * op_offsets[worst_side]:.1f} mV from the state "
+                           f"that the transient holds, so its response is not the calibrated filter's")
 
 
 if __name__ == "__main__":

@@ -221,13 +221,14 @@ def crossing(time, value, level, rising=True, after=None):
     return float(found[0])
 
 
-def calibration_cycles(time, reset, done, clock, level):
+def calibration_cycles(time, reset, done, clock, level, after=None):
     """Reference cycles from the rise of reset to the rise of done, counted by the clock's rising edges.
 
     A cycle is counted for each rising clock edge after reset rises, up to and including the edge
-    that raises done, which is the last edge at or before done crosses its threshold.
+    that raises done, which is the last edge at or before done crosses its threshold. With 'after',
+    the first release of reset at or after that time counts.
     """
-    released = crossing(time, reset, level)
+    released = crossing(time, reset, level, after=after)
     finished = crossing(time, done, level, after=released)
     edges = crossings(time, clock, level)
     counted = np.count_nonzero((edges > released) & (edges <= finished))
@@ -280,6 +281,20 @@ def dac_figures(currents):
         "inl_lsb": float(np.max(np.abs((currents - line) / lsb))),
         "monotonic": int(np.all(np.diff(currents) * np.sign(lsb) > 0)),
     }
+
+
+def common_mode_error(time, plus, minus, reference, start, stop):
+    """Largest distance of (plus + minus)/2 from reference over the window, in volts, from the simulator's own points."""
+    time, plus, minus = _arrays(time, plus, minus)
+    inside = (time >= start) & (time <= stop)
+    if not time[0] <= start < stop <= time[-1] or np.count_nonzero(inside) < 3:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s holds too few points of the run")
+    return float(np.max(np.abs((plus[inside] + minus[inside]) / 2 - reference)))
+
+
+def window_mean(time, value, start, stop, points=2000):
+    """Mean of a waveform over a window, on an even grid so that uneven time steps don't weigh it."""
+    return float(np.mean(_uniform(time, value, start, stop, points)))
 
 
 def worst(values, bound, above=True):

@@ -29,3 +29,19 @@ def read_wrdata(path, count, complex_values=False):
     if complex_values:
         return scale, [data[:, step * index + 1] + 1j * data[:, step * index + 2] for index in range(count)]
     return scale, [data[:, step * index + 1] for index in range(count)]
+
+
+def read_operating_point(path, count):
+    """The count values of a wrdata file written after an op, which holds one row of scale and value pairs."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name} was not written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path.name} is not a table of numbers: {error}") from None
+    if data.shape != (1, 2 * count):
+        raise MeasureError(f"{path.name} holds {data.shape[0]} rows of {data.shape[1]} columns, not one row of {2 * count}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path.name} holds values that are not finite")
+    return data[0, 1::2]

@@ -177,6 +177,16 @@ def test_calibration_cycles_counts_clock_edges():
     assert measure.calibration_cycles(time, reset, done, clock, 0.9) == 75
 
 
+def test_second_calibration_counts_from_the_second_release():
+    time = np.arange(0, 2100e-9, 5e-12)
+    clock = clock_wave(time)
+    # released at 7.3 ns, done after 75 edges, reset again from 900 to 1403.3 ns, done 60 edges later
+    reset = np.where((time > 7.3e-9) & ((time < 900e-9) | (time > 1403.3e-9)), 1.8, 0.0)
+    done = np.where(((time > 750.4e-9) & (time < 901e-9)) | (time > 2000.4e-9), 1.8, 0.0)
+    assert measure.calibration_cycles(time, reset, done, clock, 0.9) == 75
+    assert measure.calibration_cycles(time, reset, done, clock, 0.9, after=1000e-9) == 60
+
+
 def test_calibration_without_done_fails():
     time = np.arange(0, 300e-9, 5e-12)
     with pytest.raises(MeasureError):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from nowlip.measure import MeasureError
-from nowlip.spicedata import read_wrdata
+from nowlip.spicedata import read_operating_point, read_wrdata
 
 
 def write(path, rows):
@@ -45,3 +45,18 @@ def test_text_in_table_fails(tmp_path):
 def test_scales_that_disagree_fail(tmp_path):
     with pytest.raises(MeasureError):
         read_wrdata(write(tmp_path / "e.txt", [[1, 5, 1, 6], [2, 5, 3, 6]]), 2)
+
+
+def test_operating_point_values_in_order(tmp_path):
+    path = write(tmp_path / "op.txt", [[1.8, 1.05, 1.8, 1.062, 1.8, 0.5]])
+    assert np.allclose(read_operating_point(path, 3), [1.05, 1.062, 0.5])
+
+
+def test_operating_point_of_two_rows_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_operating_point(write(tmp_path / "op.txt", [[1, 2], [1, 3]]), 1)
+
+
+def test_operating_point_with_a_missing_value_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_operating_point(write(tmp_path / "op.txt", [[1, 2, 1]]), 2)
