@@ -2,6 +2,8 @@
 * include
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../circuits/bias.spice
+.include ../circuits/tune_dac.spice
 .include ../circuits/gm_replica.spice
 .include ../circuits/lpf.spice
 .include ../circuits/sc_res.spice
@@ -14,9 +16,10 @@
 
 * parameters
 * vos is a 3-sigma input offset of the one-eighth replica
-.param vdd=1.8 code=32 vos=5.9m vac=1 iac=0
-.param irep_r={(0.49+1.2*(code-0.5)/63)*100u}
-.param iload={0.625*(0.49+1.2*code/63)*100u}
+.param code=32 vos=5.9m vac=1 iac=0
+.param b0={floor(code) - 2*floor(code/2)} b1={floor(code/2) - 2*floor(code/4)}
+.param b2={floor(code/4) - 2*floor(code/8)} b3={floor(code/8) - 2*floor(code/16)}
+.param b4={floor(code/16) - 2*floor(code/32)} b5={floor(code/32) - 2*floor(code/64)}
 
 * supplies and stimuli
 Vdd vdd 0 {vdd}
@@ -30,14 +33,29 @@ Crp vrp 0 20p
 Vrn vrn0 0 1.025
 Rrn vrn0 vrn 50
 Crn vrn 0 20p
-Iirep vdd irep {irep_r}
-* cascode gate line of the main cells at the same code
-Iitail vdd itail {(0.49+1.2*code/63)*100u}
-Xcascodes itail vbcn vbcp vdd 0 lpf_bias
-Iib ib_cal 0 20u
-* copy of the main cells' CMFB voltage, a load-sized diode at one-eighth current
-XMD vcmc vcmc vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-Ivc vcmc 0 {iload}
+
+* bias, DAC and the main cells' cascode gate line
+Xbias ib_dac ib_vcm ib_cal vdd 0 bias
+Vlv vdd ib_vcm 0.9
+Xdac d0 d1 d2 d3 d4 d5 ib_dac itail irep vdd 0 tune_dac
+Xcascodes itail vbn vcm vbcn vbcp vbp vdd 0 lpf_bias
+Cwire_itail itail 0 60f
+Cwire_irep irep 0 20f
+
+* code bits
+Vc0 lc0 0 {vdd*b0}
+Vc1 lc1 0 {vdd*b1}
+Vc2 lc2 0 {vdd*b2}
+Vc3 lc3 0 {vdd*b3}
+Vc4 lc4 0 {vdd*b4}
+Vc5 lc5 0 {vdd*b5}
+Xbc0 lc0 0 0 vddd vddd d0 sky130_fd_sc_hd__buf_2
+Xbc1 lc1 0 0 vddd vddd d1 sky130_fd_sc_hd__buf_2
+Xbc2 lc2 0 0 vddd vddd d2 sky130_fd_sc_hd__buf_2
+Xbc3 lc3 0 0 vddd vddd d3 sky130_fd_sc_hd__buf_2
+Xbc4 lc4 0 0 vddd vddd d4 sky130_fd_sc_hd__buf_2
+Xbc5 lc5 0 0 vddd vddd d5 sky130_fd_sc_hd__buf_2
+
 * logic, one bit: 2 settle, 8 integrate (+ - - + + - - +), strobe, decide
 * As from the logic, the controls change on the falling edge with the next cycle's values.
 Vclk lclk 0 pulse(0 {vdd} 0 50p 50p 4.95n 10n)
@@ -54,7 +72,7 @@ Xb7 lone 0 0 vddd vddd cal_en sky130_fd_sc_hd__buf_2
 
 * device under test
 Vos rinp rinp_os {vos}
-Xrep rinp_os rinn xp xn irep vcmc vbcn cal_en vdd 0 gm_replica
+Xrep rinp_os rinn xp xn irep vcm cal_en vdd 0 gm_replica
 Xsc vrp vrn vcm xp xn rinp rinn phi1_b phi2_b pa_b na_b pb_b nb_b rv rv_b vdd sc_res
 Xint xp xn sp sn outp outn vcm ib_cal st st_b cr cr_b ys ys_b cal_en vdd 0 cal_integrator
 Xpg clk_ref run rev rev int_rst strobe cal_en phi1_b phi2_b pa_b na_b pb_b nb_b rv rv_b st st_b cr cr_b ys ys_b cmp_clk vddd 0 phase_gen

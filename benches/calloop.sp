@@ -2,6 +2,8 @@ Calibration loop on transistors: 6-bit search result code and residual gm error 
 * include
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../circuits/bias.spice
+.include ../circuits/tune_dac.spice
 .include ../circuits/gm_replica.spice
 .include ../circuits/lpf.spice
 .include ../circuits/sc_res.spice
@@ -13,11 +15,13 @@ Calibration loop on transistors: 6-bit search result code and residual gm error 
 .option method=gear
 
 * parameters
-* leg=0 runs the replica at its own DAC current (code - 0.5), leg=1 at the
-* main-leg current of the same code; vrd=0 centres the taps for the gm measure
-.param vdd=1.8 code=32 leg=0 vrd=50m
-.param irep_r={(0.49+1.2*(code-0.5+0.5*leg)/63)*100u}
-.param iload={0.625*(0.49+1.2*code/63)*100u}
+* leg=1 swaps the DAC's legs, so the replica runs at the main leg's current of
+* the same code; vrd=0 centres the taps for the gm measure
+.param code=32 leg=0 vrd=50m
+.param b0={floor(code) - 2*floor(code/2)} b1={floor(code/2) - 2*floor(code/4)}
+.param b2={floor(code/4) - 2*floor(code/8)} b3={floor(code/8) - 2*floor(code/16)}
+.param b4={floor(code/16) - 2*floor(code/32)} b5={floor(code/32) - 2*floor(code/64)}
+.param rmain={leg > 0.5 ? 1e9 : 0.01} rswap={leg > 0.5 ? 0.01 : 1e9}
 
 * supplies and stimuli
 Vdd vdd 0 {vdd}
@@ -31,14 +35,33 @@ Crp vrp 0 20p
 Vrn vrn0 0 {1.05-vrd/2} ac -0.5
 Rrn vrn0 vrn 50
 Crn vrn 0 20p
-Iirep vdd irep {irep_r}
-* cascode gate line of the main cells at the same code
-Iitail vdd itail {(0.49+1.2*code/63)*100u}
-Xcascodes itail vbcn vbcp vdd 0 lpf_bias
-Iib ib_cal 0 20u
-* copy of the main cells' CMFB voltage, a load-sized diode at one-eighth current
-XMD vcmc vcmc vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-Ivc vcmc 0 {iload}
+
+* bias, DAC and the main cells' cascode gate line
+Xbias ib_dac ib_vcm ib_cal vdd 0 bias
+Vlv vdd ib_vcm 0.9
+Xdac d0 d1 d2 d3 d4 d5 ib_dac itail_dac irep_dac vdd 0 tune_dac
+Rmain itail_dac itail {rmain}
+Rrep irep_dac irep {rmain}
+Rswap_main itail_dac irep {rswap}
+Rswap_rep irep_dac itail {rswap}
+Xcascodes itail vbn vcm vbcn vbcp vbp vdd 0 lpf_bias
+Cwire_itail itail 0 60f
+Cwire_irep irep 0 20f
+
+* code bits, held for the whole run
+Vc0 lc0 0 {vdd*b0}
+Vc1 lc1 0 {vdd*b1}
+Vc2 lc2 0 {vdd*b2}
+Vc3 lc3 0 {vdd*b3}
+Vc4 lc4 0 {vdd*b4}
+Vc5 lc5 0 {vdd*b5}
+Xbc0 lc0 0 0 vddd vddd d0 sky130_fd_sc_hd__buf_2
+Xbc1 lc1 0 0 vddd vddd d1 sky130_fd_sc_hd__buf_2
+Xbc2 lc2 0 0 vddd vddd d2 sky130_fd_sc_hd__buf_2
+Xbc3 lc3 0 0 vddd vddd d3 sky130_fd_sc_hd__buf_2
+Xbc4 lc4 0 0 vddd vddd d4 sky130_fd_sc_hd__buf_2
+Xbc5 lc5 0 0 vddd vddd d5 sky130_fd_sc_hd__buf_2
+
 * logic, one bit: 2 settle, 8 integrate (+ - - + + - - +), strobe, decide
 * As from the logic, the controls change on the falling edge with the next cycle's values.
 Vclk lclk 0 pulse(0 {vdd} 0 50p 50p 4.95n 10n)
@@ -54,13 +77,13 @@ Xb6 lone 0 0 vddd vddd run sky130_fd_sc_hd__buf_2
 Xb7 lone 0 0 vddd vddd cal_en sky130_fd_sc_hd__buf_2
 * four copies of the sc_res capacitor for Cs
 Vcs cs 0 dc 0 ac 1
-XCS1 cs 0 sky130_fd_pr__cap_mim_m3_1 W=25.75 L=25.75 MF=1
-XCS2 cs 0 sky130_fd_pr__cap_mim_m3_1 W=25.75 L=25.75 MF=1
-XCS3 cs 0 sky130_fd_pr__cap_mim_m3_1 W=25.75 L=25.75 MF=1
-XCS4 cs 0 sky130_fd_pr__cap_mim_m3_1 W=25.75 L=25.75 MF=1
+XCS1 cs 0 sky130_fd_pr__cap_mim_m3_1 W=30.39 L=30.39 MF=1
+XCS2 cs 0 sky130_fd_pr__cap_mim_m3_1 W=30.39 L=30.39 MF=1
+XCS3 cs 0 sky130_fd_pr__cap_mim_m3_1 W=30.39 L=30.39 MF=1
+XCS4 cs 0 sky130_fd_pr__cap_mim_m3_1 W=30.39 L=30.39 MF=1
 
 * device under test
-Xrep rinp rinn mp mn irep vcmc vbcn cal_en vdd 0 gm_replica
+Xrep rinp rinn mp mn irep vcm cal_en vdd 0 gm_replica
 Vmp mp xp 0
 Vmn mn xn 0
 Xsc vrp vrn vcm xp xn rinp rinn phi1_b phi2_b pa_b na_b pb_b nb_b rv rv_b vdd sc_res
@@ -72,10 +95,14 @@ Cwire_xp xp 0 20f
 Cwire_xn xn 0 20f
 
 * measures
-.save v(cmp) i(Vmp) i(Vmn) v(rinp) v(rinn) i(Vcs)
+.save v(cmp) i(Vmp) i(Vmn) v(rinp) v(rinn) v(vrp) v(vrn) i(Vcs)
 
 .control
 set num_threads=1
+
+* The loop is meant to settle at Cs*fclk/account, by the account of Cs in the
+* calibration loop's documentation.
+let account = 1.0097
 
 * successive approximation, one transient a bit
 let code = 0
@@ -99,23 +126,72 @@ while bit >= 1
   let bit = floor(bit/2)
 end
 
-* small-signal gm of the same replica at the main-leg current, taps centred
+* tap voltage over two + and two - cycles at the found code
+* The plates sample the taps at the end of each charge phase, where the
+* replica sees their mean.
 alterparam code = $&code
-alterparam leg = 1
+reset
+tran 20p 81n
+let vtap = v(vrp) - v(vrn)
+let vtap_avg = 0
+let vtap_a = 0
+let vtap_b = 0
+meas tran vtap_avg avg vtap from=50n to=80n
+meas tran vtap_a find vtap at=69.4n
+meas tran vtap_b find vtap at=79.4n
+set measured = 1
+if vtap_avg = 0 | vtap_a = 0 | vtap_b = 0
+  set measured = 0
+end
+let vtap = abs(vtap_avg)
+let vend = (abs(vtap_a) + abs(vtap_b))/2
+* scalars are kept in variables, because every analysis starts a new plot
+set vtap = "$&vtap"
+set vend = "$&vend"
+
+* chord gm of the replica at the 50 mV drive against the centred taps
+* The polarity latches settle either way in an operating point, so the drive
+* is measured rather than assumed.
+reset
+op
+let ichord = i(Vmp) - i(Vmn)
+let vchord = v(rinp) - v(rinn)
+set ichord = "$&ichord"
+set vchord = "$&vchord"
 alterparam vrd = 0
+reset
+op
+let chord = ($ichord - i(Vmp) + i(Vmn))/($vchord - v(rinp) + v(rinn))
+set chord = "$&chord"
+
+* small-signal gm at the replica's own leg, taps centred
+reset
+ac lin 1 1e6 1e6
+let gmown = abs(i(Vmp)-i(Vmn))/abs(v(rinp)-v(rinn))
+set gmown = "$&gmown"
+
+* small-signal gm of the same replica at the main-leg current
+alterparam leg = 1
 reset
 ac lin 1 1e6 1e6
 let gmrep = abs(i(Vmp)-i(Vmn))/abs(v(rinp)-v(rinn))
 let cs_f = 1e8*imag(i(Vcs))/(2*pi*1e6)
 let gsc = abs(cs_f)
-if valid > 0
+if valid > 0 & $measured > 0
   echo "code = $&code"
-  let gm_error_pct = 100*(gsc-gmrep)/gsc
+  let gtarget = gsc/account
+  let gm_error_pct = 100*(gtarget-gmrep)/gtarget
   let gm_rep_ms = 1e3*gmrep
   let gsc_ms = 1e3*gsc
+  let chord_pct = 100*($chord/$gmown - 1)
+  let tap_droop_pct = 100*($vend/$vtap - 1)
+  let half_lsb_pct = 100*(gmrep/$gmown - 1)
   echo "gm_error_pct = $&gm_error_pct"
   echo "gm_rep_ms = $&gm_rep_ms"
   echo "cs_fclk_ms = $&gsc_ms"
+  echo "chord_pct = $&chord_pct"
+  echo "tap_droop_pct = $&tap_droop_pct"
+  echo "half_lsb_pct = $&half_lsb_pct"
 end
 .endc
 .end

@@ -1,8 +1,12 @@
-* cm_startup: lpf output common mode through start-up and tail steps (cm_error_mv at the end of start-up and of each tail step, swing_mvpp)
+* cm_startup: common mode of every filter node through start-up, code steps and an input common-mode step (cm_error_mv by post.py cm_startup)
 
 * include
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/gm_cell.spice
+.include ../circuits/cm_amp.spice
+.include ../circuits/bias.spice
+.include ../circuits/tune_dac.spice
+.include ../circuits/vcm_ref.spice
 .include ../circuits/biquad.spice
 .include ../circuits/lpf.spice
 
@@ -11,60 +15,67 @@
 .option gmin=1e-15
 
 * parameters
-.param vdd=1.8 itail=100u itail_max=169u itail_min=49u
-.param tramp=100n tstart=300n tstep=150n
-.param t1={tstart+200n} t2={t1+tstep} t3={t2+tstep} t4={t3+tstep}
+* The supply ramps in 100 ns. Code 27 (nominal) is held to 3.1 us, code 63 to 6.1 us,
+* code 0 to 9.1 us, then code 27 again; the input common mode steps up 50 mV at 10.1 us.
+* post.py cm_startup reads its windows from these times.
+.param tramp=100n tedge=100p
+.param t1=3.1u t2=6.1u t3=9.1u tstep=10.1u tstop=10.4u
 
-* supplies and stimuli
-* vdd and vcm come up together in 100 ns, the tail current follows over 300 ns.
-* The tail steps take 10 ns, about as long as the DAC takes to settle.
-Vdd vdd 0 pwl(0 0 {tramp} {vdd})
-Vcm vcm 0 pwl(0 0 {tramp} 1.05)
-Vdac vdac 0 {vdd}
-Iitail vdac itail pwl(0 0 {tstart} {itail} {t1} {itail} {t1+10n} {itail_max}
-+ {t2} {itail_max} {t2+10n} {itail_min} {t3} {itail_min} {t3+10n} {itail})
-Vsrcp srcp 0 sin(1.05 50m 50meg)
-Vsrcn srcn 0 sin(1.05 -50m 50meg)
+* supplies, the filter on its own source for its power
+Vvdd vdd 0 pwl(0 0 {tramp} {vdd})
+Vvdd_lpf vdd_lpf 0 pwl(0 0 {tramp} {vdd})
+
+* code bits through the logic's output resistance: 27, 63, 0, 27
+Vc0 c0 0 pwl(0 0 {tramp} {vdd} {t2} {vdd} {t2+tedge} 0 {t3} 0 {t3+tedge} {vdd})
+Vc1 c1 0 pwl(0 0 {tramp} {vdd} {t2} {vdd} {t2+tedge} 0 {t3} 0 {t3+tedge} {vdd})
+Vc2 c2 0 pwl(0 0 {t1} 0 {t1+tedge} {vdd} {t2} {vdd} {t2+tedge} 0)
+Vc3 c3 0 pwl(0 0 {tramp} {vdd} {t2} {vdd} {t2+tedge} 0 {t3} 0 {t3+tedge} {vdd})
+Vc4 c4 0 pwl(0 0 {tramp} {vdd} {t2} {vdd} {t2+tedge} 0 {t3} 0 {t3+tedge} {vdd})
+Vc5 c5 0 pwl(0 0 {t1} 0 {t1+tedge} {vdd} {t2} {vdd} {t2+tedge} 0)
+Rd0 c0 d0 500
+Rd1 c1 d1 500
+Rd2 c2 d2 500
+Rd3 c3 d3 500
+Rd4 c4 d4 500
+Rd5 c5 d5 500
+
+* references and tuning
+Xbias ib_dac ib_vcm ib_cal vdd 0 bias
+Xvcm vcm vrp vrn ib_vcm vdd 0 vcm_ref
+Xdac d0 d1 d2 d3 d4 d5 ib_dac itail irep vdd 0 tune_dac
+Cwire_itail itail 0 60f
+XMrep irep irep 0 0 sky130_fd_pr__nfet_01v8_lvt L=1.5 W=48 nf=12 ad=6.96 as=8.12 pd=3.48 ps=12.06
+Rcal vdd ib_cal 10k
+
+* source, 50 MHz and 200 mVpp differential on 1.05 V, 100 ohm a side
+Vcmin cmin 0 pwl(0 0 {tramp} 1.05 {tstep} 1.05 {tstep+1n} 1.1)
+Vsigp srcp cmin sin(0 50m 50meg)
+Vsign srcn cmin sin(0 -50m 50meg)
 Rsrcp srcp inp 100
 Rsrcn srcn inn 100
 
 * device under test
-XDUT inp inn outp outn itail vcm vcmc vbcn vdd 0 lpf
+XDUT inp inn outp outn itail vcm vbcn vdd_lpf 0 lpf
 
-* load, one gm cell with its own bias and 30 fF a side
-Vddload vddload 0 {vdd}
-Iitailload vddload itailload {itail}
-XBIASLOAD itailload vbcnload vbcpload vddload 0 lpf_bias
-XLOAD outp outn loadp loadn loadp loadn vcm vcmcload itailload vbcnload vbcpload vddload 0 gm_cell
-Cloadp loadp 0 0.75p
-Cloadn loadn 0 0.75p
+* load, one gm-cell input pair on its own node loop and 30 fF a side
+Vddload vddload 0 pwl(0 0 {tramp} {vdd})
+Iload vddload itailload pwl(0 0 {tramp} 167u)
+XBIASLOAD itailload vbnload vcm vbcnload vbcpload vbpload vddload 0 lpf_bias
+XLOAD outp outn loadp loadn vcmcload vbnload vbcnload vbcpload vbpload vddload 0 gm_cell
+XCMLOAD loadp loadn vcm vcmcload vbnload vddload 0 cm_amp
+XCLP loadp 0 sky130_fd_pr__cap_mim_m3_1 W=37.0 L=37.0 MF=1
+XCLN loadn 0 sky130_fd_pr__cap_mim_m3_1 W=37.0 L=37.0 MF=1
 Coutp outp 0 30f
 Coutn outn 0 30f
 
-.save v(outp) v(outn)
+.save v(xdut.xbq1.n1p) v(xdut.xbq1.n1n) v(xdut.midp) v(xdut.midn) v(xdut.xbq2.n1p) v(xdut.xbq2.n1n)
+.save v(outp) v(outn) v(vcm) v(vdd_lpf) i(vvdd_lpf)
 
-* measures and control
-* The waveforms are resampled at 0.1 ns, so index 5000 is 500 ns. Each
-* common-mode error is the mean over the last 20 ns (one tone period) of its
-* step, at 500, 650, 800 and 950 ns, and the swing is taken over 910 to 950 ns.
+* control
 .control
 set num_threads=1
-tran 0.1n 950n 0 0.5n
-linearize v(outp) v(outn)
-let cm = (v(outp) + v(outn))/2
-let diff = v(outp) - v(outn)
-
-if length(cm) > 9500
-  let error = (mean(cm[4800,5000]) - 1.05)*1e3
-  echo "cm_error_mv = $&error"
-  let error = (mean(cm[6300,6500]) - 1.05)*1e3
-  echo "cm_error_mv = $&error"
-  let error = (mean(cm[7800,8000]) - 1.05)*1e3
-  echo "cm_error_mv = $&error"
-  let error = (mean(cm[9300,9500]) - 1.05)*1e3
-  echo "cm_error_mv = $&error"
-  let swing = (vecmax(diff[9100,9500]) - vecmin(diff[9100,9500]))*1e3
-  echo "swing_mvpp = $&swing"
-end
+tran 0.2n 10.4u 0 0.5n
+let supply = -i(vvdd_lpf)
+wrdata cm_startup.txt v(xdut.xbq1.n1p) v(xdut.xbq1.n1n) v(xdut.midp) v(xdut.midn) v(xdut.xbq2.n1p) v(xdut.xbq2.n1n) v(outp) v(outn) v(vcm) v(vdd_lpf) supply
 .endc
 .end

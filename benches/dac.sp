@@ -8,9 +8,6 @@
 * options
 .option gmin=1e-15
 
-* parameters
-.param vdd=1.8
-
 * supplies and stimuli
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0
@@ -36,8 +33,8 @@ Xdac d0 d1 d2 d3 d4 d5 ib_dac ntail nrep vdd vss tune_dac
 * mirror loads, the filter's tail diode and the replica's
 Vmt ntail dt 0
 Vmr nrep dr 0
-XMLt dt dt vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=11 nf=2 ad=1.6 as=3.19 pd=0.58 ps=12.2
-XMLr dr dr vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10.8 nf=2 ad=1.57 as=3.13 pd=12.88 ps=25.76
+XMLt dt dt vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=48 nf=12 ad=6.96 as=8.12 pd=51.5 ps=60.1
+XMLr dr dr vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=48 nf=12 ad=6.96 as=8.12 pd=51.5 ps=60.1
 
 * the other bias outputs into PMOS diodes at their usual level
 Vlv vdd ib_vcm 0.9

@@ -71,7 +71,167 @@ def startup(folder):
     print(f"settle_ns = {max(settle.values()) * 1e9:.2f}")
 
 
-FIGURES = {"loopgain": loopgain, "biquad": biquad, "dac": dac, "startup": startup}
+def cmloops(folder):
+    """cm_nodeN_codeC_voltage.txt and _current.txt hold the Tian probe runs of each node's common-mode loop."""
+    for code in ("0", "63"):
+        for node in ("1", "2"):
+            stem = f"cm_node{node}_code{code}"
+            frequency, (voltage_current, voltage_node) = read_wrdata(folder / f"{stem}_voltage.txt", 2, complex_values=True)
+            again, (current_current, current_node) = read_wrdata(folder / f"{stem}_current.txt", 2, complex_values=True)
+            if not np.allclose(frequency, again):
+                raise MeasureError(f"the two probe runs of {stem} have different sweeps")
+            loop = measure.tian_loop_gain(voltage_current, voltage_node, current_current, current_node)
+            margin, crossing = measure.phase_margin(frequency, loop)
+            print(f"pm_deg = {margin:.3f}")
+            print(f"pm_deg_node{node}_code{code} = {margin:.3f}")
+            print(f"ugf_mhz_node{node}_code{code} = {crossing / 1e6:.4f}")
+
+
+# Windows of cm_startup.sp: the last 100 ns of each held code, and one tone period from
+# 150 ns after the input common-mode step at 10.1 us.
+CM_WINDOWS = (("nominal", 3.0e-6, 3.1e-6), ("code63", 6.0e-6, 6.1e-6), ("code0", 9.0e-6, 9.1e-6),
+              ("step", 10.25e-6, 10.27e-6))
+CM_NODES = ("node1_first", "midpoint", "node1_second", "output")
+
+
+def cm_startup(folder):
+    """cm_startup.txt holds both sides of the four filter nodes, vcm, the filter's supply and its current."""
+    time, columns = read_wrdata(folder / "cm_startup.txt", 11)
+    for window, start, stop in CM_WINDOWS:
+        vcm = measure.window_mean(time, columns[8], start, stop)
+        print(f"vcm_error_mv_{window} = {1e3 * (vcm - 1.05):.3f}")
+        for index, node in enumerate(CM_NODES):
+            error = measure.common_mode_error_mv(time, columns[2 * index], columns[2 * index + 1], start, stop)
+            print(f"cm_error_mv = {error:.3f}")
+            print(f"cm_error_mv_{node}_{window} = {error:.3f}")
+            print(f"cm_tracking_mv_{node}_{window} = {error - 1e3 * (vcm - 1.05):.3f}")
+    _, start, stop = CM_WINDOWS[0]
+    print(f"lpf_power_mw = {1e3 * measure.window_mean(time, columns[9] * columns[10], start, stop):.4f}")
+
+
+def tracking(folder):
+    """tracking.txt holds the eight main cells' gm, the replica's gm, the mean main tail, the replica's tail and its DAC leg, against the code."""
+    codes, columns = read_wrdata(folder / "tracking.txt", 12)
+    if not np.array_equal(np.round(codes), np.arange(64)):
+        raise MeasureError("tracking.txt does not hold codes 0 to 63 in order")
+    main_gm, replica_gm = columns[:8], columns[8]
+    main_tail, replica_tail, replica_leg = columns[9:]
+
+    # the replica leg is half an LSB low by design
+    designed = (51.5 + 2 * codes) / (50.5 + 2 * codes)
+    exponent = measure.gm_exponent(replica_leg, replica_gm)
+    mean, cell = measure.tracking_pct(main_gm, replica_gm, designed**exponent)
+    current, _ = measure.tracking_pct([main_tail], replica_tail, designed)
+    print(f"tracking_pct = {measure.largest_deviation(mean):.4f}")
+    print(f"tracking_cell_pct = {measure.largest_deviation(cell):.4f}")
+    print(f"tracking_nominal_pct = {mean[27]:.4f}")
+    print(f"tracking_current_pct = {measure.largest_deviation(current):.4f}")
+    print(f"gm_exponent_nominal = {exponent[27]:.4f}")
+    print(f"main_gm_nominal_ms = {np.mean([gm[27] for gm in main_gm]) * 1e3:.4f}")
+    print(f"main_tail_nominal_ma = {main_tail[27] * 1e3:.4f}")
+
+
+VCM_LOOPS = ("core", "ladder", "vrp", "vrn", "vcm")
+VCM_LOADS = ("parked", "running")
+
+
+def vcm_loops(folder):
+    """voltage_LOOP_LOAD.txt and current_LOOP_LOAD.txt hold each vcm_ref loop's two probe runs, per tap load."""
+    for loop in VCM_LOOPS:
+        margins = {}
+        for load in VCM_LOADS:
+            frequency, (voltage_current, voltage_node) = read_wrdata(folder / f"voltage_{loop}_{load}.txt", 2, complex_values=True)
+            again, (current_current, current_node) = read_wrdata(folder / f"current_{loop}_{load}.txt", 2, complex_values=True)
+            if not np.allclose(frequency, again):
+                raise MeasureError(f"the two probe runs of {loop} ({load}) have different sweeps")
+            loop_gain = measure.tian_loop_gain(voltage_current, voltage_node, current_current, current_node)
+            margins[load] = measure.phase_margin(frequency, loop_gain)
+        worst = min(margins, key=lambda load: margins[load][0])
+        print(f"pm_deg_{loop} = {margins[worst][0]:.3f}")
+        print(f"ugf_mhz_{loop} = {margins[worst][1] / 1e6:.4f}")
+
+
+VCM_TARGET = 1.05
+TAP_TARGET = 0.05
+PACKET_WINDOW = 10e-9
+
+
+def vcm(folder):
+    """vcm.txt holds vcm, both taps, the two top-plate gates and the block's supply current."""
+    time, (common, positive, negative, phi1_gate, phi2_gate, current) = read_wrdata(folder / "vcm.txt", 6)
+    supply = max(phi1_gate.max(), phi2_gate.max())
+    opened = np.concatenate([measure.crossings(time, gate, supply / 2) for gate in (phi1_gate, phi2_gate)])
+    start, stop = 2.5e-6, 3.0e-6
+    steps = (3.3e-6, 3.4e-6), (3.8e-6, 3.9e-6)
+    level = measure.average(time, common, start, stop)
+    sampled, mean, droop = measure.tap_droop(time, positive - negative, np.sort(opened), start, stop)
+    loaded = [measure.average(time, common, *window) for window in steps]
+    print(f"vcm_v = {level:.5f}")
+    print(f"vcm_error_mv = {1e3 * (level - VCM_TARGET):.3f}")
+    print(f"vr_mv = {1e3 * mean:.4f}")
+    print(f"vr_peak_mv = {1e3 * sampled:.4f}")
+    print(f"droop_pct = {droop:.4f}")
+    print(f"vcm_load_mv = {1e3 * max(abs(value - level) for value in loaded):.3f}")
+    print(f"ivdd_ua = {1e6 * measure.average(time, current, start, stop):.2f}")
+
+
+def vcm_startup(folder):
+    """vcm_startup.txt holds the supply, vcm, both taps and the phi1 top-plate gate, which first falls when the loop starts."""
+    time, (supply, common, positive, negative, phi1_gate) = read_wrdata(folder / "vcm_startup.txt", 5)
+    ramped = measure.crossing(time, supply, 0.99 * supply[-1])
+    started = measure.crossing(time, phi1_gate, supply[-1] / 2, rising=False, after=ramped)
+    grid, common_mean = measure.running_mean(time, common, PACKET_WINDOW)
+    _, tap_mean = measure.running_mean(time, positive - negative, PACKET_WINDOW)
+    final = common_mean[-1]
+    before = np.interp(started, grid, common_mean)
+    after = grid >= started
+    print(f"vcm_final_v = {final:.5f}")
+    print(f"vcm_start_error_mv = {1e3 * (before - final):.3f}")
+    print(f"vcm_run_mv = {1e3 * np.max(np.abs(common_mean[after] - before)):.3f}")
+    try:
+        settle = measure.settling_band(grid, common_mean, final, 10e-3, ramped, started)
+    except MeasureError as error:
+        print(f"post.py vcm_startup: vcm_settle_ns not measured: {error}", file=sys.stderr)
+    else:
+        print(f"vcm_settle_ns = {1e9 * settle:.2f}")
+    print(f"vr_final_mv = {1e3 * tap_mean[-1]:.4f}")
+    try:
+        tap_settle = measure.settling_band(grid, tap_mean, TAP_TARGET, 0.02 * TAP_TARGET, ramped)
+    except MeasureError as error:
+        # The other figures stand, and the missing vr_settle_ns fails its row.
+        print(f"post.py vcm_startup: vr_settle_ns not measured: {error}", file=sys.stderr)
+    else:
+        print(f"vr_settle_ns = {1e9 * tap_settle:.2f}")
+
+
+def phase_gen(folder):
+    """phase_gen.txt holds clk_ref, both top-plate gates, half A's bottom-plate gates, its polarity ra and the gap-latched controls."""
+    time, (clock, phi1_gate, phi2_gate, pa_gate, na_gate, polarity, *controls) = read_wrdata(folder / "phase_gen.txt", 12)
+    level = clock.max() / 2
+    settled = 10e-9
+    gap = min(measure.gaps(time, phi1_gate, phi2_gate, level, settled).min(), measure.gaps(time, phi2_gate, phi1_gate, level, settled).min())
+    bottoms = np.sort(np.concatenate([measure.crossings(time, bottom, level, rising=True) for bottom in (pa_gate, na_gate)]))
+    tops = np.sort(np.concatenate([measure.crossings(time, gate, level, rising=True) for gate in (phi1_gate, phi2_gate)]))
+    lag = measure.lags(tops[tops > settled], bottoms, 1e-9).min()
+    rising = measure.crossings(time, clock, level, rising=True)
+    falling = measure.crossings(time, clock, level, rising=False)
+    latch = measure.switching_margins(time, rising[rising > settled], controls, [phi1_gate], level, 3e-9)
+    opened = measure.crossings(time, phi2_gate, level, rising=True)
+    moved = np.sort(np.concatenate([measure.crossings(time, wave, level, rising) for wave in controls for rising in (True, False)]))
+    early = measure.lags(opened[opened > settled], moved, 1.5e-9)
+    half_a = measure.switching_margins(time, falling[falling > settled / 2], [polarity], [pa_gate, na_gate], level, 3e-9)
+    print(f"nonoverlap_ps = {gap * 1e12:.2f}")
+    print(f"bottom_lag_ps = {lag * 1e12:.2f}")
+    print(f"latch_margin_ps = {latch.min() * 1e12:.2f}")
+    print(f"latch_after_phi2_ps = {early.min() * 1e12:.2f}")
+    print(f"half_a_margin_ps = {half_a.min() * 1e12:.2f}")
+    commute, store = controls[2], controls[4]
+    both = (commute > level) & (store > level)
+    print(f"commutation_overlap_ps = {np.sum(np.diff(time)[both[:-1] & both[1:]]) * 1e12:.2f}")
+
+
+FIGURES = {"loopgain": loopgain, "cmloops": cmloops, "cm_startup": cm_startup, "biquad": biquad, "dac": dac, "startup": startup,
+           "tracking": tracking, "vcm_loops": vcm_loops, "vcm": vcm, "vcm_startup": vcm_startup, "phase_gen": phase_gen}
 
 
 def main():

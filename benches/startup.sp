@@ -10,7 +10,6 @@
 .option method=gear
 
 * parameters
-.param vdd=1.8
 .param tfast=10n
 .param tslow=10u
 .csparam vhi={vdd}

@@ -8,13 +8,13 @@ StrongARM comparator: input offset offset_mv
 .option method=gear reltol=1e-4
 
 * parameters
-.param vdd=1.8 vicm=0.55
+.param vicm=0.55
 
 * supplies and stimuli
 Vdd vdd 0 {vdd}
-Vddd vddd 0 {vdd}
-Ven en 0 {vdd}
-Vclk clk0 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+Vddd vddd 0 {vddd}
+Ven en 0 {vddd}
+Vclk clk0 0 pulse(0 {vddd} 5n 50p 50p 4.95n 10n)
 Rclk clk0 clk 100
 * differential ramp from -15 mV to +15 mV over 1.5 us, one decision every 10 ns
 Vip ip0 0 pwl(0 {vicm-0.0075} 1.5u {vicm+0.0075})

@@ -1,4 +1,4 @@
-* vcm_ref under its switched-capacitor load and a stepped vcm current: vcm_v vr_mv vcm_load_mv ivdd_ua
+* vcm: vcm_ref under its switched-capacitor load and a stepped vcm current (vcm_v, vcm_error_mv, vr_mv, vr_peak_mv, droop_pct, vcm_load_mv, ivdd_ua by post.py vcm)
 
 * include
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -11,11 +11,10 @@
 .option method=gear reltol=1e-4
 
 * parameters
-.param vdd=1.8
 .param tramp=10n
 .param tsc=200n
 .param iload=20u
-.param tstop=1.6u
+.param tstop=4u
 .param voff=0
 .csparam tstop={tstop}
 
@@ -49,8 +48,9 @@ Ex vxs 0 VOL='v(vcm)+{voff}'
 Rxp vxs xp 200
 Rxn vxs xn 200
 
-* vcm sources iload from 0.8 us and sinks it from 1.2 us
-Iload vcm 0 PWL(0 0 800n 0 801n {iload} 1200n {iload} 1201n {-iload})
+* vcm sources iload from 3.0 us and sinks it from 3.4 us
+* The taps take about 2 us to settle at ss, so the figures are read from 2.5 us on.
+Iload vcm 0 PWL(0 0 3000n 0 3001n {iload} 3400n {iload} 3401n {-iload})
 
 * device under test
 Xbias ib_dac ib_vcm ib_cal vdd vss bias
@@ -83,29 +83,13 @@ Cwire_vrp vrp vss 0.2p
 Cwire_vrn vrn vss 0.2p
 
 * measures
-.save v(vcm) v(vrp) v(vrn) i(Vvref)
+.save v(vcm) v(vrp) v(vrn) v(phi1_b) v(phi2_b) i(Vvref)
 
 * control
 .control
 set num_threads=1
 tran 0.5n $&tstop
-let vd = v(vrp) - v(vrn)
-meas tran vcm0 avg v(vcm) from=700n to=800n
-meas tran vd0 avg vd from=700n to=800n
-meas tran vcmp avg v(vcm) from=1100n to=1200n
-meas tran vcmn avg v(vcm) from=1500n to=1600n
-meas tran iref avg i(Vvref) from=700n to=800n
-if vcm0 > 0 and vd0 > 0 and vcmp > 0 and vcmn > 0
-  let vcm_v = vcm0
-  let vr_mv = vd0 * 1000
-  let err_source = abs(vcmp - vcm0)
-  let err_sink = abs(vcmn - vcm0)
-  let vcm_load_mv = 1000 * max(err_source, err_sink)
-  let ivdd_ua = -iref * 1e6
-  echo "vcm_v = $&vcm_v"
-  echo "vr_mv = $&vr_mv"
-  echo "vcm_load_mv = $&vcm_load_mv"
-  echo "ivdd_ua = $&ivdd_ua"
-end
+let ivref = -i(Vvref)
+wrdata vcm.txt v(vcm) v(vrp) v(vrn) v(phi1_b) v(phi2_b) ivref
 .endc
 .end

@@ -1,4 +1,4 @@
-* vcm_ref start-up with the bias block and the switched-capacitor load: vcm_settle_ns vr_settle_ns
+* vcm_startup: vcm_ref start-up with the bias block and the switched-capacitor load (vcm_start_error_mv, vcm_settle_ns, vcm_run_mv, vr_settle_ns by post.py vcm_startup)
 
 * include
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -11,12 +11,11 @@
 .option method=gear reltol=1e-4
 
 * parameters
-.param vdd=1.8
 .param tramp=100n
-.param tsc=500n
-.param tstop=800n
+* the loop starts 500 ns after the supply ramp, as rst_n allows at the earliest
+.param tsc={tramp+500e-9}
+.param tstop=3u
 .param voff=0
-.csparam tramp={tramp}
 .csparam tstop={tstop}
 
 * supplies and stimuli
@@ -78,62 +77,12 @@ Cwire_vrp vrp vss 0.2p
 Cwire_vrn vrn vss 0.2p
 
 * measures
-.save v(vdd) v(vcm) v(vrp) v(vrn)
+.save v(vdd) v(vcm) v(vrp) v(vrn) v(phi1_b)
 
 * control
 .control
 set num_threads=1
 tran 0.5n $&tstop
-* Both figures are read from a 10 ns running mean, one clock period, because the
-* plate packets move the taps by a few mV inside every cycle.
-linearize v(vcm) v(vrp) v(vrn)
-let t99 = 0.99 * $&tramp
-let vc = v(vcm)
-let vd = v(vrp) - v(vrn)
-let n = length(time)
-let step = time[1] - time[0]
-let win = floor(10n / step + 0.5)
-let vc_mean = vc * 0
-let vd_mean = vd * 0
-let sum_c = 0
-let sum_d = 0
-let k = 0
-while k < n
-  let sum_c = sum_c + vc[k]
-  let sum_d = sum_d + vd[k]
-  if k >= win
-    let sum_c = sum_c - vc[k - win]
-    let sum_d = sum_d - vd[k - win]
-  end
-  let vc_mean[k] = sum_c / win
-  let vd_mean[k] = sum_d / win
-  let k = k + 1
-end
-let vc_final = vc_mean[n - 1]
-let t_vc = 0
-let t_vd = 0
-let k = win
-while k < n
-  if abs(vc_mean[k] - vc_final) > 10m
-    let t_vc = time[k]
-  end
-  if abs(vd_mean[k] - 50m) > 1m
-    let t_vd = time[k]
-  end
-  let k = k + 1
-end
-* a band that is left in the last 50 ns counts as never settled
-let t_end = time[n - 1] - 50n
-echo "vcm_final_v = $&vc_final"
-let vd_final_mv = vd_mean[n - 1] * 1000
-echo "vr_final_mv = $&vd_final_mv"
-if t_vc < t_end
-  let vcm_settle_ns = (t_vc - t99) * 1e9
-  echo "vcm_settle_ns = $&vcm_settle_ns"
-end
-if t_vd < t_end
-  let vr_settle_ns = (t_vd - t99) * 1e9
-  echo "vr_settle_ns = $&vr_settle_ns"
-end
+wrdata vcm_startup.txt v(vdd) v(vcm) v(vrp) v(vrn) v(phi1_b)
 .endc
 .end

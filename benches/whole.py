@@ -28,7 +28,8 @@ RESET_AT = RAMP + 500e-9 + 3.3e-9
 CYCLE_BUDGET = 96
 TONE = 50e6
 TONE_PERIODS = 4
-SETTLE_AFTER_DONE = 60e-9
+# The filter's tail line settles through a 0.6 us RC after the search's last code step.
+SETTLE_AFTER_DONE = 1e-6
 SECOND_RESET_AT = RESET_AT + CYCLE_BUDGET * PERIOD + 40e-9
 SECOND_RESET_LOW = 500e-9
 SOURCE_OHMS = 100
@@ -74,14 +75,15 @@ def load_farads():
 
 
 def output_load(vdd):
-    """One gm cell's input pair (the next stage, on its own supply and bias) and the load capacitance a side."""
+    """One gm cell's input pair (the next stage, on its own supply, bias and node loop) and the load capacitance a side."""
     return f"""vload vdd_load 0 {vdd}
-iload_tail vdd_load load_itail 100u
-xload_bias load_itail load_vbcn load_vbcp vdd_load vss lpf_bias
-xload outp outn loadp loadn loadp loadn vcm_load load_vcmc load_itail load_vbcn load_vbcp vdd_load vss gm_cell
+iload_tail vdd_load load_itail 167u
+xload_bias load_itail load_vbn vcm_load load_vbcn load_vbcp load_vbp vdd_load vss lpf_bias
+xload outp outn loadp loadn load_vcmc load_vbn load_vbcn load_vbcp load_vbp vdd_load vss gm_cell
+xload_cm loadp loadn vcm_load load_vcmc load_vbn vdd_load vss cm_amp
 vload_vcm vcm_load 0 {VCM}
-cloadp loadp vss 0.75p
-cloadn loadn vss 0.75p
+xload_cp loadp vss sky130_fd_pr__cap_mim_m3_1 W=37 L=37 MF=1
+xload_cn loadn vss sky130_fd_pr__cap_mim_m3_1 W=37 L=37 MF=1
 cload_outp outp vss {load_farads()}
 cload_outn outn vss {load_farads()}"""
 

@@ -28,6 +28,9 @@ XMO_dac1 ib_dac vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=2 ad=1.16 as=
 XMO_dac2 ib_dac vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XMO_dac3 ib_dac vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XMO_dac4 ib_dac vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XMO_dac5 ib_dac vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XMO_dac6 ib_dac vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XMO_dac7 ib_dac vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XMO_cal1 ib_cal vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XMO_cal2 ib_cal vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XMO_cal3 ib_cal vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32

@@ -1,27 +1,37 @@
 * biquad: two-integrator gm-C loop, output on node 2
 
-.subckt biquad inp inn outp outn vcm vcmc vbn vbcn vbcp vdd vss
+.subckt biquad inp inn outp outn vcm vbn vbcn vbcp vbp vdd vss
 
 * input, damping, feedback and integrator cells
-XGIN inp inn n1p n1n n1p n1n vcm vcmc_in vbn vbcn vbcp vdd vss gm_cell
-XGDAMP n1p n1n n1n n1p n1n n1p vcm vcmc_damp vbn vbcn vbcp vdd vss gm_cell
-XGFB outp outn n1n n1p n1n n1p vcm vcmc_fb vbn vbcn vbcp vdd vss gm_cell
-XGINT n1p n1n outp outn outp outn vcm vcmc vbn vbcn vbcp vdd vss gm_cell
+XGIN inp inn n1p n1n vcmc1 vbn vbcn vbcp vbp vdd vss gm_cell
+XGDAMP n1p n1n n1n n1p vcmc1 vbn vbcn vbcp vbp vdd vss gm_cell
+XGFB outp outn n1n n1p vcmc1 vbn vbcn vbcp vbp vdd vss gm_cell
+XGINT n1p n1n outp outn vcmc2 vbn vbcn vbcp vbp vdd vss gm_cell
+
+* common-mode loops, one a node
+XCM1 n1p n1n vcm vcmc1 vbn vdd vss cm_amp
+XCM2 outp outn vcm vcmc2 vbn vdd vss cm_amp
+
+* node capacitors
+* From one cell at tt and the nominal code: Gm 5.86 mS with 91 mrad of excess phase at
+* 532 MHz, 8.1 uS of output conductance, 129 fF at each output, 197 fF at each input and
+* 27 fF at each sense input of a cm_amp. Node 1 then holds three outputs, two inputs, a
+* sense pair and 10 fF of wire (0.817 pF a side), node 2 one output, the feedback cell's
+* and the next stage's inputs, a sense pair and wire (0.559 pF). f0 = 532 MHz and
+* Q = 0.577 with that Gm, conductance and delay need 1.071 pF and 3.358 pF in total. The
+* node voltages of the biquad itself show 11 fF and 39 fF more than those sums, so the MIMs
+* are 0.244 pF and 2.760 pF a side.
 
 * node 1
-* Both MIM values were fitted in simulation of the whole filter for 300 MHz and
-* flat group delay at the nominal tail. The fit absorbs the cell parasitics
-* (three outputs and two input pairs on node 1), output conductance and excess
-* phase.
-XC1P n1p vss sky130_fd_pr__cap_mim_m3_1 W=14.8 L=14.8 MF=1
-XC1N n1n vss sky130_fd_pr__cap_mim_m3_1 W=14.8 L=14.8 MF=1
+XC1P n1p vss sky130_fd_pr__cap_mim_m3_1 W=10.89 L=10.89 MF=1
+XC1N n1n vss sky130_fd_pr__cap_mim_m3_1 W=10.89 L=10.89 MF=1
 * estimated wire, node 1
 Cwire_n1p n1p vss 10f
 Cwire_n1n n1n vss 10f
 
 * node 2
-XC2P outp vss sky130_fd_pr__cap_mim_m3_1 W=32.45 L=32.45 MF=1
-XC2N outn vss sky130_fd_pr__cap_mim_m3_1 W=32.45 L=32.45 MF=1
+XC2P outp vss sky130_fd_pr__cap_mim_m3_1 W=37.0 L=37.0 MF=1
+XC2N outn vss sky130_fd_pr__cap_mim_m3_1 W=37.0 L=37.0 MF=1
 * estimated wire, node 2
 Cwire_n2p outp vss 10f
 Cwire_n2n outn vss 10f

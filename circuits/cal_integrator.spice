@@ -10,9 +10,10 @@ XPDN vbn enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=
 XPDC vcf enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bias, 20 uA from ib_cal; PMOS unit W=4 L=1 is 10 uA, NMOS unit W=2 L=1 is 10 uA
+* The NMOS reference is W=4 L=2 to match the long output sinks.
 XMB0 ib ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 XMB1 vbn ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB2 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB2 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB3 vry ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * about 0.5 V for the common mode of Cint
 XRY vry vss vss sky130_fd_pr__res_high_po_0p35 L=50
@@ -49,10 +50,13 @@ XMFN vdd on gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 p
 XMSN gn vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=24 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
 
 * output sinks, 140 uA fixed and 60 uA from the common-mode loop
-XMYP yp vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=28 nf=2 ad=4.06 as=8.12 pd=28.6 ps=57.2
-XMYN yn vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=28 nf=2 ad=4.06 as=8.12 pd=28.6 ps=57.2
-XMQP yp vcf vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=12 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-XMQN yn vcf vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=12 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+* The sinks are long for matching. Their mismatch is a differential current
+* that the commutation cancels only in part, and at 1 um it was the largest
+* share of the integrator's in the calibration error.
+XMYP yp vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=56 nf=4 ad=8.12 as=12.2 pd=58.3 ps=87.4
+XMYN yn vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=56 nf=4 ad=8.12 as=12.2 pd=58.3 ps=87.4
+XMQP yp vcf vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=24 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
+XMQN yn vcf vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=24 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
 
 * common-mode loop, one PMOS pair a side against vry
 XMCT1 sa ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -61,14 +65,15 @@ XMCA vss yp sa vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 p
 XMCB vcf vry sa vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCC vss yn sc vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCD vcf vry sc vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCF vcf vcf vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCF vcf vcf vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Cint, one grounded plate cap a side, 0.29 pF plus the comparator gates
+* Cint, one grounded plate cap a side, 0.40 pF plus the comparator gates
+* It grew with Cs (5.37 to 7.46 pF), so a packet steps a plate by as much as before.
 * A grounded pair holds the plates' common mode against the 60 fC kicks
 * that the sc_res top-plate switches send through X at each phase edge,
 * and it moves with the plates at a swap, so it adds nothing to the leak.
-XCIP outp vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
-XCIN outn vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
+XCIP outp vss sky130_fd_pr__cap_mim_m3_1 W=14.2 L=14.2 MF=1
+XCIN outn vss sky130_fd_pr__cap_mim_m3_1 W=14.2 L=14.2 MF=1
 
 * commutation, small switches to keep the parasitic on yp/yn low
 XSS1n yp st outp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,35 +1,54 @@
 * gm_replica: one-eighth copy of gm_cell for the calibration loop
 
-.subckt gm_replica inp inn outp outn irep vcmc vbcn en vdd vss
+.subckt gm_replica inp inn outp outn irep vcm en vdd vss
 
 * enable inverter
 XIEp enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIEn enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* mirror diode, irep sets the tail (1:1.25)
-XMDT irep irep vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10.8 nf=2 ad=1.57 as=3.13 pd=11.4 ps=22.8
-XMOFF irep enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail mirror, input pair and the loads' tail copy
+XCORE inp inn dn dp irep gl enb vss gm_replica_core
 
-* tail, one eighth of the main tail
-XMT tail irep vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=15 nf=3 ad=2.9 as=2.9 pd=21.2 ps=21.2
+* NMOS cascodes
+XMC1 outn vbcr dn vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC2 outp vbcr dp vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* input pair, one eighth of the main pair
-XMP1 dn inp tail vss sky130_fd_pr__nfet_01v8_lvt L=0.4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP2 dp inn tail vss sky130_fd_pr__nfet_01v8_lvt L=0.4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascode bias of its own, built as in lpf_bias
+* The main cells' line follows the filter's slowly filtered tail line and is still
+* starting when the search runs, so the replica makes its own from irep. A copy of the
+* pair on vcm puts rt at the tail's voltage, and a diode at several times the
+* cascodes' density sets the gate a fixed step above it.
+XRP vdd vcm rt rt sky130_fd_pr__nfet_01v8_lvt L=0.4 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XRS rt irep vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24 nf=6 ad=3.48 as=4.64 pd=1.74 ps=10.32
+XCD vbcr vbcr rt vss sky130_fd_pr__nfet_01v8_lvt L=0.8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCL vbcr gl vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 
-* NMOS cascodes on the main cells' gate line
-* The cascodes run at the main cells' current density, so the pair drains sit where the
-* main pairs' drains sit.
-XMC1 outn vbcn dn vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC2 outp vbcn dp vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* PMOS loads on a copy of vcmc
-* The PMOS cascodes are left out because the integrator holds outp and outn
-* at vcm, and the loads only set the common-mode current.
-XSG1 vcmc en gl vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSG2 vcmc enb gl vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* load bias, the tail copy into a PMOS diode
+* The loads carry the tail current by feed-forward from irep, so they follow
+* every code step. The integrator holds outp and outn at its virtual ground and
+* its own CMFB takes the few microamps of residue.
+XMLD gl gl vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=32 nf=8 ad=4.64 as=5.8 pd=37.2 ps=46.3
 XSGU gl en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XML1 outn gl vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-XML2 outp gl vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+
+* PMOS loads, half the diode each
+* No PMOS cascodes, because the outputs sit on the integrator's virtual ground.
+XML1 outn gl vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=16 nf=4 ad=2.32 as=2.9 pd=18.6 ps=23.2
+XML2 outp gl vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=16 nf=4 ad=2.32 as=2.9 pd=18.6 ps=23.2
 
 .ends gm_replica
+
+* tail mirror, 12-finger diode to 9-finger tail, and the input pair
+* The mirror finger is the main tails' 4 um by 1.5 um, so both chains match by
+* area and share their systematic errors. XMF is a second tail for the load bias.
+.subckt gm_replica_core inp inn dn dp irep gl enb vss
+XMDT irep irep vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=48 nf=12 ad=6.96 as=8.12 pd=51.5 ps=60.1
+XMOFF irep enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT tail irep vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=36 nf=9 ad=5.22 as=6.38 pd=38.6 ps=47.2
+XMF gl irep vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=36 nf=9 ad=5.22 as=6.38 pd=38.6 ps=47.2
+
+* input pair, one eighth of the main pair, body on the tail as in the main cells
+* Two 4.5 um fingers against the main pair's eighteen of 4 um, because a whole
+* eighth of eighteen fingers does not exist.
+XMP1 dn inp tail tail sky130_fd_pr__nfet_01v8_lvt L=0.4 W=9 nf=2 ad=1.31 as=2.61 pd=5.08 ps=10.16
+XMP2 dp inn tail tail sky130_fd_pr__nfet_01v8_lvt L=0.4 W=9 nf=2 ad=1.31 as=2.61 pd=5.08 ps=10.16
+.ends gm_replica_core

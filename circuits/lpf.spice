@@ -1,17 +1,18 @@
 * lpf: fourth-order gm-C low-pass, two biquads and their bias
 
-.subckt lpf inp inn outp outn itail vcm vcmc vbcn vdd vss
+.subckt lpf inp inn outp outn itail vcm vbcn vdd vss
 
-XBIAS itail vbcn vbcp vdd vss lpf_bias
+XBIAS itail vbn vcm vbcn vbcp vbp vdd vss lpf_bias
 
 * estimated bias lines running past all eight cells
-Cwire_vbn itail vss 60f
+Cwire_vbn vbn vss 60f
 Cwire_vbcn vbcn vss 60f
 Cwire_vbcp vbcp vss 60f
+Cwire_vbp vbp vss 60f
 
-* signal path, vcmc taken from the integrator cell of the first biquad
-XBQ1 inp inn midp midn vcm vcmc itail vbcn vbcp vdd vss biquad
-XBQ2 midp midn outp outn vcm vcmc_2 itail vbcn vbcp vdd vss biquad
+* signal path
+XBQ1 inp inn midp midn vcm vbn vbcn vbcp vbp vdd vss biquad
+XBQ2 midp midn outp outn vcm vbn vbcn vbcp vbp vdd vss biquad
 
 * estimated wire between the biquads
 Cwire_midp midp vss 10f
@@ -19,24 +20,53 @@ Cwire_midn midn vss 10f
 
 .ends lpf
 
-.subckt lpf_bias itail vbcn vbcp vdd vss
+.subckt lpf_bias itail vbn vcm vbcn vbcp vbp vdd vss
 
-* tail reference, 8 units
-* Trimmed to W=11 because the tails run at a lower drain voltage than this diode.
-XMREF itail itail vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=11 nf=2 ad=1.6 as=3.19 pd=0.58 ps=12.2
+* tail mirror diode, 12 units for the cells' 72
+XMREF itail itail vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=48 nf=12 ad=6.96 as=8.12 pd=3.48 ps=12.06
 
-* PMOS cascode bias, 62.5 uA
-* The top device is a triode copy of the load, so vbcp sits a load drop and a
-* cascode gate drive below vdd.
-XMBPS vbcp itail vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=7.5 nf=1 ad=2.18 as=2.18 pd=8.08 ps=8.08
-XMBPL ybp vbcp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XMBPK vbcp vbcp ybp vdd sky130_fd_pr__pfet_01v8 L=0.6 W=15 nf=2 ad=2.18 as=4.35 pd=0.58 ps=16.2
+* tail line filter
+* Every mirror gate of the filter hangs on vbn, which follows the diode through about
+* 21 kohm. With the tails' 30 pF that turns a code step into a 0.6 us ramp. The loads'
+* line vbp lags the tails by about 35 ns, and on a sharp step that lag alone slams the
+* nodes to a rail. The resistor carries no DC current.
+XRF itail vbn vss sky130_fd_pr__res_high_po_0p35 L=20
 
-* NMOS cascode bias, 62.5 uA
-XMBNS vbm itail vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=7.5 nf=1 ad=2.18 as=2.18 pd=8.08 ps=8.08
-XMBNM vbm vbm vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
-XMBNO vbcn vbm vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
-XMBNC vbcn vbcn ybn vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
-XMBNY ybn ybn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+* load reference
+* Six units give half of itail, and XMFC, with its gate on vcm, holds their drain near the
+* tails' voltage. The PMOS pair is a cascoded copy of the load at 68/576 of its width, its
+* gate taken from the cascode drain. The width ratio alone gives 0.71 of the tail a side.
+* The drain-voltage differences along the chain take it to 0.61 at tt (0.55 to 0.64 over
+* codes and corners), which leaves the trims 0.05 to 0.14 of the tail.
+XMFS fc vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24 nf=6 ad=3.48 as=4.64 pd=1.74 ps=10.32
+XMFC vbp vcm fc vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=24 nf=6 ad=3.48 as=4.64 pd=1.74 ps=10.32
+XMFL sr vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=68 nf=17 ad=10.44 as=10.44 pd=13.22 ps=13.22
+XMFK vbp vbcp sr vdd sky130_fd_pr__pfet_01v8 L=0.35 W=36 nf=9 ad=5.8 as=5.8 pd=10.9 ps=10.9
+
+* PMOS cascode bias
+* XMKC copies the cascodes at their current density and XMKT, a short triode copy of the
+* loads, adds the loads' drain voltage under it, so the loads keep about 0.3 V from vdd at
+* every code. A plain diode at a higher density fails at code 0 at ss, where the devices
+* run near weak inversion and the density step shrinks to tens of millivolts.
+XMKT yk vbcp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74
+XMKC vbcp vbcp yk vdd sky130_fd_pr__pfet_01v8 L=0.35 W=24 nf=8 ad=3.48 as=4.35 pd=2.32 ps=8.9
+XMKS vbcp vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=16 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
+
+* cascode line decoupling
+* Both cascode lines see the sources of every cell's cascodes through their gate
+* capacitance. Without these caps a large common-mode swing after a code step moves
+* vbcp by several hundred millivolts and all cells with it.
+XCBP vbcp vdd sky130_fd_pr__cap_mim_m3_1 W=40 L=40 MF=1
+XCBN vbcn vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+
+* NMOS cascode bias
+* XMRP copies the input pair at its current density with its gate on vcm, so rt sits at the
+* tails' voltage at every code and corner. XMCD runs at several times the cascodes' density,
+* which puts the pair drains a fixed step above the tail.
+XMRP vdd vcm rt rt sky130_fd_pr__nfet_01v8_lvt L=0.4 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMRS rt vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24 nf=6 ad=3.48 as=4.64 pd=1.74 ps=10.32
+XMCD vbcn vbcn rt vss sky130_fd_pr__nfet_01v8_lvt L=0.8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCL sc vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=32 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74
+XMCK vbcn vbcp sc vdd sky130_fd_pr__pfet_01v8 L=0.35 W=32 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74
 
 .ends lpf_bias

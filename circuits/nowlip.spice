@@ -16,7 +16,7 @@ Cwire_itail itail vss 60f
 Cwire_irep irep vss 60f
 
 * signal path
-Xlpf inp inn outp outn itail vcm vcmc vbcn vdd vss lpf
+Xlpf inp inn outp outn itail vcm vbcn vdd vss lpf
 
 * calibration loop
 * rev serves both polarity inputs: the logic changes it on the falling edge with the next
@@ -24,7 +24,7 @@ Xlpf inp inn outp outn itail vcm vcmc vbcn vdd vss lpf
 * the replica and the plates only in the gap after the rising edge.
 Xcal_pg clk_ref run_a rev_a rev_a int_rst_a strobe_a cal_en_a phi1_b phi2_b pa_b na_b pb_b nb_b
 + rv rv_b st st_b cr cr_b ys ys_b cmp_clk vddd vss phase_gen
-Xcal_rep rinp rinn xp xn irep vcmc vbcn cal_en_a vdd vss gm_replica
+Xcal_rep rinp rinn xp xn irep vcm cal_en_a vdd vss gm_replica
 Xcal_sc vrp vrn vcm xp xn rinp rinn phi1_b phi2_b pa_b na_b pb_b nb_b rv rv_b vdd sc_res
 Xcal_int xp xn xp xn cint_p cint_n vcm ib_cal st st_b cr cr_b ys ys_b cal_en_a vdd vss cal_integrator
 Xcal_cmp cint_n cint_p cmp_clk cmp_a cal_en_a vdd vddd vss strongarm

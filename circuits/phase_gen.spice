@@ -6,13 +6,17 @@
 Xg1 clk run en vss vss vddd vddd ckg sky130_fd_sc_hd__and3_1
 Xg2 ckg vss vss vddd vddd ckb sky130_fd_sc_hd__inv_1
 
-* non-overlap latch, gap about 0.43 ns at tt and 0.32 ns at ff 1.9 V
+* non-overlap latch
+* The gap after the falling edge is about 0.42 ns at tt and 0.25 ns at ff. The gap after the
+* rising edge has one more delay cell (Xd2c), about 0.8 ns at tt, because the gap latches
+* below must settle in it before half A closes onto X.
 Xn1 ckb d2 vss vss vddd vddd n1 sky130_fd_sc_hd__nor2_1
 Xn2 ckg d1 vss vss vddd vddd n2 sky130_fd_sc_hd__nor2_1
 Xd1a n1 vss vss vddd vddd d1a sky130_fd_sc_hd__dlygate4sd3_1
 Xd1b d1a vss vss vddd vddd d1 sky130_fd_sc_hd__dlygate4sd1_1
 Xd2a n2 vss vss vddd vddd d2a sky130_fd_sc_hd__dlygate4sd3_1
-Xd2b d2a vss vss vddd vddd d2 sky130_fd_sc_hd__dlygate4sd1_1
+Xd2b d2a vss vss vddd vddd d2b sky130_fd_sc_hd__dlygate4sd1_1
+Xd2c d2b vss vss vddd vddd d2 sky130_fd_sc_hd__dlygate4sd3_1
 Xb1 n1 vss vss vddd vddd p1 sky130_fd_sc_hd__buf_2
 Xb2 n2 vss vss vddd vddd p2 sky130_fd_sc_hd__buf_2
 
@@ -26,11 +30,10 @@ Xt2 p2 vss vss vddd vddd phi2_b sky130_fd_sc_hd__inv_8
 * between packets whatever the logic delay. The logic changes them on the falling edge,
 * well ahead of that gap.
 Xgp p1 p2 vss vss vddd vddd gaps sky130_fd_sc_hd__nor2_1
-Xgr gaps ckg vss vss vddd vddd gapr sky130_fd_sc_hd__and2_1
 * With the phases stopped there is no gap, so the latches are held open and the logic's
 * idle values (integrator in reset) reach the loop.
 Xgi run vss vss vddd vddd runb sky130_fd_sc_hd__inv_1
-Xgo gapr runb vss vss vddd vddd gap sky130_fd_sc_hd__or2_1
+Xgo gaps ckg runb vss vss vddd vddd gap sky130_fd_sc_hd__a21o_1
 Xl1 rev gap vss vss vddd vddd revl sky130_fd_sc_hd__dlxtp_1
 Xl2 int_rst gap vss vss vddd vddd rstl sky130_fd_sc_hd__dlxtp_1
 Xl3 strobe gap vss vss vddd vddd stbl sky130_fd_sc_hd__dlxtp_1
@@ -61,14 +64,13 @@ Xr1 revl vss vss vddd vddd rv_b sky130_fd_sc_hd__inv_1
 Xr2 revl vss vss vddd vddd rv sky130_fd_sc_hd__buf_1
 
 * integrator window and commutation
-* Both commutation states stay off until a delayed copy of rev agrees,
+* Both commutation states stay off until a buffered copy of rev agrees,
 * so Cint is never shorted through the four switches.
 Xw1 rstl stbl vss vss vddd vddd win sky130_fd_sc_hd__nor2_1
-Xw2 revl vss vss vddd vddd revd sky130_fd_sc_hd__dlygate4sd1_1
+Xw2 revl vss vss vddd vddd revd sky130_fd_sc_hd__buf_1
 Xw3 revd vss vss vddd vddd revdb sky130_fd_sc_hd__inv_1
 Xw4 win revl revd vss vss vddd vddd cr sky130_fd_sc_hd__and3_1
-Xw5 win rv_b revdb vss vss vddd vddd stc sky130_fd_sc_hd__and3_1
-Xw6 rstl stc vss vss vddd vddd st sky130_fd_sc_hd__or2_1
+Xw5 win rv_b revdb rstl vss vss vddd vddd st sky130_fd_sc_hd__a31o_1
 Xw7 cr vss vss vddd vddd cr_b sky130_fd_sc_hd__inv_1
 Xw8 st vss vss vddd vddd st_b sky130_fd_sc_hd__inv_1
 Xw9 win vss vss vddd vddd ys sky130_fd_sc_hd__inv_1

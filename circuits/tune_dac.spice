@@ -33,7 +33,9 @@ XIB5n dd5 db5 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12
 * group is split evenly about the array centre and main and replica units
 * alternate, so gradients cancel in itail, irep and their ratio.
 
-* reference diode, 21 units fed with 20 uA, so one unit carries half an LSB
+* reference diode, 22 units fed with 35 uA, so one unit carries 1.59 uA, half an LSB
+* The reference is a 35 uA copy rather than more area a unit, because every unit's gate
+* hangs on ib_dac and a heavier line would not settle before the loop starts.
 XR00 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XR01 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XR02 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -55,6 +57,7 @@ XR17 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 
 XR18 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XR19 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XR20 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XR21 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCREF ib_dac vdd sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 
 * main leg

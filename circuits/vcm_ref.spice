@@ -2,134 +2,259 @@
 
 .subckt vcm_ref vcm vrp vrn ibias vdd vss
 
-* bias mirrors, 5 uA unit
-XMPB ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPN vnb ibias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* The NMOS side uses short units (W=2 L=1) to keep vnb light. With the older
-* L=4 units and the vcm sink on it, vnb took about 200 ns to charge from 5 uA.
-XMNB vnb vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* core, Vbe falls and I*R rises with temperature
-* R is trimmed for a flat vref near 27 C
-XMPR vref ibias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRR vref vbe vss sky130_fd_pr__res_high_po_0p35 L=117.5
-XQR vss vss vbe sky130_fd_pr__pnp_05v5_W3p40L3p40
-* small filter cap, about 40 ns with the 107 kohm leg
+* bandgap core, about 4 uA a branch
+* Q2 is 24 units against one, so the amplifier's offset reaches vref only 6.2 times over.
+* R1 and R2 are 9 and 56 units of one wide resistor, so their ratio holds over the corners
+* and matches to about 0.2%. The mirror runs in strong inversion for matching, which holds
+* vcm to about 8 mV sigma but slows the loop to about 1.7 MHz.
+XMR1 va vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR2 vb vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR3 vref vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQ1 vss vss va sky130_fd_pr__pnp_05v5_W3p40L3p40
+XR1_0 vb r1_1 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR1_1 r1_1 r1_2 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR1_2 r1_2 r1_3 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR1_3 r1_3 r1_4 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR1_4 r1_4 r1_5 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR1_5 r1_5 r1_6 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR1_6 r1_6 r1_7 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR1_7 r1_7 r1_8 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR1_8 r1_8 qb vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XQ2_00 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_01 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_02 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_03 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_04 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_05 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_06 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_07 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_08 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_09 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_10 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_11 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_12 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_13 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_14 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_15 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_16 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_17 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_18 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_19 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_20 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_21 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_22 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_23 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
+XR2_00 vref r2_01 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_01 r2_01 r2_02 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_02 r2_02 r2_03 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_03 r2_03 r2_04 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_04 r2_04 r2_05 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_05 r2_05 r2_06 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_06 r2_06 r2_07 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_07 r2_07 r2_08 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_08 r2_08 r2_09 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_09 r2_09 r2_10 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_10 r2_10 r2_11 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_11 r2_11 r2_12 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_12 r2_12 r2_13 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_13 r2_13 r2_14 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_14 r2_14 r2_15 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_15 r2_15 r2_16 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_16 r2_16 r2_17 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_17 r2_17 r2_18 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_18 r2_18 r2_19 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_19 r2_19 r2_20 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_20 r2_20 r2_21 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_21 r2_21 r2_22 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_22 r2_22 r2_23 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_23 r2_23 r2_24 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_24 r2_24 r2_25 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_25 r2_25 r2_26 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_26 r2_26 r2_27 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_27 r2_27 r2_28 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_28 r2_28 r2_29 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_29 r2_29 r2_30 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_30 r2_30 r2_31 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_31 r2_31 r2_32 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_32 r2_32 r2_33 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_33 r2_33 r2_34 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_34 r2_34 r2_35 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_35 r2_35 r2_36 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_36 r2_36 r2_37 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_37 r2_37 r2_38 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_38 r2_38 r2_39 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_39 r2_39 r2_40 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_40 r2_40 r2_41 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_41 r2_41 r2_42 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_42 r2_42 r2_43 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_43 r2_43 r2_44 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_44 r2_44 r2_45 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_45 r2_45 r2_46 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_46 r2_46 r2_47 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_47 r2_47 r2_48 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_48 r2_48 r2_49 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_49 r2_49 r2_50 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_50 r2_50 r2_51 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_51 r2_51 r2_52 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_52 r2_52 r2_53 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_53 r2_53 r2_54 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_54 r2_54 r2_55 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_55 r2_55 q3 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XQ3 vss vss q3 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XCR vref vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 
-* ladder regulator
-* Wide loads and pass keep vga near 1.18 V, well above the floor set by vta,
-* so MAP has drive left when vref overshoots at start-up. MAK discharges the
-* ladder after the supply ramp has pulled it up.
-XMAT vta vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMA1 vla vfb vta vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMA2 vga vref vta vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMA3 vla vla vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-XMA4 vga vla vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-XMAP vfb vga vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=2 nf=4 ad=4.64 as=5.8 pd=37.2 ps=46.3
-XMAK vfb vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCAC vfb vga sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+* core amplifier, vb on the diode side
+XMK1 vlk vb vtk vss sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMK2 vpga va vtk vss sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMK3 vlk vlk vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK4 vpga vlk vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKT vtk vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCK vpg vdd sky130_fd_pr__cap_mim_m3_1 W=6 L=6 MF=1
 
-* resistor ladder, 5 kohm unit, 5 uA
-* vfb is held at vref. Nine units lower is rtop, then vmid and rbot one unit
-* apart, then 41 units to vss, so vmid = vref*42/52 and the taps are vmid +- vmid/42.
-XRL_a vfb ra01 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_a01 ra01 ra02 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_a02 ra02 ra03 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_a03 ra03 ra04 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_a04 ra04 ra05 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_a05 ra05 ra06 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_a06 ra06 ra07 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_a07 ra07 ra08 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_a08 ra08 rtop vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_t rtop vmid vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_b vmid rbot vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_00 rbot rl01 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_01 rl01 rl02 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_02 rl02 rl03 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_03 rl03 rl04 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_04 rl04 rl05 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_05 rl05 rl06 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_06 rl06 rl07 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_07 rl07 rl08 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_08 rl08 rl09 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_09 rl09 rl10 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_10 rl10 rl11 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_11 rl11 rl12 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_12 rl12 rl13 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_13 rl13 rl14 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_14 rl14 rl15 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_15 rl15 rl16 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_16 rl16 rl17 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_17 rl17 rl18 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_18 rl18 rl19 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_19 rl19 rl20 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_20 rl20 rl21 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_21 rl21 rl22 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_22 rl22 rl23 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_23 rl23 rl24 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_24 rl24 rl25 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_25 rl25 rl26 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_26 rl26 rl27 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_27 rl27 rl28 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_28 rl28 rl29 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_29 rl29 rl30 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_30 rl30 rl31 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_31 rl31 rl32 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_32 rl32 rl33 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_33 rl33 rl34 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_34 rl34 rl35 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_35 rl35 rl36 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_36 rl36 rl37 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_37 rl37 rl38 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_38 rl38 rl39 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_39 rl39 rl40 vss sky130_fd_pr__res_high_po_0p35 L=5
-XRL_40 rl40 vss vss sky130_fd_pr__res_high_po_0p35 L=5
+* start-up
+* MS3 is a weak pull-up. Once the core carries current, MS2 holds stx low and MS1 lets go of
+* vpg. MS2 senses its own light diode vnk because vnb carries every bias gate and lags, and
+* RS0 limits the kick so that the core does not overshoot far.
+XMS3 stx vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMR5 vnk vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNK vnk vnk vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS2 stx vnk vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS1 vpg stx vks vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRS0 vks vss vss sky130_fd_pr__res_high_po_0p35 L=100
 
-* vrp buffer, PMOS pass sources the switched-capacitor current
-XMBT vtb vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB1 vlb vrp vtb vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB2 vgb rtop vtb vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB3 vlb vlb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB4 vgb vlb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBP vrp vgb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=8 ad=5.8 as=6.4 pd=46 ps=50
-XCBC vrp vgb sky130_fd_pr__cap_mim_m3_1 W=40 L=40 MF=1
+* bias rails from the core current
+XMR4 vnb vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNB vnb vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPN vpb vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPB vpb vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* The core biases itself, so the bias block's 5 uA only ends in a diode. Tying the amplifier to
+* it made the start wait for the bias block, about 80 ns after the supply at tt.
+XMIB ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* vrn buffer, PMOS input for the low pass gate, NMOS pass sinks the current
-XMCT vtc ibias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC1 vlc vrn vtc vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=2.9 pd=19 ps=23
-XMC2 vgc rbot vtc vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=2.9 pd=19 ps=23
-XMC3 vlc vlc vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC4 vgc vlc vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCP vrn vgc vss vss sky130_fd_pr__nfet_01v8_lvt W=40 L=2 nf=8 ad=5.8 as=6.4 pd=46 ps=50
-XCCC vrn vgc sky130_fd_pr__cap_mim_m3_1 W=40 L=40 MF=1
+* ladder regulator, vfb follows vref
+* The Miller capacitors here and in the three buffers have series resistors that move their
+* zeros into the left half plane.
+XMAT vta vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA1 vla vfb_fb vta vss sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMA2 vga vref vta vss sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMA3 vla vla vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA4 vga vla vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMAP vfb vga vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMAK vfb vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRZA vfb vaz vss sky130_fd_pr__res_high_po_0p35 L=35
+XCAC vaz vga sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 
-* tap bleed, 2.5 kohm
-* It carries 20 uA from vrp to vrn, so each tap buffer can correct in both
-* directions through its own pass device instead of a 5 uA counter source.
-XRBL1 vrp vrn vss sky130_fd_pr__res_high_po_0p35 L=5
-XRBL2 vrp vrn vss sky130_fd_pr__res_high_po_0p35 L=5
+* resistor ladder, 49 units of 5 kohm
+* vmid sits 42 units up and the taps one unit either side, so vmid = vref*42/49 and the taps
+* are vref/49 apart.
+XRL00 vfb ra01 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL01 ra01 ra02 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL02 ra02 ra03 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL03 ra03 ra04 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL04 ra04 ra05 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL05 ra05 rtop vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL06 rtop vmid vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL07 vmid rbot vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL08 rbot rl01 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL09 rl01 rl02 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL10 rl02 rl03 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL11 rl03 rl04 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL12 rl04 rl05 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL13 rl05 rl06 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL14 rl06 rl07 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL15 rl07 rl08 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL16 rl08 rl09 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL17 rl09 rl10 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL18 rl10 rl11 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL19 rl11 rl12 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL20 rl12 rl13 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL21 rl13 rl14 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL22 rl14 rl15 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL23 rl15 rl16 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL24 rl16 rl17 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL25 rl17 rl18 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL26 rl18 rl19 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL27 rl19 rl20 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL28 rl20 rl21 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL29 rl21 rl22 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL30 rl22 rl23 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL31 rl23 rl24 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL32 rl24 rl25 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL33 rl25 rl26 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL34 rl26 rl27 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL35 rl27 rl28 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL36 rl28 rl29 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL37 rl29 rl30 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL38 rl30 rl31 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL39 rl31 rl32 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL40 rl32 rl33 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL41 rl33 rl34 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL42 rl34 rl35 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL43 rl35 rl36 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL44 rl36 rl37 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL45 rl37 rl38 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL46 rl38 rl39 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL47 rl39 rl40 vss sky130_fd_pr__res_high_po_0p35 L=5
+XRL48 rl40 vss vss sky130_fd_pr__res_high_po_0p35 L=5
 
-* vcm buffer, 10 uA pair and 60 uA output stage
-* MDK sets the sink capability (about 60 uA), MDP sources far more.
-XMDT vtd vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDT2 vtd vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMD1 vld vcm vtd vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMD2 vgd vmid vtd vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMD3 vld vld vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMD4 vgd vld vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDP vcm vgd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=4 ad=2.9 as=3.6 pd=22 ps=26
-XMDK vcm vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=4 ad=2.9 as=3.6 pd=22 ps=26
-XCDC vcm vgd sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1
+* vrp buffer, the PMOS pass sources the switched-capacitor current
+XMBT vtb vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB1 vlb vrp_fb vtb vss sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMB2 vgb rtop vtb vss sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMB3 vlb vlb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB4 vgb vlb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBP vrp vgb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XRZB vrp vbz vss sky130_fd_pr__res_high_po_0p35 L=40
+XCBC vbz vgb sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1
+
+* vrn buffer, PMOS input for the low pass gate, the NMOS pass sinks the current
+XMCT vtc vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+XMC1 vlc vrn_fb vtc vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMC2 vgc rbot vtc vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMC3 vlc vlc vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMC4 vgc vlc vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMCP vrn vgc vss vss sky130_fd_pr__nfet_01v8_lvt W=40 L=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XRZC vrn vcz2 vss sky130_fd_pr__res_high_po_0p35 L=15
+XCCC vcz2 vgc sky130_fd_pr__cap_mim_m3_1 W=28 L=28 MF=1
+
+* tap bleed, 5 kohm
+* It keeps 10 uA in both pass devices while the switched capacitor is stopped.
+XRBL vrp vrn vss sky130_fd_pr__res_high_po_0p35 L=5
+
+* vcm buffer, 8 uA pair and a 48 uA sink
+* The sink is sized so that a 20 uA step into vcm leaves the pass device conducting.
+XMDT vtd vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMD1 vld vcm_fb vtd vss sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMD2 vgd vmid vtd vss sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMD3 vld vld vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMD4 vgd vld vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMDP vcm vgd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMDK vcm vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=24 L=4 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+XRZD vcm vcz vss sky130_fd_pr__res_high_po_0p35 L=25
+XCDC vcz vgd sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1
 
 * tap decoupling, floating across the taps for the differential packets
-* the MIM model ignores MF, so the 36 pF floating cap is five repeated plates
+* The MIM model ignores MF, so the 36 pF is five repeated plates. vrn has no grounded plate,
+* so at start-up it follows vrp up through the floating plates and settles by sinking.
 XCDF1 vrp vrn sky130_fd_pr__cap_mim_m3_1 W=60 L=60 MF=1
 XCDF2 vrp vrn sky130_fd_pr__cap_mim_m3_1 W=60 L=60 MF=1
 XCDF3 vrp vrn sky130_fd_pr__cap_mim_m3_1 W=60 L=60 MF=1
 XCDF4 vrp vrn sky130_fd_pr__cap_mim_m3_1 W=60 L=60 MF=1
 XCDF5 vrp vrn sky130_fd_pr__cap_mim_m3_1 W=60 L=60 MF=1
 XCDP vrp vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40 MF=1
-XCDN vrn vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40 MF=1
+
+* loop-gain probes, all zero in operation
+* Each loop passes through one source and has one current source on its driven node, so
+* a testbench can open any of them with alter and read its loop gain with the Tian method.
+Vprobe_core vpga vpg dc 0 ac 0
+Iprobe_core 0 vpga dc 0 ac 0
+Vprobe_ladder vfb vfb_fb dc 0 ac 0
+Iprobe_ladder 0 vfb dc 0 ac 0
+Vprobe_vrp vrp vrp_fb dc 0 ac 0
+Iprobe_vrp 0 vrp dc 0 ac 0
+Vprobe_vrn vrn vrn_fb dc 0 ac 0
+Iprobe_vrn 0 vrn dc 0 ac 0
+Vprobe_vcm vcm vcm_fb dc 0 ac 0
+Iprobe_vcm 0 vcm dc 0 ac 0
 
 .ends vcm_ref

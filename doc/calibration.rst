@@ -1,8 +1,74 @@
-Calibration loop timing
-=======================
+Calibration loop
+================
 
 The loop compares a one-eighth replica of the gm cell with the switched
-capacitor Cs, split in two halves. Half A dumps into the integrator on phi1
+capacitor Cs and moves the tuning DAC until the two deliver the same charge
+per reference cycle. The replica and the main cells take their tails from two
+legs of the same DAC, so the main cells follow the replica only as well as the
+two mirror chains match. This page covers those chains, the loop's timing,
+its mismatch and the sizing of Cs.
+
+Tail mirrors
+------------
+
+Every tail mirror device is nfet_01v8_lvt built from one finger, 4 um wide and
+1.5 um long. The DAC's main leg feeds the main tails' diode in ``lpf_bias``,
+and its replica leg feeds the replica's own diode in ``gm_replica``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Fingers
+     - Area (um2)
+     - Current at the nominal code
+   * - Main tails' diode
+     - 12
+     - 72
+     - 167 uA (``itail``)
+   * - Main tail, eight of them
+     - 72
+     - 432
+     - 1.0 mA
+   * - Replica's diode
+     - 12
+     - 72
+     - 167 uA less half an LSB (``irep``)
+   * - Replica's tail
+     - 9
+     - 54
+     - 125 uA
+   * - Replica's load bias copy
+     - 9
+     - 54
+     - 125 uA
+
+Both legs come from one PMOS unit array in ``tune_dac``. The reference diode is
+21 devices of three 1 um fingers (L = 4 um) on the 20 uA of ``ib_dac``, and a
+unit has five of the same fingers, so a unit carries 5/63 of 20 uA, 1.59 uA,
+which is half an LSB. The main leg has 51.5 offset units and the replica leg
+50.5, so ``itail`` runs from 82 uA at code 0 to 282 uA at code 63 and
+``irep`` stays half an LSB below it.
+
+The replica's loads are biased by feed-forward. A third 9-finger copy of the
+replica's tail feeds a PMOS diode, and each load is half that diode, so the
+loads carry the tail current at every code and follow each step of the
+search. The integrator holds the replica's outputs at its virtual ground and
+its own CMFB takes the residue, which is a few microamps.
+
+The ``tracking`` bench sweeps all 64 codes through the DAC, the main diode and
+eight main tails, and the replica's diode and tail. Each main tail carries a
+pair of the main cell's size and the replica's tail its own pair, with the
+drains held at 0.7 V and a 1.05 V input common mode. It prints the mean gm of
+the eight main cells against eight times the replica's, net of the designed
+half LSB, at the worst code (``tracking_pct``). The half LSB is divided out as
+a gm ratio, using the slope of the replica's gm against its leg current from
+the same sweep.
+
+Timing
+------
+
+Cs is split in two halves. Half A dumps into the integrator on phi1
 and charges on phi2 of the cycle before. Half B charges on phi1 and dumps on
 phi2 of the same cycle. phi1 is high while ``clk_ref`` is high and phi2 while
 it is low, each shortened by the non-overlap gap.
@@ -43,3 +109,232 @@ The replica's DAC leg carries half an LSB less than the main leg at every
 code. The search keeps a bit while the replica is too slow, so it ends on the
 highest code whose replica is below the balance, which is the main leg's
 nearest code.
+
+Mismatch
+--------
+
+The ``calloop`` bench runs the loop alone on transistors: the bias block, the
+DAC with both legs, the replica, Cs, the integrator, the comparator and the
+phase generator. It searches six bits, one transient a bit, and then
+measures the replica's small-signal gm with its tail fed from the DAC's main
+leg at the found code. ``gm_error_pct`` is that gm against the loop's target
+(see Sizing of Cs below).
+
+In the first cut the loop spread from -6.8% to +23.6% over 10 samples. We
+found the cause by turning mismatch on one block at a time in that circuit,
+with every other device's mismatch removed (``mult=1e12`` on its instance,
+which scales only the kit's mismatch term) and the same seeds, so each block
+kept its own draws. The table gives each block's shift of ``gm_error_pct``
+from the run without mismatch (3.96%), for seeds 1 to 4. One code step is
+about 0.8% of gm near the codes found.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch in
+     - Seed 1
+     - Seed 2
+     - Seed 3
+     - Seed 4
+   * - Every block
+     - -10.73
+     - +0.46
+     - +3.69
+     - -3.17
+   * - Replica (its pair, loads and mirror)
+     - -4.21
+     - +7.83
+     - +0.31
+     - -1.04
+   * - Integrator
+     - -5.31
+     - +4.26
+     - +1.66
+     - -3.65
+   * - Comparator
+     - 0.00
+     - -0.80
+     - -0.80
+     - +0.81
+   * - Cs and its switches
+     - 0.00
+     - -0.80
+     - +0.07
+     - 0.00
+   * - Phase generator and kit cells
+     - +0.85
+     - 0.00
+     - 0.00
+     - 0.00
+   * - Bench parts (cascode bias, load diode, Cs copies)
+     - +0.01
+     - +0.11
+     - +0.03
+     - +0.07
+
+Inside the integrator, for seeds 1 and 2, the output sinks and the CMFB
+devices gave -4.40 and +0.82, the boost amplifiers 0.00 and +2.50, the X
+sources +0.82 (seed 2) and the common-gate devices 0.00 (seed 2).
+
+The replica and the integrator carry almost all of the spread, and both act
+through the same path. Their offsets are large against the signal: the
+replica's pair (6 mV sigma) and its old loads, lvt devices of 3.5 um2 on a
+copy of ``vcmc`` (about 4 uA of differential current), and the integrator's
+1 um output sinks (about 2 uA). The commutation inverts them every pair of
+cycles, but the plates swing with the offset charge by a cycle's worth, and
+we think that the 1 um sinks, whose output conductance was low, turned that
+swing back into a current that does not cancel. The same sinks gave most of
+the first cut's 4% systematic error: with them 2 um long the loop lands at
+0.990 of Cs*fclk at tt instead of 0.960.
+
+We went at the two sources. The replica's loads are now standard-Vt PMOS of
+16 um2 at L = 1 um, fed forward from the replica's own leg, and the
+integrator's output sinks and CMFB devices are 2 um long at the same current
+density, with the bias diode they mirror. The boost amplifiers' pairs were
+tried at four times the area, but the extra capacitance on X took the boost
+loop's phase margin to 54 deg, and a larger compensation capacitor that
+restored it slowed the virtual ground enough to move the landing by five
+codes, so they were put back.
+
+This is not enough. The loop now lands within the row at tt without
+mismatch, and samples 1, 3 and 4 stay within +-2%, but sample 2 still ends
+at -7.15% (code 44). The same block-by-block run on that sample, with the
+DAC now in the loop, gives these shifts from the run without mismatch
+(+0.01%, code 31):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch in
+     - Shift (%)
+     - Code
+   * - Every block
+     - -7.16
+     - 44
+   * - Replica
+     - -4.56
+     - 37
+   * - Integrator
+     - -2.23
+     - 34
+   * - Comparator
+     - -0.76
+     - 32
+   * - DAC and bias
+     - -0.33
+     - 34
+
+The replica's share is its own offset, since the bench measures gm on the
+same replica that the loop tuned, so its tail mirror cancels. Its pair is
+sized as one eighth of the main pair and keeps 6 mV of offset sigma against
+the 50 mV drive. The chopping therefore has to cancel offsets of about 12%
+of the signal to better than 1 part in 10, and it does not yet. The next
+step is to find which part of a cycle leaves the residue, with a fixed
+offset source at the replica's input in place of mismatch.
+
+Sizing of Cs
+------------
+
+The loop settles where the charge that the replica delivers in a cycle equals
+the charge that Cs removes. Cs is sized from the terms that move that balance
+away from the main cells' small-signal gm, each taken from a block run at tt.
+A positive term means that the loop lands with more gm than Cs*fclk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Value
+     - Run that gives it
+   * - Chord compression of the replica at 50 mV
+     - -0.58% (lands high by 0.58%)
+     - ``calloop`` at tt without mismatch, ``chord_pct`` (two operating
+       points at the found code against the small-signal gm)
+   * - Tap droop, plates sampling the end of the charge phase against the
+       replica's mean
+     - +1.11% in the bench's taps; +1.16% for ``vcm_ref``
+     - ``calloop`` at tt, ``tap_droop_pct``; the ``vcm`` bench run by hand
+       at tt in the changed-plan review
+   * - Half LSB on the replica's leg
+     - +0.37% of gm at code 31, centred by the search, so 0 in the mean
+     - ``calloop`` at tt, ``half_lsb_pct``; ``dac`` bench ``half_lsb_ratio``
+   * - Switch resistance, settling and parasitics on X, together
+     - -2.6% (+-0.5% from where the balance falls within the code step)
+     - ``calloop`` at tt: the landing of 0.990 times Cs*fclk, less the terms
+       above
+   * - Replica to main, systematic
+     - 0.00% (gm), -0.11% (current)
+     - ``tracking`` at tt without mismatch, ``tracking_nominal_pct``
+
+The first three terms and the last have their own figure. Switch
+resistance, the settling of the virtual ground and the parasitics on X are
+not separated yet, because the charge measured at the branches' pins also
+holds what the X nodes exchange with the replica and the switches between
+the + and - cycles. Together they make Cs deliver 2.6% less than Cs*fclk.
+
+The loop therefore settles at gm = Cs*fclk/1.0097, and Cs must be
+1.0097*gm_target/fclk, where gm_target is one eighth of the main cells' Gm
+at the filter's design point. ``calloop`` holds its result against
+Cs*fclk/1.0097. The biquad bench at tt gives the main cell 5.86 mS and f0
+527.2 MHz at code 27, so f0 = 532 MHz needs Gm = 5.91 mS and gm_target =
+0.739 mS. Cs is then 7.46 pF, four plates of 1.866 pF, which are 30.39 um
+a side. The first cut sized Cs 6% above its target, of which about 3% was
+the integrator's systematic error that the longer sinks removed.
+
+Results
+-------
+
+Schematic runs with estimated wire loads, each from ``signoff sim`` on the
+bench named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - tt
+     - ss
+     - ff
+   * - ``tracking``, 20 samples
+     - ``tracking_pct``, worst code (%)
+     - -1.56 to +2.27, 2 outside +-1.5
+     - -2.00 to +3.23, 5 outside
+     - -1.15 to +1.52, 1 outside
+   * - ``tracking``, 20 samples
+     - ``tracking_nominal_pct``, sigma (%)
+     - 0.53
+     - 0.77
+     - 0.33
+   * - ``dac``, 20 samples
+     - ``dnl_lsb``, worst
+     - 0.178
+     - not run
+     - not run
+   * - ``calamp``
+     - ``pm_deg``
+     - 63.9
+     - 65.3
+     - 69.3
+   * - ``calamp``
+     - ``swing_v``
+     - 0.201
+     - 0.273
+     - 0.250
+   * - ``calloop``, no mismatch
+     - ``gm_error_pct`` (code)
+     - +0.01 (31)
+     - +0.57 (57)
+     - +1.63 (10)
+   * - ``calloop``, samples 1 to 4
+     - ``gm_error_pct`` (code)
+     - +1.88 (28), -7.15 (44), -0.43 (34), +1.92 (29)
+     - not run
+     - not run
+
+The tracking row is missed. At the nominal code the two chains give 0.53%
+sigma of gm at tt, near the 0.5% of the plan, but at the low codes the
+mirrors run deeper in moderate inversion (gm/ID of 9.4 at the nominal code
+and more below it), and the worst code of a sample reaches 2.3%. Most of the
+variance is the replica's chain (its 72 um2 diode and 54 um2 tail give 1.0 mV
+of Vt sigma against 0.65 mV for the main side). The calibration row is
+missed by sample 2 (see Mismatch above).

@@ -148,51 +148,141 @@ hand. No circuit was simulated in that review.
        the gap is about 150 ps at ff, so the commutation can land after half
        A starts to dump, a 1 to 2% gm error.
      - High
-     - Open. The phase_gen bench, run by hand, gave a gap of 0.43 ns at tt,
-       and an earlier version of the block 0.32 ns at ff. The
-       latches need to open from the gated clock's edge or the gap after the
-       rising edge must grow, and a ``phase_gen`` row must show the margin at
-       ff and ss.
-     - Listed in ``signoff/pending``.
+     - Fixed. One more delay cell widens the gap after the rising edge, and
+       the gap detector and ``st`` are single a21o and a31o cells. The
+       latches now settle 129 ps (ss) to 446 ps (tt) before the next phase
+       edge.
+     - ``phase_gen`` rows ``gap_latch_margin`` (at least 100 ps),
+       ``gap_latch_after_phi2`` and ``phase_nonoverlap`` at every corner.
    * - The floating 36 pF across the taps droops at every charge phase. The
        replica sees the mean and Cs the peak, so the bandwidth comes out
        about 1.3% high.
      - High
-     - Open. The ``vcm`` bench, run by hand at tt before the ``vcm`` buffer
-       was added, gave a droop of 1.16%. Cs is sized against
-       the whole filter's calibrated bandwidth, which takes the mean offset
-       in. Its spread over the corners remains.
-     - ``whole`` at three corners; listed in ``signoff/pending``.
+     - Kept and accounted. The ``vcm`` bench prints ``droop_pct`` (1.18% at
+       ss to 1.71% at ff), and the calibration account carries the droop as
+       a term of Cs. Its spread over the corners, about +-0.3%, remains.
+     - ``vcm`` bench at every corner; the calibration account.
    * - With the clock stopped there is no gap, so the gap latches hold random
        values in reset and the integrator is not held.
      - High
      - Fixed. The latches are held open while ``run`` is low, so the
        logic's idle values (integrator in reset) reach the loop.
-     - ``whole``. A second calibration after ``done`` is not yet benched.
+     - ``whole``; ``recal`` runs a second calibration after ``done``.
    * - No minimum ``rst_n`` width is given, and the loop is off after
        ``done``, so a short pulse leaves it 50 ns to start.
      - Medium
      - The datasheet requires ``rst_n`` low for at least 500 ns on every
        reset.
-     - Not yet benched (second pulse in ``whole``).
+     - ``recal``: a 500 ns ``rst_n`` pulse after ``done`` and a second
+       calibration at every corner (rows ``recalibration_code``, at most one
+       code of change, and ``recalibration_time``).
    * - The replica's loads follow ``vcmc``, which moves with the main tail
        line after each code step, so up to 22% of the replica's current
        flows into the integrator as common mode.
      - Medium
-     - Open.
-     - Listed in ``signoff/pending``.
+     - Fixed. The replica's loads are fed forward from a copy of its own
+       tail on ``irep``, so they follow every code step, and the
+       integrator's own loop takes the residue.
+     - ``calloop`` (from the replica's own DAC leg); ``whole``.
    * - Half A's polarity latch opens before ``rev`` changes, so at a
        transition half A first charges with the wrong polarity and draws
        three times the charge from the taps.
      - Medium
-     - Open. The packet itself has the right sign.
-     - Listed in ``signoff/pending``.
+     - Not seen in the circuit. With ``rev`` arriving as in ``whole`` (0.35 ns
+       and a kit buffer after the falling edge), half A's latch settles 181
+       to 218 ps before its charge-phase switch closes, so no charge is drawn
+       with the wrong polarity. The margin is held by a row.
+     - ``phase_gen`` row ``half_a_polarity_margin`` (at least 100 ps).
    * - The new ``vcm`` buffer and the two tap buffers are feedback amplifiers
        with no stability bench.
      - Medium
-     - Open.
-     - Listed in ``signoff/pending``.
+     - Fixed. The ladder regulator and the ``vcm`` buffer got series
+       resistors on their Miller capacitors, and the tap buffers smaller
+       Miller capacitors with resistors.
+     - ``vcm_loops``: five rows of at least 60 degrees at every corner, with
+       the switched capacitor parked and running.
 
 The reviewer found the cycle count (75 of 96), the clock gating by ``run``,
 the polarity of both halves in every cycle and the nearest-code rounding of
 the half LSB sound.
+
+Review of the first cut
+-----------------------
+
+A fresh reviewer read the first cut's netlists, benches and documents and
+ran two decks at ss; the ``whole`` transients of the clean-clone sign-off run
+were replotted and ``whole`` was run with four mismatch samples at tt. The
+signal path's common-mode control was redesigned from these findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 32 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - At ss the output common mode oscillated between 0.21 and 1.54 V with
+       a period near 0.95 us; with mismatch at tt two of four ``whole``
+       samples swung 0.3 to 1.5 V and one had no output.
+     - Every ss figure untrue
+     - The PMOS loads carry 0.6 of the tail by feed-forward from the DAC's
+       current, and one common-mode amplifier a node trims the rest through
+       sinks at the pair drains, with the range to source and sink it.
+     - ``cm_startup`` at every corner and with 10 samples (rows
+       ``filter_cm_settling``, ``filter_cm_settling_mismatch``); ``whole``
+       prints ``cm_error_mv`` (rows ``whole_cm``, ``whole_cm_mismatch``).
+   * - At ss, 1.7 V, -20 C and code 63 the tails sat at 0.186 to 0.217 V,
+       and ``vcm_ref`` gave 1.014 V.
+     - Headroom missed, root of the oscillation
+     - Pair W = 72 um, L = 0.4 um in its own p-well with the body on the
+       tail; ``vcm_ref`` has a bandgap core of its own.
+     - Row ``tail_headroom`` (``biquad`` bench, DAC's code-63 current);
+       rows ``vcm_accuracy`` and ``vcm_matching``.
+   * - Three slow integrating trims on node 1 fought each other, their
+       amplifiers differing by about 8 mV.
+     - Node 1 held by a third of its range
+     - One common-mode loop a node. The cells on a node share its control
+       line, and one amplifier holds both its proportional and its integral
+       path.
+     - ``offset`` prints every node's control voltages over 30 samples;
+       ``cm_startup`` with mismatch.
+   * - Replica-to-main tracking of 2 to 2.7% of gm sigma from 5 to 8 um2
+       mirror devices; no bench saw it.
+     - Bandwidth row missed on ordinary dies
+     - Every tail-mirror device is one unit of W = 4 um, L = 1.5 um; both
+       diodes 12 units, the replica's tail 9, the main tails 72.
+     - Row ``tracking`` (20 samples); row ``bandwidth_mismatch`` (``whole``,
+       8 samples).
+   * - The ``cmfb`` bench used an ideal tail and an ideal 1.05 V and opened
+       only node 1, so the node-1/node-2 loop stayed closed inside it.
+     - Stability row proved nothing
+     - ``cmfb`` opens both node loops and the cells' coupling between the
+       nodes at once, with the real bias, DAC and ``vcm_ref``, at codes 0 and
+       63.
+     - Row ``cmfb_phase_margin`` at every corner; ``cm_startup``'s input
+       common-mode step.
+   * - ``whole``'s AC run started from nodesets, so its bandwidth and group
+       delay came from a state the transient did not hold.
+     - Figures untrue
+     - No nodeset. ``whole`` writes the AC run's operating point and fails
+       unless every signal node is within 20 mV of its mean over the tone
+       window.
+     - ``whole`` at every corner and sample.
+   * - Cs was sized 6% above gm_rep/fclk to centre the corner results.
+     - Bandwidth margin unaccounted
+     - Cs = 1.0097 gm_target/fclk from an account of chord compression, tap
+       droop, half LSB, switch resistance with X parasitics and the
+       replica-to-main ratio, each from a block run. About 3% of the old 6%
+       was the integrator's systematic error, removed with longer sinks.
+     - The calibration loop's account in its timing document; ``calloop``
+       holds its result against that account.
+   * - The built biquad had f0 = 472 MHz and Q = 0.622 where the
+       specification gives 532 MHz and 0.577.
+     - Section values unexplained
+     - C1 and C2 are computed term by term from the lone cell's Gm, output
+       conductance, excess phase and node capacitances, which gives 527 MHz
+       and 0.579 at tt. Q moves to 0.560 and 0.608 at the cap corners
+       (open).
+     - ``biquad`` prints ``f0_mhz`` and ``q``; the datasheet gives the
+       realised values.

@@ -64,7 +64,7 @@ CMFB trim fixed while the tail moves
    ``vbn``, referenced to the slow amplifier's own diode, and the error is
    9 mV.
 
-Common mode runs away after a tail step (open)
+Common mode runs away after a tail step
    In ``cm_startup`` the output common mode still moves by hundreds of
    millivolts after every tail step, and the 50 MHz tone does not pass. The
    main tails sit at only 0.23 to 0.29 V, so each cell's output common mode
@@ -73,7 +73,77 @@ Common mode runs away after a tail step (open)
    CMFB can add only about 20% of the load current when the outputs are low,
    and the slow amplifier is starved (its tail at 45 mV). A fix needs more
    tail headroom and more upward range in the fast CMFB path. Doubling every
-   device on ``vbn`` let the tone through but did not stop the movement.
+   device on ``vbn`` let the tone through but did not stop the movement. The
+   cell was redesigned with feed-forward loads and one loop a node (below).
+
+Cell gain of 42 to 45 dB with lvt PMOS
+   The redesigned cell first kept lvt PMOS loads and cascodes, whose gm/gds
+   of about 12 held the cell to 42 to 45 dB (37 dB at ff, code 63). They are
+   now standard-threshold PMOS, whose gm/gds is about 50.
+
+Tail at 0.186 V at the top code
+   The W = 32 um pair needed so much VGS at ss, 1.7 V, -20 C and code 63 that
+   its tail sat at 0.186 V. The pair is now W = 72 um, L = 0.4 um, in its own
+   p-well with the body on the tail, which gives 0.329 V there with the
+   DAC's own current.
+
+PMOS cascode bias collapsed at code 0 at ss
+   A diode at a higher density than the cascodes set ``vbcp``. At ss and
+   code 0 the devices run near weak inversion, the density step shrank to
+   tens of millivolts, the loads went into triode and the biquad's gain fell
+   to -220 dB. ``vbcp`` now comes from a triode copy of the load under a
+   cascode copy.
+
+Start-up deadlock in lpf_bias
+   The cascode of the load reference took its gate from ``vbcn``, whose
+   current came from ``vbp``. The operating point hid it, but in a transient
+   the filter stayed at 0.38 mW. The cascode's gate is now ``vcm``.
+
+Integral path held an absolute current
+   The common-mode amplifier's integral path first added a fixed current to
+   ``vcmc``. After a code step it held the previous code's trim, slammed the
+   nodes and set off a relaxation oscillation. The integrator now steers a
+   share of 12 tail units, so the trim follows the code.
+
+Sense pairs in triode at ss
+   Standard-threshold PMOS diodes in the common-mode amplifier left its sense
+   pairs 17 mV of drain voltage at ss, -20 C, and node 1 railed at code 63.
+   The diodes are now lvt and the steering pair wider.
+
+Node loops fought after a sharp code step
+   The loads' line ``vbp`` lagged the tails by about 35 ns after a sharp DAC
+   step, the nodes hit the rails and node 1 and node 2 oscillated against
+   each other with a period near 220 ns while ``vbcp`` swung 300 mV. Every
+   mirror gate of the filter now hangs on ``vbn``, which follows the diode
+   through about 21 kOhm (a 0.6 us ramp with the tails' 30 pF), and both
+   cascode lines carry MIM decoupling. The cost is the filter's settling
+   after ``done`` (see the whole circuit).
+
+Common-mode bench held nodes that would not converge
+   Holding a node with a series inductor, or a 1 GOhm resistor into 1 F,
+   altered between runs, stopped the operating point from converging, and
+   ngspice fell back on a transient operating point with nodes above vdd.
+   In the same bench ``if $run = voltage`` was always true, so both Tian runs
+   came out the same. The held node's gates and drivers now go to sources at
+   the closed circuit's operating point, set as parameters before a
+   ``reset``, the loop variables are numeric, and every AC run checks its
+   operating point against ``vcm`` first.
+
+Cell gain at ff, code 63 (open)
+   The row ``cell_dc_gain`` needs 46 dB at every code and corner. The worst
+   case over the attempts, from the ``biquad`` bench run by hand at each
+   corner: lvt loads and cascodes L = 0.5/0.35 um, W = 288 um gave 42 dB at
+   tt; lvt L = 0.75/0.5 um, W = 432/384 um gave 37.7 dB at ff, code 63; lvt
+   W = 576/256 um gave 39.2 dB there; standard-threshold devices at the
+   present sizes give 45.58 dB there. At ff, code 63 the tail carries 2.2 mA
+   and the NMOS cascode keeps 33 mV of margin.
+
+Q moves with the cap corners (open)
+   Node 1 is 77% device capacitance and node 2 only 18%, so the MIM corners
+   move Q by half the difference of the shares: 0.560 at ss and 0.608 at ff
+   against 0.579 at tt (``biquad`` bench, nominal code). Equalising the
+   shares would need about 0.7 pF of dummy gate capacitance on node 2 a side,
+   which has not been tried.
 
 Tuning and bias
 ---------------
@@ -96,7 +166,7 @@ MIM multiplier ignored
    The kit's MIM model ignores ``MF``, so capacitors are drawn as repeated
    plates.
 
-vcm collapses under the calibration loop (open)
+vcm collapses under the calibration loop
    In the whole circuit, ``vcm`` rose to 1.67 V once the switched capacitor
    started, and ``vrp - vrn`` read 335 mV before calibration and fell to
    40 mV during it. The switched capacitor's top plates and the integrator
@@ -117,6 +187,82 @@ Loop started cold
    virtual grounds reached 1.74 V while the first bit was being decided. The
    loop is now powered while ``rst_n`` is low, with its phases stopped, so
    it has the 500 ns before the release to settle.
+
+Mirror chains at 2 to 2.7% of gm sigma
+   The main tails' diode (5.5 um2), the replica's diode (5.4 um2) and its
+   tail (7.5 um2) gave the main-to-replica current ratio about 3.9 mV of
+   threshold sigma. Every tail-mirror device is now one unit of
+   W = 4 um, L = 1.5 um: main tails 72 units, both diodes 12 and the
+   replica's tail 9. The replica's 72 um2 diode and 54 um2 tail still give
+   1.0 mV, so ``tracking`` is 0.53% sigma at the nominal code and misses
+   +-1.5% in 2 of 20 samples at tt (open).
+
+DAC line too slow to start
+   Rescaling the DAC to 1.67 times its current with five-finger units put
+   about 60 pF of gate on ``ib_dac``, which the 20 uA reference slewed in
+   more than 2 us. In the whole circuit the search started before the DAC
+   did, ran to code 63 and left the filter dead. The DAC keeps its first
+   array of 4 um2 units and takes a 35 uA reference into 22 units instead,
+   so ``itail`` settles 446 ns after the supply (``startup`` bench at tt).
+
+Benches ran ss and ff at 1.8 V
+   Eight decks set ``.param vdd=1.8`` of their own, which overrode the
+   corner's supply, so their ss and ff figures were taken at 1.8 V. The
+   parameter is gone from every deck.
+
+vcm 36 mV low at ss
+   The reference was a diode voltage plus the bias block's current in a poly
+   resistor, so it followed the resistor corner (1.014 V at ss, 1.100 V at
+   ff). ``vcm_ref`` now has a bandgap core of its own.
+
+Bandgap core at its rail
+   The core amplifier's loads and the core mirror ran at different current
+   densities, which left the amplifier at its rail with 3 mV of offset.
+   Their densities now match.
+
+Bandgap core latched high
+   A strong start-up kick left the core amplifier no headroom. The kick now
+   goes through 100 kOhm and stops on a lightly loaded copy of the core
+   current.
+
+Bandgap start-up oscillation
+   A capacitor on the core's amplifier input fought the start-up kick with a
+   period near 200 ns. It is gone and the loop is compensated at the
+   mirror's gate only.
+
+Core waited for the bias block
+   The core amplifier took its bias from ``ib_vcm`` and started about 80 ns
+   after the bias block. The core now biases itself, and ``ib_vcm`` feeds an
+   unused diode.
+
+Right-half-plane zeros in the vcm buffers
+   The ladder regulator and the ``vcm`` buffer had 30 to 44 degrees of margin
+   from their Miller capacitors' zeros. Series resistors of 35 and 25 kOhm
+   move the zeros.
+
+Tap loops too slow
+   The tap buffers' 3.2 pF Miller capacitors put their crossovers at 0.2 to
+   0.8 MHz. They are now 0.8 and 1.1 pF with 40 and 15 kOhm. Smaller still,
+   the two tap loops rang against each other through the 36 pF between the
+   taps.
+
+vcm at 1.3 V after a load step
+   A 24 uA sink let the ``vcm`` pass device cut off after a 40 uA load swing.
+   The sink is now 48 uA.
+
+vcm mismatch sigma of 22.6 mV
+   The core mirror ran in moderate inversion. A strong-inversion mirror
+   (W = 4 um, L = 8 um) and wide resistors give 7.5 mV, at the cost of a
+   slower core. Mirrors of W = 8, L = 2 and W = 8, L = 4 gave 22.6 and
+   11.4 mV.
+
+vcm not settled when the loop starts (open)
+   500 ns after the supply ramp ``vcm`` is still 22.6, 39.1 and 12.9 mV off
+   at tt, ss and ff, and the tap difference takes 1.35 to 1.67 us to settle
+   (not reached in 3 us at ss) because each tap buffer drives one way only.
+   A 256 um2 amplifier pair, 2 pF more on ``vcm``, holding the pass devices
+   off until the core ran, shorting the taps until the ladder settled and a
+   20 uA bleed were tried and did not help.
 
 Calibration loop
 ----------------
@@ -158,12 +304,43 @@ Replica pin at 1.43 V
    cascodes now take the main cells' gate line ``vbcn``, and ``irep`` is a
    plain diode near 0.7 V.
 
-Residual gm error of 3.4 to 3.8% (open)
+Residual gm error of 3.4 to 3.8%
    At tt the search ends with the replica's small-signal gm 3.4 to 3.8% below
    Cs times fclk. The comparator agrees with the integrator, the charge-phase
    settling and the tap impedance move it by 0.05% and 0.25%, and the known
    effects (chord gm, virtual-ground shift) push the other way. The cause has
    not been found.
+
+Integrator sinks gave 3% of systematic gm error
+   Turning mismatch off block by block in ``calloop`` (the kit's mismatch
+   term scaled away per instance) put most of the spread in the replica and
+   the integrator, and the run without mismatch showed the integrator's
+   output sinks and common-mode loop shifting the landing by about 3%. The
+   sinks and the common-mode diode are now L = 2 um. The earlier open note
+   of a 3.4 to 3.8% residue was mostly this.
+
+Boost amplifier pair at four times the area
+   A larger boost pair against its offset cut the phase margin to 53.9
+   degrees with the 4 um capacitor; 5.5 um gave 59.9 degrees and 7 um gave
+   63.4 degrees but moved the landing by -2.65%. The pair was kept at its
+   first size (63.9 degrees at tt).
+
+calloop transient ended on a clock edge
+   The tap measurement's transient ended exactly on a clock edge at ss and
+   failed with a time step too small. It now ends at 81 ns.
+
+Gap latches after half A closes
+   The gap latches' path was longer than the non-overlap gap (margins of
+   -97, -418 and -59 ps at tt, ss and ff). One more delay cell in the gap
+   after the rising edge and merged cells (a21o, a31o) give 446, 129 and
+   343 ps. Kept as the break-before-make delay, the earlier dlygate cell gave
+   57.5 ps at ss, so ``buf_1`` is used there.
+
+Residual gm error with mismatch (open)
+   With the changes above the loop lands within 1.6% without mismatch at the
+   three corners, but one of four mismatch samples at tt ended at -7.15%,
+   with the replica (-4.56), the integrator (-2.23), the comparator (-0.76)
+   and the DAC and bias (-0.33) sharing it.
 
 Whole circuit
 -------------
@@ -198,3 +375,13 @@ Stale gap-latch values in reset
    With the phases stopped the gap latches never opened, so they kept their
    power-up values and the integrator was not held in reset before the first
    bit. They are now held open while ``run`` is low.
+
+Nodesets removed from the AC run
+   The AC run no longer starts from nodesets. It writes its operating point
+   and ``whole`` fails unless every signal node lies within 20 mV of its mean
+   over the tone window.
+
+Filter still settling at done
+   With the filter's tail line behind a 0.6 us RC, the tone window 60 ns
+   after ``done`` caught the filter still moving. The window now opens 1 us
+   after ``done``, and the datasheet gives that settling time.

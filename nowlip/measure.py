@@ -292,7 +292,7 @@ def common_mode_error(time, plus, minus, reference, start, stop):
     return float(np.max(np.abs((plus[inside] + minus[inside]) / 2 - reference)))
 
 
-def window_mean(time, value, start, stop, points=2000):
+def window_mean(time, value, start, stop, points=4000):
     """Mean of a waveform over a window, on an even grid so that uneven time steps don't weigh it."""
     return float(np.mean(_uniform(time, value, start, stop, points)))
 
@@ -305,3 +305,168 @@ def worst(values, bound, above=True):
     if not all(np.isfinite(values)):
         raise MeasureError("a value is not finite")
     return min(values) if above else max(values)
+
+
+def common_mode_error_mv(time, positive, negative, start, stop, reference=1.05):
+    """Mean of (positive + negative) / 2 over the window, less reference, in millivolts."""
+    time, positive, negative = _arrays(time, positive, negative)
+    return 1e3 * (window_mean(time, (positive + negative) / 2, start, stop) - reference)
+
+
+# Tracking of the tail mirrors
+
+def tracking_pct(main_tails, replica_tail, designed_ratio, scale=8):
+    """Deviation in percent of the main tails' current from scale times the replica's, net of the designed ratio.
+
+    main_tails holds one array a tail, replica_tail and designed_ratio one value a point (designed_ratio
+    may be a scalar). Gives the deviation of the tails' mean and that of the worst single tail, each
+    a point, with its sign.
+    """
+    if len(main_tails) == 0:
+        raise MeasureError("no main tail given")
+    columns = _arrays(*main_tails, replica_tail, length=1)
+    tails, replica = np.vstack(columns[:-1]), columns[-1]
+    ratio = np.broadcast_to(np.asarray(designed_ratio, dtype=float), replica.shape)
+    if not np.all(np.isfinite(ratio)) or np.any(ratio <= 0):
+        raise MeasureError("the designed ratio must be positive and finite")
+    if np.any(replica <= 0) or np.any(tails <= 0):
+        raise MeasureError("a tail current is not positive: check the current's sign or a dead mirror")
+    deviation = 100 * (tails / (scale * replica * ratio) - 1)
+    mean = 100 * (tails.mean(axis=0) / (scale * replica * ratio) - 1)
+    cell = deviation[np.argmax(np.abs(deviation), axis=0), np.arange(replica.size)]
+    return mean, cell
+
+
+def largest_deviation(values):
+    """The value of largest magnitude, with its sign."""
+    (values,) = _arrays(values, length=1)
+    return float(values[np.argmax(np.abs(values))])
+
+
+def gm_exponent(current, gm):
+    """Local slope of log gm against log current, one value a point (0.5 for square law, 1 in weak inversion)."""
+    current, gm = _arrays(current, gm)
+    if np.any(current <= 0) or np.any(gm <= 0):
+        raise MeasureError("currents and gm must be positive")
+    if np.any(np.diff(current) <= 0):
+        raise MeasureError("the current must rise from point to point")
+    return np.gradient(np.log(gm), np.log(current))
+
+
+# References and their start-up
+
+def running_mean(time, value, window, points=4000):
+    """Mean of the waveform over the preceding window at each point of a uniform grid, from time[0] + window to the end."""
+    time, value = _arrays(time, value)
+    if window <= 0 or time[-1] - time[0] <= window:
+        raise MeasureError("the window must be positive and shorter than the run")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time must not run backwards")
+    fine = np.linspace(time[0], time[-1], max(points, int(20 * (time[-1] - time[0]) / window)))
+    samples = np.interp(fine, time, value)
+    step = fine[1] - fine[0]
+    width = max(int(round(window / step)), 1)
+    sums = np.concatenate(([0.0], np.cumsum(samples)))
+    means = (sums[width:] - sums[:-width]) / width
+    return fine[width - 1:], means
+
+
+def settling_band(time, value, target, band, after, stop=None):
+    """Time from 'after' until the waveform last leaves target +- band at or before stop (0 if it never does).
+
+    The waveform must lie inside the band at stop, or it has not settled at all.
+    """
+    time, value = _arrays(time, value)
+    stop = time[-1] if stop is None else stop
+    if band <= 0:
+        raise MeasureError("the band must be positive")
+    if not time[0] <= after < stop <= time[-1]:
+        raise MeasureError(f"{after:.4g} to {stop:.4g} s lies outside the run")
+    inside = (time >= after) & (time <= stop)
+    outside = np.nonzero(inside & (np.abs(value - target) > band))[0]
+    if abs(np.interp(stop, time, value) - target) > band:
+        raise MeasureError(f"the waveform is outside {target:.4g} +- {band:.3g} at {stop:.4g} s")
+    if outside.size == 0:
+        return 0.0
+    return float(time[min(outside[-1] + 1, time.size - 1)] - after)
+
+
+def tap_droop(time, difference, gate_times, start, stop, lead=20e-12):
+    """Tap difference where the charge phases end against its mean, over start to stop.
+
+    gate_times are the instants where a top-plate switch opens and its half of Cs keeps the tap
+    difference. Returns the mean of the difference sampled lead before each of those instants,
+    its mean over the window, and the droop 100 (sampled - mean) / sampled in percent.
+    """
+    time, difference = _arrays(time, difference)
+    gate_times = np.asarray(gate_times, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s lies outside the run")
+    taken = gate_times[(gate_times - lead >= start) & (gate_times <= stop)]
+    if taken.size < 4:
+        raise MeasureError(f"only {taken.size} charge-phase ends in the window")
+    sampled = float(np.mean(np.interp(taken - lead, time, difference)))
+    mean = float(np.mean(_uniform(time, difference, start, stop, 20000)))
+    if sampled == 0:
+        raise MeasureError("the sampled tap difference is zero")
+    return sampled, mean, 100 * (sampled - mean) / sampled
+
+
+def average(time, value, start, stop):
+    """Mean of the waveform over start to stop."""
+    return float(np.mean(_uniform(time, value, start, stop, 20000)))
+
+
+# Clock phases
+
+def gaps(time, first, second, level, after=None):
+    """Each interval from a rising crossing of first (its switch opens) to the next falling crossing of second (the other closes)."""
+    opened = crossings(time, first, level, rising=True)
+    closed = crossings(time, second, level, rising=False)
+    start = np.asarray(time)[0] if after is None else after
+    found = []
+    for moment in opened[opened >= start]:
+        later = closed[closed > moment]
+        if later.size:
+            found.append(later[0] - moment)
+    if not found:
+        raise MeasureError("no phase edge is followed by the other phase")
+    return np.array(found)
+
+
+def switching_margins(time, triggers, followers, deadlines, level, span):
+    """Time left between the last switching of any follower after each trigger and the first falling deadline crossing after it.
+
+    For every trigger, the followers' crossings of level within span after it are found. A
+    trigger after which no follower switches is skipped. The deadline is the earliest falling
+    crossing of any of the deadline waveforms after the trigger. A negative margin means that a
+    follower switched after the deadline.
+    """
+    moved = [crossings(time, wave, level, True) for wave in followers] + [crossings(time, wave, level, False) for wave in followers]
+    ends = [crossings(time, wave, level, False) for wave in deadlines]
+    margins = []
+    for trigger in np.asarray(triggers, dtype=float):
+        last = [found[(found >= trigger) & (found <= trigger + span)] for found in moved]
+        last = np.concatenate(last)
+        if last.size == 0:
+            continue
+        after = np.concatenate([found[found > trigger] for found in ends])
+        if after.size == 0:
+            raise MeasureError(f"no deadline edge after {trigger:.4g} s")
+        margins.append(after.min() - last.max())
+    if not margins:
+        raise MeasureError("no follower switched after any trigger")
+    return np.array(margins)
+
+
+def lags(events, responses, span):
+    """Time from each event to the first response after it, for the events that get one within span."""
+    events, responses = np.asarray(events, dtype=float), np.asarray(responses, dtype=float)
+    found = []
+    for moment in events:
+        later = responses[(responses >= moment) & (responses <= moment + span)]
+        if later.size:
+            found.append(later.min() - moment)
+    if not found:
+        raise MeasureError(f"no response within {span:.3g} s of any event")
+    return np.array(found)
