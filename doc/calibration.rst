@@ -281,6 +281,16 @@ Cs*fclk/1.0097. The biquad bench at tt gives the main cell 5.86 mS and f0
 a side. The first cut sized Cs 6% above its target, of which about 3% was
 the integrator's systematic error that the longer sinks removed.
 
+The terms above were measured with the first replica pair (W = 4 um), one
+eighth of the first main pair. The main pair is now W = 72 um, so the
+replica's pair is W = 9 um, at a lower overdrive. A ``calloop`` run at tt
+without mismatch, made by hand with that pair (before the replica took its
+own cascode bias and Cint grew with Cs), gave chord compression -1.52%, tap
+droop +0.62% and half LSB +0.36%, and the loop landed at code 34 with the
+replica's gm 3.5% above Cs*fclk/1.0097. The account therefore has to be
+made again for the present replica before Cs is final, and until then the
+calibrated bandwidth sits a few percent high.
+
 Results
 -------
 

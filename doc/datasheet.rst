@@ -11,25 +11,51 @@ Operation
 
 The filter is two identical biquads. Each is a two-integrator loop of four
 telescopic gm cells (input, damping, feedback and integrator) with grounded
-MIM capacitors on its two nodes. Every cell's tail is a x10 mirror of the
-tuning DAC's output ``itail``, so one code sets the gm of all eight cells.
+MIM capacitors on its two nodes. Every tail is 72 units of one NMOS mirror
+unit, and the DAC's current ``itail`` enters a 12-unit diode, so one code
+sets the gm of all eight cells (1.0 mA a tail at the nominal code, 0.49 to
+1.69 times that over the codes).
 
-While ``rst_n`` is low, the calibration loop is powered with its clock
-phases stopped, so its references settle before the search starts. A
-one-eighth replica of the gm cell, driven with 50 mV, delivers its
-current into a gain-boosted common-gate integrator, and a switched capacitor
-Cs of 5.06 pF clocked at 100 MHz takes the same charge back when the replica's
-gm equals Cs times fclk. The difference integrates over 8 reference cycles,
-with the drive reversed in the order + - - + + - - + so that every offset
-cancels, and a StrongARM comparator reads its sign. After ``rst_n`` rises and is synchronised, a successive-approximation
-search decides one bit in 12 cycles, from code 32, and ``done`` rises 75
-cycles after ``rst_n``. The replica's leg carries half an LSB less than the
-main leg, so the search ends on the nearest code. The loop is then powered
-down and the code is held, so no reference-clock spur reaches the signal path.
+Each cell's PMOS loads carry 0.6 of its tail by feed-forward from the same
+DAC current, and a sink at each pair drain takes the rest. The sinks of all
+cells that drive one node share that node's control line, and one
+common-mode amplifier a node drives it with a proportional and an integral
+path. A biquad therefore has two common-mode loops, one on node 1 (three
+cells) and one on node 2 (one cell and the next stage's input). Every
+mirror gate of the filter follows the DAC through an RC of about 0.6 us, so
+the loads and the tails move together on a code step.
 
-The bandwidth is set once. If the die warms after calibration, the bandwidth
-follows the drift of the gm cells' bias, and a new ``rst_n`` pulse calibrates
-again.
+While ``rst_n`` is low the calibration loop is powered with its clock phases
+stopped. A one-eighth replica of the gm cell, driven with 50 mV from the
+taps of ``vcm_ref``, delivers its current into a gain-boosted common-gate
+integrator, and a switched capacitor Cs of 7.46 pF clocked at 100 MHz takes
+the same charge back when the replica's gm equals Cs times fclk. The replica
+has its own mirror leg, its loads and its cascode bias follow that leg, so
+it does not wait for the filter. The difference integrates over 8 reference
+cycles, with the drive reversed in the order + - - + + - - + so that every
+offset cancels, and a StrongARM comparator reads its sign. After ``rst_n``
+rises and is synchronised, a successive-approximation search decides one
+bit in 12 cycles, from code 32, and ``done`` rises 75 cycles after
+``rst_n``. The replica's leg carries half an LSB less than the main leg, so
+the search ends on the nearest code. The loop is then powered down and the
+code is held, so no reference-clock spur reaches the signal path.
+
+The filter's tail line settles after the search's last code step through
+its RC, and its figures below are read 1 us after ``done``. The bandwidth
+is set once. If the die warms after calibration, the bandwidth follows the
+drift of the gm cells' bias, and a new ``rst_n`` pulse calibrates again.
+
+Section values
+--------------
+
+C1 and C2 are 0.244 pF and 2.76 pF a side of MIM. They were computed from
+the lone cell's measured Gm (5.86 mS at code 27, tt), its output
+conductance (8.1 uS), its excess phase at 532 MHz (91 mrad) and the node
+capacitances of the cells on each node, with no fit to the filter's
+response. The ``biquad`` bench gives f0 = 527.2 MHz and Q = 0.579 at the
+nominal code at tt, against 532 MHz and 0.577. Node 1 is 77% device
+capacitance and node 2 18%, so Q moves with the MIM corners to 0.560 at ss
+and 0.608 at ff.
 
 Pins
 ----
@@ -68,42 +94,43 @@ Pins
 Characteristics
 ---------------
 
-Figures from the sign-off run of commit ``ae0260b`` made by ``.ci/run`` on a
-clean clone, on the schematics with estimated wire loads. Typical is tt,
-1.8 V, 27 C; the extremes are ss, 1.7 V, -20 C with high passives and ff,
-1.9 V, 85 C with low passives.
+Figures from the sign-off run of commit ``874a919`` (``signoff run`` on
+8 cores of this machine, before the clean-clone CI of the following
+commit), on the schematics with estimated wire loads. Typical is tt, 1.8 V,
+27 C; the extremes are ss, 1.7 V, -20 C with high passives and ff, 1.9 V,
+85 C with low passives. Nothing is drawn or extracted yet.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
-     - Min
-     - Typ
-     - Max
+     - ss
+     - tt
+     - ff
      - Unit
      - Limit
    * - Calibrated -3 dB bandwidth
-     - 290.8
-     - 296.9
-     - 296.9
+     - 300.1
+     - 315.6
+     - 319.8
      - MHz
      - 282 to 318
    * - Group-delay variation, 30 MHz to f-3dB
-     - 2.80
-     - 3.16
-     - 5.45
+     - 8.05
+     - 6.21
+     - 3.77
      - %
      - at most 10
    * - HD3, 200 mVpp-diff output, 50 MHz
-     - -45.5
-     - -45.2
-     - -39.7
+     - -34.3
+     - -35.8
+     - -36.2
      - dBc
      - at most -35
    * - Gain of a 50 MHz tone
-     - -1.20
      - -0.15
-     - -0.05
+     - -0.13
+     - -0.16
      - dB
      - -1.5 to 0.5
    * - Calibration time
@@ -112,47 +139,58 @@ clean clone, on the schematics with estimated wire loads. Typical is tt,
      - 75
      - cycles
      - at most 96
-   * - Output offset sigma (30 samples, tt)
-     -
-     - 6.5
-     -
-     - mV
-     - at most 8
    * - Supply power after calibration
-     - 14.0
-     - 17.3
-     - 18.2
+     - 21.4
+     - 23.2
+     - 23.7
      - mW
      - at most 24 at tt
+   * - Worst common mode of the signal nodes off 1.05 V, tone window
+     - 4.8
+     - 5.0
+     - 10.8
+     - mV
+     - at most 20
    * - Calibrated code
-     - 8
-     - 25
-     - 48
+     - 55
+     - 33
+     - 13
      -
      - 0 to 63
+   * - Biquad f0 and Q at the nominal code, before calibration
+     - 434 / 0.562
+     - 530 / 0.579
+     - 633 / 0.606
+     - MHz / -
+     - 532 / 0.577
 
-The calibrated code is 8 at ff, 25 at tt and 48 at ss, so the tuning range
-keeps 8 codes at the bottom and 15 at the top over the three corners. The
+With 8 mismatch samples at tt the search ends on codes 29 to 36 and the
+bandwidth lies between 294.1 and 328.9 MHz. The figures are read 1 us after
+``done``, when the filter's tail line has settled through its RC. The
 crossings of the supply and temperature range with the other process and
-passive corners have not been run yet.
+passive corners have not been run on this design yet.
 
 Known limits of this revision
 -----------------------------
 
-- The output common mode of the filter does not recover from a large tail
-  step; at ss the calibration ends with it at 1.53 V while the tone still
-  passes.
-- The CMFB phase margin is 54.9 degrees at ff (60 required).
-- The gm cell's DC gain is 42.8 dB at code 63 at ff (46 wanted).
-- With mismatch, the calibration loop's residual gm error ranges from -6.8%
-  to 23.6% over 10 samples.
-
+- The calibrated bandwidth is 319.8 MHz at ff and up to 328.9 MHz with
+  mismatch at tt. The Cs account was made with the first replica pair and
+  must be made again for the present one, which lands 3.5% high at tt.
+- HD3 is -34.3 dBc at ss (-35 required), because the wide input pair runs
+  at an overdrive near 0.13 V once calibrated.
+- The gm cell's DC gain is 43.5 dB at code 63 at ff (46 wanted); ff
+  calibrates near code 13.
+- Q moves with the MIM corners (0.562 at ss, 0.606 at ff).
+- ``vcm`` and the tap difference are not settled when the loop starts
+  500 ns after the supply.
 
 Plots
 -----
 
 The plots were made by ``scripts/plots.py`` from the ``whole`` bench at tt
-in the same sign-off run.
+in the same sign-off run. The filter starts with its bias, so at tt it
+passes the tone only from about ``done`` on, overshoots near 1.8 us and has
+settled well before the window 1 us after ``done``.
 
 .. image:: plots/response_tt.png
 

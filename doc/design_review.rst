@@ -25,7 +25,7 @@ First review
        filter's response, so the nominal output conductance is absorbed.
      - ``biquad`` bench (``a0_db`` at codes 0, nominal and 63, row
        ``cell_dc_gain`` of at least 46 dB); rows ``bandwidth`` and
-       ``group_delay``. Open: 42.8 dB at code 63 at ff.
+       ``group_delay``. Open: 45.6 dB at code 63 at ff.
    * - Chopping by swapping the integrator's inputs leaves the virtual-ground
        offset and the buffer's bias mismatch in full (4% and 17% of gm).
      - Calibration fails
@@ -49,9 +49,11 @@ First review
    * - res_high_po's temperature coefficient leaves 4% of tuning span at the
        two crossings, and a part calibrated cold drifts 5.3% hot.
      - Margin lost
-     - Open. The crossing runs (ff, 85 C, low passives and ss, -20 C, high
-       passives at their own supplies) have not been made yet.
-     - Crossing runs of ``whole`` (not yet run). ``whole`` prints ``code``.
+     - Open. ``make crossings`` runs ``whole`` at every process corner at
+       both supply and temperature ends, with the passives set against the
+       transistors and at both load ends, and records the result in the
+       crossings document. It has not been run on this design yet.
+     - ``make crossings``; ``whole`` prints ``code``.
    * - A sign-only search truncates, an error of one LSB on one side.
      - About 1% of bandwidth
      - The replica leg carries half an LSB less than the main leg, so the
@@ -68,10 +70,10 @@ First review
        moves by half the difference of the node shares. C1 and C2 were
        ambiguous between per-side and floating values.
      - Row missed at ss
-     - C1 and C2 are per side. Cell capacitances from a hand run at tt give
-       shares of about 0.32 on node 1 and 0.06 on node 2, an estimated 1.5%
-       of Q. No dummy gate capacitance
-       has been added yet.
+     - C1 and C2 are per side. With the wider pair of the redesign, node 1
+       is 77% device capacitance and node 2 18%, and the ``biquad`` bench
+       gives Q of 0.560 at ss and 0.608 at ff against 0.579 at tt. No dummy
+       gate capacitance has been added yet (open).
      - ``biquad`` bench at ss and ff; row ``group_delay`` at every corner.
    * - The calibrated overdrive of 0.14 V at the cold, low-cap crossing gives
        -36.7 dBc of HD3.
@@ -286,3 +288,92 @@ signal path's common-mode control was redesigned from these findings.
        (open).
      - ``biquad`` prints ``f0_mhz`` and ``q``; the datasheet gives the
        realised values.
+
+Review of the redesigned signal path
+------------------------------------
+
+The redesign changed the plan (cell sizes, feed-forward loads, one
+amplifier a node, the filtered tail line, the replica's loads, Cs, Cint,
+``vcm_ref`` and ``phase_gen``). A fresh reviewer who saw only the
+requirements, the plan and a description of these changes worked them by
+hand and with single-device decks of the kit. The findings and what was
+done about each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 32 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The W = 72 um pair runs at an overdrive near 0.13 V when calibrated,
+       and a model of both biquads with the pair's real I-V gives HD3 of
+       -34.2 to -34.6 dBc at 100 mV peak over the three corners.
+     - Binding row at risk
+     - Open. ``whole`` at tt with the filter settled (reset released 2.4 us
+       after the supply, run by hand) gave -35.7 dBc, so the margin is thin.
+       The proposed fix is a narrower pair (W near 56 um) with C1, C2 and Cs
+       scaled by 0.9 for the lower Gm.
+     - Row ``hd3`` at every corner in ``whole``.
+   * - Transmission-gate switches at mid-rail lose their drive at ss, so the
+       SC packets would not settle and the loop would end low.
+     - High, if the switches were gates
+     - Not applicable as built. The switches are single lvt PMOS devices of
+       W = 40 um, and ``calloop`` at ss without mismatch ended within 0.6%
+       (with the first replica pair).
+     - ``calloop``; ``whole`` at ss.
+   * - The 0.63 us tail line lags the search, so the main cells' gm is up to
+       31% off at ``done`` and takes 1.6 to 2.6 us to come within 0.5%.
+     - High
+     - Partly met. ``whole`` now reads its tone 1 us after ``done`` and the
+       datasheet gives that settling time. The same line also held the
+       replica's cascode gate line ``vbcn`` during the search, which ended
+       the whole circuit's search at code 62 at tt; the replica now makes
+       its own cascode bias from its DAC leg. Shortening the line to about
+       60 ns with a stronger load-reference line is open.
+     - ``whole`` and ``recal`` at every corner; ``cm_startup``.
+   * - The Cs account mixes sign conventions, and its chord term (-0.58%)
+       is too small for the wider replica pair (about -1.8% by hand).
+     - Bandwidth about 1 to 3% high
+     - Open. ``calloop`` with the present replica gives -1.52% of chord
+       compression and lands 3.5% above the account's target, so the
+       account is to be made again (see the calibration loop's timing
+       document).
+     - ``calloop``; row ``bandwidth`` at every corner.
+   * - The node device shares (77% and 18%) move Q by -3.3% and +5.0% at
+       the cap corners, against the +-2% budget, and group-delay variation
+       reaches 9.3% at ss by hand.
+     - Row ``group_delay`` at risk at ss
+     - Open. Dummy gate capacitance on node 2 or a Q pre-distortion of
+       about +1% are the candidates.
+     - ``biquad`` at every corner; row ``group_delay``.
+   * - The tail-mirror unit runs at gm/ID 7 to 13, not in strong inversion,
+       so replica-to-main tracking is 0.45 to 0.63% sigma of gm.
+     - Bandwidth margin
+     - Open. ``tracking`` misses +-1.5% in 2 of 20 samples at tt (0.62%
+       sigma at the nominal code). Larger diodes and replica tail need more
+       area at the same unit or a change of the unit for every tail.
+     - Row ``tracking``.
+   * - Cint stayed at 0.29 pF while Cs grew to 7.46 pF, so the integrator
+       would leave its swing at 1.6 sigma of replica offset.
+     - Calibration fails on some dies
+     - Fixed. Cint grew with Cs to 0.40 pF a plate, so a packet steps a
+       plate as much as before.
+     - ``calamp`` prints ``swing_v``; ``calloop`` samples.
+   * - The cell's gain is 45.6 dB at ff and code 63, against 46 dB at every
+       code and corner.
+     - Low (ff calibrates near code 10)
+     - Open. The row stays as written.
+     - Row ``cell_dc_gain``.
+   * - At an input common mode of 1.00 V the V2I tail at ss and the top
+       code falls to 0.28 V.
+     - Low
+     - Not benched yet. The tail-headroom row holds at the 1.05 V the
+       specification states.
+     - None yet.
+   * - The plan's tables (power, HD3, Cs, C1, C2, Cint, mirror gm/ID) no
+       longer describe the circuit.
+     - Low
+     - The datasheet gives the built values.
+     - Datasheet.

@@ -342,6 +342,18 @@ Residual gm error with mismatch (open)
    with the replica (-4.56), the integrator (-2.23), the comparator (-0.76)
    and the DAC and bias (-0.33) sharing it.
 
+Search ended at code 62 in the whole circuit
+   With every block redesigned, ``calloop`` landed at code 34 at tt but the
+   whole circuit ran to code 62 (396 MHz, 33.9 mW). The first-cut
+   ``vcm_ref`` gave the same, and releasing ``rst_n`` 2.4 us after the
+   supply gave code 33, so the cause was a line still starting during the
+   search. The replica's NMOS cascodes took ``vbcn`` from ``lpf_bias``,
+   which follows the filter's 0.6 us tail line, while ``calloop`` made
+   ``vbcn`` from a settled bias. The replica now builds its own cascode
+   bias from ``irep`` and ``vcm``. The tap difference also falls to about
+   13 mV when the switched capacitor starts and recovers over about 1 us
+   (``vcm_startup`` at tt), which shrinks the signal of the first bits.
+
 Whole circuit
 -------------
 

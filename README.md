@@ -5,15 +5,15 @@ NOWLIP is a fourth-order linear-phase gm-C low-pass filter on SKY130 for the ADC
 ```
  inp/inn ──► [ biquad 1 ] ──► [ biquad 2 ] ──► outp/outn          signal path, CM 1.05 V
                ▲ tails          ▲ tails
- bias ──► tune_dac ──► itail (eight main tails, x10 mirrors in lpf)
-             └──────► irep (replica leg, half an LSB lower)
+ bias ──► tune_dac ──► itail (eight main tails, 72:12 mirrors in lpf)
+             └──────► irep (replica leg, half an LSB lower, 9:12 mirror)
                            ▼
  vcm_ref ─► vrp/vrn ─► gm_replica (1/8) ─┐
                    └─► sc_res (Cs, φ1/φ2) ┴► cal_integrator ─► strongarm ─► tune_sar ─► code[5:0], done
  clk_ref ─► phase_gen (φ1, φ2, gap latches) ──────────────────────────────────┘
 ```
 
-The signal path is two identical biquads, each a two-integrator loop of four telescopic gm cells (nfet_01v8_lvt pairs) on cap_mim_m3_1. A 6-bit PMOS current-steering DAC sets every tail from 0.49 to 1.69 times nominal. The calibration loop is powered while `rst_n` is low. After `rst_n` rises, the search in `rtl/tune_sar.sv` decides one bit every 12 reference cycles and raises `done` 75 cycles later, when the loop is powered down.
+The signal path is two identical biquads, each a two-integrator loop of four telescopic gm cells (nfet_01v8_lvt pairs) on cap_mim_m3_1. The cells' PMOS loads carry 0.6 of the tail by feed-forward, and one common-mode amplifier a node trims the rest, so each biquad has exactly two common-mode loops. A 6-bit PMOS current-steering DAC sets every tail from 0.49 to 1.69 times nominal. The calibration loop is powered while `rst_n` is low. After `rst_n` rises, the search in `rtl/tune_sar.sv` decides one bit every 12 reference cycles and raises `done` 75 cycles later, when the loop is powered down. The filter's tail line then settles through a 0.6 µs RC, so the `whole` bench reads its figures 1 µs after `done`.
 
 ## Results
 
@@ -67,9 +67,10 @@ make sim CORNER=ss TEMP=-20 VDD=1.7
 make test                     # the project's tests
 make signoff                  # every check of signoff/nowlip.toml
 make tables                   # gm/ID tables in tables/
+make crossings                # whole at the crossings of the supply, temperature, passive and load ranges
 ```
 
-`make sim` takes any corner of `signoff/nowlip.limits.toml` (tt, ss, ff) and optional temperature and supply overrides, and prints the figures of the `whole` bench. It runs about eight minutes on one core.
+`make sim` takes any corner of `signoff/nowlip.limits.toml` (tt, ss, ff) and optional temperature and supply overrides, and prints the figures of the `whole` bench. It runs about 13 minutes on one core at tt (790 to 890 s in runs by hand while other simulations shared the machine). Every Python step runs in a virtual environment that make builds under `build/venv` from `requirements.txt` on first use, so a new clone needs only `make`. `make crossings` runs its 16 cases side by side, one core each, on a copy of the last commit, and writes `doc/crossings.rst`.
 
 ## Tools
 
@@ -80,7 +81,7 @@ make tables                   # gm/ID tables in tables/
 | Icarus Verilog 13 | the reset test |
 | OpenROAD flow scripts, sky130hd | hardening the logic (`scripts/flow.py`) |
 | `signoff` | sign-off of every row; only a last line of SIGNOFF PASS is signed off |
-| Python 3.11 with numpy, scipy, matplotlib, pytest | measurement code, tests and plots (`requirements.txt`) |
+| Python 3.11 with numpy, scipy, matplotlib, pytest | measurement code, tests and plots (`requirements.txt`, installed by make into `build/venv`) |
 
 SKY130 (`$PDK_ROOT/sky130A`) provides the device models, the standard cells at transistor level and the Liberty files.
 
@@ -104,9 +105,9 @@ The analog top `circuits/nowlip.spice` takes the logic's outputs (`code0` to `co
 
 | View | State |
 |---|---|
-| Schematic (hand-written SPICE) | every block, first cut at the typical corner |
+| Schematic (hand-written SPICE) | every block; signal path redesigned with one common-mode loop a node |
 | Logic | RTL, self-checking bench, reset test, hardened with the stock flow |
 | Layout, DRC, LVS, extraction | not drawn yet |
 | Model | not built yet |
 
-Open rows and parts are listed in `signoff/pending`. The datasheet is `doc/datasheet.rst`, the calibration loop's timing `doc/calibration.rst`, the design review `doc/design_review.rst` and the design failures `doc/failures.rst`.
+Open rows and parts are listed in `signoff/pending`. The datasheet is `doc/datasheet.rst`, the calibration loop's timing and Cs account `doc/calibration.rst`, the design review `doc/design_review.rst` and the design failures `doc/failures.rst`.
