@@ -275,8 +275,9 @@ the + and - cycles. Together they make Cs deliver 2.6% less than Cs*fclk.
 The loop therefore settles at gm = Cs*fclk/1.0097, and Cs must be
 1.0097*gm_target/fclk, where gm_target is one eighth of the main cells' Gm
 at the filter's design point. ``calloop`` holds its result against
-Cs*fclk/1.0097. The biquad bench at tt gives the main cell 5.86 mS and f0
-527.2 MHz at code 27, so f0 = 532 MHz needs Gm = 5.91 mS and gm_target =
+Cs*fclk/1.0097. Runs of the lone cell and the ``biquad`` bench made by
+hand at tt while sizing gave the main cell 5.86 mS and f0 527.2 MHz at
+code 27, so f0 = 532 MHz needs Gm = 5.91 mS and gm_target =
 0.739 mS. Cs is then 7.46 pF, four plates of 1.866 pF, which are 30.39 um
 a side. The first cut sized Cs 6% above its target, of which about 3% was
 the integrator's systematic error that the longer sinks removed.

@@ -49,13 +49,14 @@ Section values
 --------------
 
 C1 and C2 are 0.244 pF and 2.76 pF a side of MIM. They were computed from
-the lone cell's measured Gm (5.86 mS at code 27, tt), its output
-conductance (8.1 uS), its excess phase at 532 MHz (91 mrad) and the node
-capacitances of the cells on each node, with no fit to the filter's
-response. The ``biquad`` bench gives f0 = 527.2 MHz and Q = 0.579 at the
-nominal code at tt, against 532 MHz and 0.577. Node 1 is 77% device
-capacitance and node 2 18%, so Q moves with the MIM corners to 0.560 at ss
-and 0.608 at ff.
+the lone cell's Gm (5.86 mS at code 27, tt), its output conductance
+(8.1 uS), its excess phase at 532 MHz (91 mrad) and the node capacitances
+of the cells on each node, all from runs of the cell made by hand at tt
+while sizing, with no fit to the filter's response. In the sign-off run
+the ``biquad`` bench gives f0 = 529.9 MHz and Q = 0.579 at the nominal code
+at tt, against 532 MHz and 0.577. Node 1 is 77% device capacitance and node
+2 18%, so Q moves with the MIM corners to 0.562 at ss and 0.606 at ff in
+the same run.
 
 Pins
 ----

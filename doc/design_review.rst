@@ -72,7 +72,8 @@ First review
      - Row missed at ss
      - C1 and C2 are per side. With the wider pair of the redesign, node 1
        is 77% device capacitance and node 2 18%, and the ``biquad`` bench
-       gives Q of 0.560 at ss and 0.608 at ff against 0.579 at tt. No dummy
+       gives Q of 0.562 at ss and 0.606 at ff against 0.579 at tt in the
+       sign-off run of commit ``874a919``. No dummy
        gate capacitance has been added yet (open).
      - ``biquad`` bench at ss and ff; row ``group_delay`` at every corner.
    * - The calibrated overdrive of 0.14 V at the cold, low-cap crossing gives
@@ -284,8 +285,9 @@ signal path's common-mode control was redesigned from these findings.
      - Section values unexplained
      - C1 and C2 are computed term by term from the lone cell's Gm, output
        conductance, excess phase and node capacitances, which gives 527 MHz
-       and 0.579 at tt. Q moves to 0.560 and 0.608 at the cap corners
-       (open).
+       and 0.579 at tt. Q moves to 0.562 and 0.606 at the cap corners
+       (open). The sign-off run of commit ``874a919`` gives 529.9 MHz and
+       0.579 at tt.
      - ``biquad`` prints ``f0_mhz`` and ``q``; the datasheet gives the
        realised values.
 

@@ -135,13 +135,16 @@ Cell gain at ff, code 63 (open)
    corner: lvt loads and cascodes L = 0.5/0.35 um, W = 288 um gave 42 dB at
    tt; lvt L = 0.75/0.5 um, W = 432/384 um gave 37.7 dB at ff, code 63; lvt
    W = 576/256 um gave 39.2 dB there; standard-threshold devices at the
-   present sizes give 45.58 dB there. At ff, code 63 the tail carries 2.2 mA
-   and the NMOS cascode keeps 33 mV of margin.
+   present sizes give 45.58 dB there. Those runs were at 1.8 V; at ff's own
+   1.9 V the sign-off run of commit ``874a919`` gives 43.47 dB. At ff, code 63
+   the tail carries 2.2 mA and the NMOS cascode keeps 33 mV of margin.
 
 Q moves with the cap corners (open)
    Node 1 is 77% device capacitance and node 2 only 18%, so the MIM corners
    move Q by half the difference of the shares: 0.560 at ss and 0.608 at ff
-   against 0.579 at tt (``biquad`` bench, nominal code). Equalising the
+   against 0.579 at tt (``biquad`` bench, nominal code, runs by hand at
+   1.8 V; 0.562 and 0.606 at the corners' own supplies in the sign-off run
+   of commit ``874a919``). Equalising the
    shares would need about 0.7 pF of dummy gate capacitance on node 2 a side,
    which has not been tried.
 
