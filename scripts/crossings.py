@@ -7,7 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,18 +19,19 @@ HEADINGS = ["Code", "f-3dB (MHz)", "GD var. (%)", "HD3 (dBc)", "Gain (dB)", "CM 
 
 
 def cases():
-    """(name, corner, conditions, what it crosses), process by supply by temperature, then passives and load."""
-    found = []
+    """(name, corner, conditions, what it crosses): the specification's own crossings first, then the rest of the grid."""
+    grid = []
     for process in ("tt", "ss", "ff"):
         for vdd in (1.7, 1.9):
             for temp in (-20, 85):
                 conditions = {"vdd": vdd, "vddd": vdd, "temp": temp}
-                found.append((f"{process}_{vdd}v_{temp}c", process, conditions, "corner's own passives"))
-    found.append(("ss_low_passives", "ss_low_passives", {}, "ss transistors, low res and cap"))
-    found.append(("ff_high_passives", "ff_high_passives", {}, "ff transistors, high res and cap"))
+                grid.append((f"{process}_{vdd}v_{temp}c", process, conditions, "corner's own passives"))
+    first = [case for case in grid if case[0] in ("ss_1.7v_-20c", "ff_1.7v_85c")]
+    first.append(("ss_low_passives", "ss_low_passives", {}, "ss transistors, low res and cap"))
+    first.append(("ff_high_passives", "ff_high_passives", {}, "ff transistors, high res and cap"))
     for load in (20e-15, 40e-15):
-        found.append((f"tt_load_{load * 1e15:.0f}f", "tt", {"cload": load}, f"output load {load * 1e15:.0f} fF a side"))
-    return found
+        first.append((f"tt_load_{load * 1e15:.0f}f", "tt", {"cload": load}, f"output load {load * 1e15:.0f} fF a side"))
+    return first + [case for case in grid if case not in first]
 
 
 def tree(commit):
@@ -74,7 +75,7 @@ def missed_rows(text):
     return found
 
 
-def record(commit, results):
+def record(commit, results, unfinished=()):
     lines = [
         "Crossings",
         "=========",
@@ -104,6 +105,8 @@ def record(commit, results):
             tail = [line for line in text.splitlines() if line.strip()][-1:] or ["no output"]
             verdict = f"bench failed: {tail[0][:120]}"
         lines += [f"   * - {name}", f"     - {shown}", *[f"     - {cell}" for cell in cells], f"     - {verdict}"]
+    if unfinished:
+        lines += ["", "Not finished when this record was written: " + ", ".join(unfinished) + "."]
     RECORD.write_text("\n".join(lines) + "\n")
 
 
@@ -118,9 +121,15 @@ def main():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
     folder = tree(commit)
     every = cases()
+    # The record is written again as each case ends, so a stopped run keeps what it finished.
+    done = {}
     with ThreadPoolExecutor(max(1, arguments.jobs)) as pool:
-        results = list(pool.map(lambda case: run(folder, case), every))
-    record(commit, list(zip(every, results)))
+        futures = {pool.submit(run, folder, case): case for case in every}
+        for future in as_completed(futures):
+            done[futures[future][0]] = future.result()
+            finished = [case for case in every if case[0] in done]
+            record(commit, [(case, done[case[0]]) for case in finished], [case[0] for case in every if case[0] not in done])
+    results = [done[case[0]] for case in every]
     failed = [case[0] for case, (values, missed, _) in zip(every, results) if not values or missed]
     print(f"crossings: {len(every) - len(failed)} of {len(every)} cases met every row; written to {RECORD.relative_to(ROOT)}")
     for name in failed:
