@@ -47,7 +47,7 @@ def tree(commit):
 
 def run(folder, case):
     name, corner, conditions, _ = case
-    command = ["signoff", "sim", CONFIG, "whole", "--corner", corner, "-j", "1", "--out", str(OUT / name)]
+    command = ["signoff", "sim", CONFIG, "whole", "--corner", corner, "--samples", "0", "-j", "1", "--out", str(OUT / name)]
     for key, value in conditions.items():
         command += ["--at", f"{key}={value:g}"]
     environment = os.environ | {"PATH": f"{ROOT / 'build/venv/bin'}{os.pathsep}{os.environ['PATH']}"}
