@@ -167,9 +167,10 @@ commit), on the schematics with estimated wire loads. Typical is tt, 1.8 V,
 
 With 8 mismatch samples at tt the search ends on codes 29 to 36 and the
 bandwidth lies between 294.1 and 328.9 MHz. The figures are read 1 us after
-``done``, when the filter's tail line has settled through its RC. The
-crossings of the supply and temperature range with the other process and
-passive corners have not been run on this design yet.
+``done``, when the filter's tail line has settled through its RC. Eight of
+the sixteen crossings of the supply, temperature, passive and load ranges
+were run (the crossings document); at several of them the bandwidth, HD3
+and the output common mode miss their limits.
 
 Known limits of this revision
 -----------------------------

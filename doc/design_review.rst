@@ -52,7 +52,9 @@ First review
      - Open. ``make crossings`` runs ``whole`` at every process corner at
        both supply and temperature ends, with the passives set against the
        transistors and at both load ends, and records the result in the
-       crossings document. It has not been run on this design yet.
+       crossings document. Eight of its sixteen cases were run on commit
+       ``3f10e63``: ff with high passives ends on code 63, and the
+       bandwidth reaches 320 to 334 MHz at several crossings (open).
      - ``make crossings``; ``whole`` prints ``code``.
    * - A sign-only search truncates, an error of one LSB on one side.
      - About 1% of bandwidth

@@ -400,3 +400,13 @@ Filter still settling at done
    With the filter's tail line behind a 0.6 us RC, the tone window 60 ns
    after ``done`` caught the filter still moving. The window now opens 1 us
    after ``done``, and the datasheet gives that settling time.
+
+Misses at the crossings (open)
+   Eight of the sixteen crossings of ``make crossings`` on commit
+   ``3f10e63`` miss rows that hold at the locked corners: the bandwidth
+   reaches 320 to 334 MHz (ss with low passives, tt and ff at 1.7 V, hot and
+   cold), HD3 falls to -30.8 dBc at ss with low passives and -32.9 dBc at
+   tt, 1.7 V, -20 C, the output common mode is 27 to 38 mV off at 85 C and
+   1.7 V, and ff with high passives ends on code 63. The high bandwidth
+   follows the Cs account, the HD3 the wide pair, and the common mode at
+   low supply and high temperature is not traced yet.

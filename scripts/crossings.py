@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
@@ -65,12 +66,17 @@ def figures(text):
     return {}
 
 
+def stretch_rows():
+    limits = tomllib.loads((ROOT / "signoff/nowlip.limits.toml").read_text())
+    return {row["name"] for row in limits["spec"] if row.get("stretch")}
+
+
 def missed_rows(text):
     """The rows that sign-off printed as missed, stretch rows left out, each with its figure."""
     found = []
     for line in text.splitlines():
         match = re.match(r"row (\w+), ([^:]*): (\S+)", line)
-        if match and "missed" in match[2] and "stretch" not in match[2]:
+        if match and "missed" in match[2] and match[1] not in stretch_rows():
             found.append(f"{match[1]} {match[3]}")
     return found
 
@@ -85,8 +91,9 @@ def record(commit, results, unfinished=()):
         f"The ``whole`` bench was run on the schematics of commit ``{commit}`` at the crossings of the",
         "specification's supply and temperature ranges with each process corner, with the passives set",
         "against the transistors, and at both ends of the output load. Each case ran on one thread.",
-        "A case misses where a row that holds at every corner is missed, or where the bench failed",
-        "(no figures), and its reason is given in the last column.",
+        "The last column names each row that sign-off printed as missed for the case (stretch rows",
+        "left out), or says that the bench failed and gives its last line. Rows bound to the typical",
+        "corner, such as power, are judged at the tt crossings and the two added passive corners too.",
         "",
         ".. list-table::",
         "   :header-rows: 1",

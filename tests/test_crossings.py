@@ -7,7 +7,7 @@ import crossings  # noqa: E402
 OUTPUT = """whole ss vdd=1.9 temp=85: cal_cycles=75, code=48, f3db_mhz=290.8, hd3_dbc=-39.65, tone_gain_db=-1.1961, run_s=478.2
 row bandwidth, met on the schematic: 290.8 MHz (at least 282, at most 318) at ss vdd=1.9 temp=85
 row hd3, missed on the schematic: -30.2 dBc (at most -35) at ss vdd=1.9 temp=85
-row hd3_tight, missed on the schematic (stretch): -30.2 dBc (at most -40) at ss vdd=1.9 temp=85
+row hd3_tight, missed on the schematic: -30.2 dBc (at most -40) at ss vdd=1.9 temp=85
 row tone_gain, missed on the schematic: -1.7 dB (at least -1.5, at most 0.5) at ss vdd=1.9 temp=85
 """
 
