@@ -295,8 +295,9 @@ calibrated bandwidth sits a few percent high.
 Results
 -------
 
-Schematic runs with estimated wire loads, each from ``signoff sim`` on the
-bench named.
+Schematic runs with estimated wire loads from the sign-off run of commit
+``874a919``, with the present replica pair, Cs and Cint. Rows with samples
+run at tt only in that run.
 
 .. list-table::
    :header-rows: 1
@@ -308,44 +309,33 @@ bench named.
      - ff
    * - ``tracking``, 20 samples
      - ``tracking_pct``, worst code (%)
-     - -1.56 to +2.27, 2 outside +-1.5
-     - -2.00 to +3.23, 5 outside
-     - -1.15 to +1.52, 1 outside
-   * - ``tracking``, 20 samples
-     - ``tracking_nominal_pct``, sigma (%)
-     - 0.53
-     - 0.77
-     - 0.33
+     - -2.05 to +1.46, 2 outside +-1.5
+     - not run
+     - not run
    * - ``dac``, 20 samples
      - ``dnl_lsb``, worst
-     - 0.178
+     - 0.162
      - not run
      - not run
    * - ``calamp``
      - ``pm_deg``
-     - 63.9
-     - 65.3
-     - 69.3
+     - 66.3
+     - 67.9
+     - 71.6
    * - ``calamp``
      - ``swing_v``
-     - 0.201
-     - 0.273
-     - 0.250
-   * - ``calloop``, no mismatch
-     - ``gm_error_pct`` (code)
-     - +0.01 (31)
-     - +0.57 (57)
-     - +1.63 (10)
-   * - ``calloop``, samples 1 to 4
-     - ``gm_error_pct`` (code)
-     - +1.88 (28), -7.15 (44), -0.43 (34), +1.92 (29)
+     - 0.186
+     - 0.283
+     - 0.344
+   * - ``calloop``, 10 samples
+     - ``gm_error_pct``
+     - -7.96 to +4.37, 7 outside +-2
      - not run
      - not run
 
-The tracking row is missed. At the nominal code the two chains give 0.53%
-sigma of gm at tt, near the 0.5% of the plan, but at the low codes the
-mirrors run deeper in moderate inversion (gm/ID of 9.4 at the nominal code
-and more below it), and the worst code of a sample reaches 2.3%. Most of the
-variance is the replica's chain (its 72 um2 diode and 54 um2 tail give 1.0 mV
-of Vt sigma against 0.65 mV for the main side). The calibration row is
-missed by sample 2 (see Mismatch above).
+The tracking row is missed. The mirrors run in moderate inversion (gm/ID
+near 9.4 at the nominal code and more below it), and most of the variance
+is the replica's chain (its 72 um2 diode and 54 um2 tail). The calibration
+row is missed in 7 of 10 samples, and the Cs account above is still that of
+the first replica pair. The block-by-block shares in the mismatch section
+were measured before integration, with the first replica pair.
