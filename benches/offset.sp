@@ -1,4 +1,4 @@
-* offset: filter output offset at the nominal code, one mismatch sample (offset_mv, each node's control voltages)
+* offset: filter output offset at the nominal code, one mismatch sample (offset_mv and each node's control voltages by post.py offset)
 
 * include
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
@@ -57,21 +57,9 @@ Coutp outp 0 30f
 Coutn outn 0 30f
 
 * control
-* Each node's control voltages: vcmc is its trim line, vi its integrator.
 .control
 set num_threads=1
 op
-let offset = (v(outp) - v(outn)) * 1e3
-echo "offset_mv = $&offset"
-echo "vcmc_node1_first_v = $&v(xdut.xbq1.vcmc1)"
-echo "vcmc_midpoint_v = $&v(xdut.xbq1.vcmc2)"
-echo "vcmc_node1_second_v = $&v(xdut.xbq2.vcmc1)"
-echo "vcmc_output_v = $&v(xdut.xbq2.vcmc2)"
-echo "vi_node1_first_v = $&v(xdut.xbq1.xcm1.vi)"
-echo "vi_midpoint_v = $&v(xdut.xbq1.xcm2.vi)"
-echo "vi_node1_second_v = $&v(xdut.xbq2.xcm1.vi)"
-echo "vi_output_v = $&v(xdut.xbq2.xcm2.vi)"
-let cm = (v(outp) + v(outn)) / 2
-echo "output_cm_v = $&cm"
+wrdata offset.txt v(vcm) v(outp) v(outn) v(xdut.midp) v(xdut.midn) v(xdut.xbq1.n1p) v(xdut.xbq1.n1n) v(xdut.xbq2.n1p) v(xdut.xbq2.n1n) v(xdut.xbq1.vcmc1) v(xdut.xbq1.vcmc2) v(xdut.xbq2.vcmc1) v(xdut.xbq2.vcmc2) v(xdut.xbq1.xcm1.vi) v(xdut.xbq1.xcm2.vi) v(xdut.xbq2.xcm1.vi) v(xdut.xbq2.xcm2.vi)
 .endc
 .end

@@ -12,9 +12,12 @@ import numpy as np  # noqa: E402
 
 from nowlip import measure  # noqa: E402
 from nowlip.measure import MeasureError  # noqa: E402
-from nowlip.spicedata import read_wrdata  # noqa: E402
+from nowlip.spicedata import read_operating_point, read_wrdata  # noqa: E402
 
 CODES = ("code0", "nominal", "code63")
+OFFSET_NODES = ("output", "midpoint", "first node 1", "second node 1")
+# the latched state sits hundreds of millivolts off vcm; mismatch moves a held node by tens
+HELD_VOLTS = 0.05
 
 
 def loopgain(folder):
@@ -204,6 +207,36 @@ def vcm_startup(folder):
         print(f"vr_settle_ns = {1e9 * tap_settle:.2f}")
 
 
+def offset(folder):
+    """offset.txt holds the operating point: vcm, both sides of the four filter nodes, then each node's trim line and integrator."""
+    values = read_operating_point(folder / "offset.txt", 17)
+    common, sides, controls = values[0], values[1:9], values[9:]
+    # A node far from vcm is the latched state, not the filter at its code.
+    for name, plus, minus in zip(OFFSET_NODES, sides[0::2], sides[1::2]):
+        if abs((plus + minus) / 2 - common) > HELD_VOLTS:
+            raise MeasureError(f"node {name} sits {1e3 * ((plus + minus) / 2 - common):.1f} mV off vcm at the operating point")
+    print(f"offset_mv = {1e3 * (sides[0] - sides[1]):.4f}")
+    print(f"output_cm_v = {(sides[0] + sides[1]) / 2:.5f}")
+    for kind, group in (("vcmc", controls[:4]), ("vi", controls[4:])):
+        for name, value in zip(("node1_first", "midpoint", "node1_second", "output"), group):
+            print(f"{kind}_{name}_v = {value:.5f}")
+
+
+def strongarm(folder):
+    """strongarm.txt holds the decision, the clock and both inputs under a ramp from -15 to +15 mV."""
+    time, (decision, clock, positive, negative) = read_wrdata(folder / "strongarm.txt", 4)
+    level = clock.max() / 2
+    flipped = measure.crossings(time, decision, level)
+    if len(flipped) == 0:
+        raise MeasureError("the comparator never decided high over the ramp")
+    edges = measure.crossings(time, clock, level)
+    edges = edges[edges < flipped[0]]
+    if len(edges) == 0:
+        raise MeasureError("the comparator decided high before the first clock edge")
+    offset = np.interp(edges[-1], time, positive - negative)
+    print(f"offset_mv = {1e3 * offset:.4f}")
+
+
 def phase_gen(folder):
     """phase_gen.txt holds clk_ref, both top-plate gates, half A's bottom-plate gates, its polarity ra and the gap-latched controls."""
     time, (clock, phi1_gate, phi2_gate, pa_gate, na_gate, polarity, *controls) = read_wrdata(folder / "phase_gen.txt", 12)
@@ -231,7 +264,8 @@ def phase_gen(folder):
 
 
 FIGURES = {"loopgain": loopgain, "cmloops": cmloops, "cm_startup": cm_startup, "biquad": biquad, "dac": dac, "startup": startup,
-           "tracking": tracking, "vcm_loops": vcm_loops, "vcm": vcm, "vcm_startup": vcm_startup, "phase_gen": phase_gen}
+           "tracking": tracking, "vcm_loops": vcm_loops, "vcm": vcm, "vcm_startup": vcm_startup, "phase_gen": phase_gen,
+           "strongarm": strongarm, "offset": offset}
 
 
 def main():

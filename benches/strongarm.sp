@@ -1,4 +1,4 @@
-StrongARM comparator: input offset offset_mv
+* strongarm: comparator input offset under a slow differential ramp (offset_mv by post.py strongarm)
 * include
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -30,15 +30,11 @@ Xcmp inp inn clk cmp en vdd vddd 0 strongarm
 Cload cmp 0 10f
 
 * measures
-.save v(cmp) v(clk)
+.save v(cmp) v(clk) v(inp) v(inn)
 
 .control
 set num_threads=1
 tran 20p 1.5u
-meas tran tflip when v(cmp)=0.9 rise=1
-if length(tflip) > 0
-  let offset_mv = 1000*(-0.015 + 0.03*tflip/1.5e-6)
-  echo "offset_mv = $&offset_mv"
-end
+wrdata strongarm.txt v(cmp) v(clk) v(inp) v(inn)
 .endc
 .end

@@ -408,5 +408,18 @@ Misses at the crossings (open)
    cold), HD3 falls to -30.8 dBc at ss with low passives and -32.9 dBc at
    tt, 1.7 V, -20 C, the output common mode is 27 to 38 mV off at 85 C and
    1.7 V, and ff with high passives ends on code 63. The high bandwidth
-   follows the Cs account, the HD3 the wide pair, and the common mode at
-   low supply and high temperature is not traced yet.
+   follows the Cs account, the HD3 the wide pair.
+
+   Runs at tt, 85 C and 1.7 V on commit ``a951e43`` trace the hot case.
+   ``vcm_ref`` gives 1.0286 V there (-21.4 mV, against -7.7 mV at 85 C and
+   1.8 V, ``vcm`` bench), which the filter's common-mode loops follow. The
+   loop alone lands at code 46 with the replica's gm 4.7% above its target
+   (``calloop``), 1.2 points more than at 27 C, and ``tracking`` gives
+   -0.18%. The ``biquad`` bench at code 43, the whole circuit's code there,
+   gives f0 = 563.6 MHz and Q = 0.598 against 529.9 MHz and 0.579 at code
+   27 and 27 C. The f-3dB of two equal biquads moves 1.9 times as fast as
+   their Q near 0.577, so the high bandwidth at 85 C is f0 5.9% above its
+   532 MHz target (of which the Cs account explains about 3.5 points) and a
+   Q that rises with temperature and code (0.608 at code 63), worth 6.8%.
+   The same sensitivity puts most of the spread between ss and ff on the
+   cap corners' Q (0.562 and 0.606, open above).

@@ -169,3 +169,51 @@ def test_cmloops_with_a_missing_run_fails(tmp_path):
     (tmp_path / "cm_node2_code63_current.txt").unlink()
     with pytest.raises(MeasureError):
         load_post().cmloops(tmp_path)
+
+
+# Comparator offset under a ramp
+
+def comparator_run(path, offset, decides=True):
+    """A clocked comparator that decides high from the first edge at which the ramp has passed its offset."""
+    time = np.linspace(0, 1.5e-6, 150001)
+    clock = np.where(np.mod(time - 5e-9, 10e-9) < 5e-9, 1.8, 0.0) * (time >= 5e-9)
+    difference = -15e-3 + 30e-3 * time / 1.5e-6
+    edges = 5e-9 + 10e-9 * np.arange(150)
+    decided = edges[np.interp(edges, time, difference) > offset]
+    high = time >= decided[0] + 0.3e-9 if decides and len(decided) else np.zeros_like(time, dtype=bool)
+    decision = np.where(high, 1.8, 0.0)
+    write_real(path / "strongarm.txt", time, [decision, clock, 0.55 + difference / 2, 0.55 - difference / 2])
+
+
+def test_strongarm_offset_is_the_input_at_the_deciding_edge(tmp_path, capsys):
+    comparator_run(tmp_path, 2.5e-3)
+    load_post().strongarm(tmp_path)
+    figure = float(capsys.readouterr().out.split("=")[1])
+    # one decision every 10 ns of a 20 mV/us ramp resolves 0.2 mV
+    assert figure == pytest.approx(2.5, abs=0.21)
+
+
+def test_strongarm_without_a_decision_fails(tmp_path):
+    comparator_run(tmp_path, 2.5e-3, decides=False)
+    with pytest.raises(MeasureError):
+        load_post().strongarm(tmp_path)
+
+
+# Filter offset at its operating point
+
+def offset_point(path, output_cm=1.05):
+    sides = [output_cm + 0.001, output_cm - 0.001] + [1.05, 1.05] * 3
+    values = [1.05] + sides + [0.78] * 4 + [1.1] * 4
+    np.savetxt(path / "offset.txt", np.array([value for value in values for value in (0.0, value)])[None, :])
+
+
+def test_offset_of_a_held_operating_point(tmp_path, capsys):
+    offset_point(tmp_path)
+    load_post().offset(tmp_path)
+    assert "offset_mv = 2.0000" in capsys.readouterr().out
+
+
+def test_offset_refuses_the_latched_state(tmp_path):
+    offset_point(tmp_path, output_cm=0.3)
+    with pytest.raises(MeasureError):
+        load_post().offset(tmp_path)
