@@ -95,6 +95,8 @@ def cmloops(folder):
 CM_WINDOWS = (("nominal", 3.0e-6, 3.1e-6), ("code63", 6.0e-6, 6.1e-6), ("code0", 9.0e-6, 9.1e-6),
               ("step", 10.25e-6, 10.27e-6))
 CM_NODES = ("node1_first", "midpoint", "node1_second", "output")
+CM_STEPS = (("code63", 3.1e-6, 6.1e-6), ("code0", 6.1e-6, 9.1e-6), ("nominal_again", 9.1e-6, 10.1e-6))
+CM_BAND = 0.02
 
 
 def cm_startup(folder):
@@ -110,6 +112,16 @@ def cm_startup(folder):
             print(f"cm_tracking_mv_{node}_{window} = {error - 1e3 * (vcm - 1.05):.3f}")
     _, start, stop = CM_WINDOWS[0]
     print(f"lpf_power_mw = {1e3 * measure.window_mean(time, columns[9] * columns[10], start, stop):.4f}")
+
+    # excursion after each code step
+    for step, start, stop in CM_STEPS:
+        inside = (time >= start) & (time < stop)
+        for index, node in enumerate(CM_NODES):
+            error = (columns[2 * index][inside] + columns[2 * index + 1][inside]) / 2 - 1.05
+            outside = np.nonzero(np.abs(error) > CM_BAND)[0]
+            back = time[inside][outside[-1]] - start if outside.size else 0.0
+            print(f"cm_peak_mv_{node}_{step} = {1e3 * error[np.argmax(np.abs(error))]:.3f}")
+            print(f"cm_recovery_ns_{node}_{step} = {1e9 * back:.1f}")
 
 
 def tracking(folder):

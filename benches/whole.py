@@ -28,8 +28,8 @@ RESET_AT = RAMP + 500e-9 + 3.3e-9
 CYCLE_BUDGET = 96
 TONE = 50e6
 TONE_PERIODS = 4
-# The filter's tail line settles through a 0.6 us RC after the search's last code step.
-SETTLE_AFTER_DONE = 1e-6
+# The filter's nodes are back within 20 mV about 220 ns after a large code step.
+SETTLE_AFTER_DONE = 300e-9
 SECOND_RESET_AT = RESET_AT + CYCLE_BUDGET * PERIOD + 40e-9
 SECOND_RESET_LOW = 500e-9
 SOURCE_OHMS = 100

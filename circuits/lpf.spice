@@ -25,23 +25,25 @@ Cwire_midn midn vss 10f
 * tail mirror diode, 12 units for the cells' 72
 XMREF itail itail vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=48 nf=12 ad=6.96 as=8.12 pd=3.48 ps=12.06
 
-* tail line filter
-* Every mirror gate of the filter hangs on vbn, which follows the diode through about
-* 21 kohm. With the tails' 30 pF that turns a code step into a 0.6 us ramp. The loads'
-* line vbp lags the tails by about 35 ns, and on a sharp step that lag alone slams the
-* nodes to a rail. The resistor carries no DC current.
-XRF itail vbn vss sky130_fd_pr__res_high_po_0p35 L=20
+* tail line
+* The tails' gates hang on vbn behind 300 ohm, and the load reference takes its gate from
+* the diode itself. The diode node then carries a zero at the resistor's RC with the tails'
+* 30 pF (9 ns), and that zero cancels the pole of the loads' line vbp, whose 28 pF of load
+* gates sit on the reference's 1/gm (about 0.3 kohm at the nominal code). The loads then
+* follow the tails within about 2% through a code step, and the tails settle with a time
+* constant near 30 ns.
+XRF itail vbn vss sky130_fd_pr__res_high_po_5p73 L=4
 
 * load reference
-* Six units give half of itail, and XMFC, with its gate on vcm, holds their drain near the
-* tails' voltage. The PMOS pair is a cascoded copy of the load at 68/576 of its width, its
-* gate taken from the cascode drain. The width ratio alone gives 0.71 of the tail a side.
-* The drain-voltage differences along the chain take it to 0.61 at tt (0.55 to 0.64 over
-* codes and corners), which leaves the trims 0.05 to 0.14 of the tail.
-XMFS fc vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24 nf=6 ad=3.48 as=4.64 pd=1.74 ps=10.32
-XMFC vbp vcm fc vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=24 nf=6 ad=3.48 as=4.64 pd=1.74 ps=10.32
-XMFL sr vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=68 nf=17 ad=10.44 as=10.44 pd=13.22 ps=13.22
-XMFK vbp vbcp sr vdd sky130_fd_pr__pfet_01v8 L=0.35 W=36 nf=9 ad=5.8 as=5.8 pd=10.9 ps=10.9
+* Twenty-four units give twice itail, and XMFC, with its gate on vcm, holds their drain near
+* the tails' voltage. The PMOS pair is a cascoded copy of the load and its cascode at the
+* same 8 um finger, its gate taken from the cascode drain. XMFL at 40 fingers against the
+* load's 72, with a third of the tail, sets the load to 0.6 of the tail at every code. The
+* reference runs at four times the old current so that vbp keeps pace with vbn.
+XMFS fc itail vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=96 nf=24 ad=13.92 as=15.08 pd=6.96 ps=15.54
+XMFC vbp vcm fc vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=96 nf=24 ad=13.92 as=15.08 pd=6.96 ps=15.54
+XMFL sr vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=320 nf=40 ad=46.4 as=48.72 pd=11.6 ps=28.18
+XMFK vbp vbcp sr vdd sky130_fd_pr__pfet_01v8 L=0.35 W=144 nf=18 ad=20.88 as=23.2 pd=5.22 ps=21.8
 
 * PMOS cascode bias
 * XMKC copies the cascodes at their current density and XMKT, a short triode copy of the

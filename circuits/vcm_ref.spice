@@ -101,31 +101,41 @@ XR2_53 r2_53 r2_54 vss sky130_fd_pr__res_high_po_1p41 L=8.8
 XR2_54 r2_54 r2_55 vss sky130_fd_pr__res_high_po_1p41 L=8.8
 XR2_55 r2_55 q3 vss sky130_fd_pr__res_high_po_1p41 L=8.8
 XQ3 vss vss q3 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XCR vref vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+* vref has no capacitor of its own. R2 is 127 kOhm, and the 0.2 pF that sat here slowed vref
+* by about 25 ns outside the core loop.
 
 * core amplifier, vb on the diode side
 XMK1 vlk vb vtk vss sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMK2 vpga va vtk vss sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMK3 vlk vlk vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMK4 vpga vlk vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKT vtk vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCK vpg vdd sky130_fd_pr__cap_mim_m3_1 W=6 L=6 MF=1
+* CVA (about 0.24 pF) matches the 23 extra Q2 emitters behind vb, about 10 fF each, so both
+* inputs rise together at start-up. Without it vb lagged va by 250 mV, the amplifier drove
+* vpg low and vref overshot by 250 mV.
+XCVA va vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
+XMKT vtk vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+* CK stands in for the gate area that left vpg with MR4 and MR5 and keeps the core near
+* 63 degrees. Without it the mirror pole at vlk leaves 48 degrees.
+XCK vpg vdd sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1
 
 * start-up
 * MS3 is a weak pull-up. Once the core carries current, MS2 holds stx low and MS1 lets go of
-* vpg. MS2 senses its own light diode vnk because vnb carries every bias gate and lags, and
-* RS0 limits the kick so that the core does not overshoot far.
+* vpg. MS2 senses its own light diode vnk, so the kick ends on the core current alone.
+* RS0 limits the kick. At 30 kOhm the core is running 100 ns after the supply at ss.
 XMS3 stx vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMR5 vnk vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MR4 and MR5 are small copies at the mirror's W/L, since only the core needs matching.
+XMR5 vnk vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNK vnk vnk vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS2 stx vnk vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS1 vpg stx vks vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRS0 vks vss vss sky130_fd_pr__res_high_po_0p35 L=100
+XRS0 vks vss vss sky130_fd_pr__res_high_po_0p35 L=30
 
 * bias rails from the core current
-XMR4 vnb vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNB vnb vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPN vpb vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Every device on vnb is short and narrow. At L = 4 um the rail carried about 1.3 pF of gate,
+* which one 4 uA diode charged in about 300 ns, and no amplifier was biased before then.
+XMR4 vnb vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNB vnb vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XMPN vpb vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
 XMPB vpb vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * The core biases itself, so the bias block's 5 uA only ends in a diode. Tying the amplifier to
 * it made the start wait for the bias block, about 80 ns after the supply at tt.
@@ -134,13 +144,13 @@ XMIB ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd
 * ladder regulator, vfb follows vref
 * The Miller capacitors here and in the three buffers have series resistors that move their
 * zeros into the left half plane.
-XMAT vta vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMAT vta vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
 XMA1 vla vfb_fb vta vss sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMA2 vga vref vta vss sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMA3 vla vla vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMA4 vga vla vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMAP vfb vga vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMAK vfb vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMAK vfb vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
 XRZA vfb vaz vss sky130_fd_pr__res_high_po_0p35 L=35
 XCAC vaz vga sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 
@@ -198,7 +208,7 @@ XRL47 rl39 rl40 vss sky130_fd_pr__res_high_po_0p35 L=5
 XRL48 rl40 vss vss sky130_fd_pr__res_high_po_0p35 L=5
 
 * vrp buffer, the PMOS pass sources the switched-capacitor current
-XMBT vtb vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBT vtb vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
 XMB1 vlb vrp_fb vtb vss sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMB2 vgb rtop vtb vss sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMB3 vlb vlb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -223,13 +233,14 @@ XRBL vrp vrn vss sky130_fd_pr__res_high_po_0p35 L=5
 
 * vcm buffer, 8 uA pair and a 48 uA sink
 * The sink is sized so that a 20 uA step into vcm leaves the pass device conducting.
-XMDT vtd vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMDT vtd vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD1 vld vcm_fb vtd vss sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMD2 vgd vmid vtd vss sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMD3 vld vld vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMD4 vgd vld vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMDP vcm vgd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XMDK vcm vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=24 L=4 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+* 48 uA sink
+XMDK vcm vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=1 nf=2 ad=0.87 as=1.74 pd=7.16 ps=14.32
 XRZD vcm vcz vss sky130_fd_pr__res_high_po_0p35 L=25
 XCDC vcz vgd sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1
 

@@ -259,13 +259,51 @@ vcm mismatch sigma of 22.6 mV
    slower core. Mirrors of W = 8, L = 2 and W = 8, L = 4 gave 22.6 and
    11.4 mV.
 
-vcm not settled when the loop starts (open)
-   500 ns after the supply ramp ``vcm`` is still 22.6, 39.1 and 12.9 mV off
-   at tt, ss and ff, and the tap difference takes 1.35 to 1.67 us to settle
-   (not reached in 3 us at ss) because each tap buffer drives one way only.
-   A 256 um2 amplifier pair, 2 pF more on ``vcm``, holding the pass devices
-   off until the core ran, shorting the taps until the ladder settled and a
-   20 uA bleed were tried and did not help.
+vcm not settled when the loop starts
+   500 ns after the supply ramp ``vcm`` was still 22.6, 39.1 and 12.9 mV off
+   at tt, ss and ff. A 256 um2 amplifier pair, 2 pF more on ``vcm``, holding
+   the pass devices off until the core ran, shorting the taps until the
+   ladder settled and a 20 uA bleed did not help. There were three causes.
+   Every bias gate hung on ``vnb`` at L = 4 um, about 1.3 pF charged by one
+   4 uA diode, so nothing was biased for about 300 ns. Meanwhile the core's
+   ``vb`` input lagged ``va`` behind the larger Q2 bank and the core
+   overshot by up to 250 mV. And 0.2 pF on ``vref`` behind 127 kOhm slowed
+   it further. The bias devices are now 1 um long at the same ratios, a
+   0.24 pF MIM on ``va`` matches the 23 extra Q2 emitters, the start-up
+   kick is 30 kOhm and the ``vref`` capacitor is gone. ``vcm`` is now 0.26,
+   -3.80 and 2.32 mV off 500 ns after the ramp at tt, ss and ff
+   (``vcm_startup``). The intermediate steps gave 7.2 and 14 mV at tt and
+   ss, then +3.5 and +70 mV at ss with larger core compensation, and
+   -2.7 mV at ss with ``vref`` still 14 mV high at that moment.
+
+A larger bleed lowered the taps
+   The bleed between the taps was cut from 5 to 2.5 and 1.25 kOhm to raise
+   the pass devices' current. Under the switched capacitor's mean load the
+   tap difference fell from 50.14 to 49.70 and 48.98 mV at tt and from 48.42
+   to 48.02 and 47.36 mV at ss, because the pass devices' VGS moved away from
+   their loads'. The 5 kOhm bleed stays.
+
+vrn buffer starved at ss (open)
+   The ``vrn`` buffer's PMOS pair takes the ladder's bottom, about 1.025 V,
+   from a 1.7 V supply, which leaves its tail 19 mV of drain voltage. It then
+   carries 0.8 uA instead of 8 uA, has a gain near 55 and crosses at
+   0.32 MHz. That gives the tap difference of 48.51 mV at ss and the slow
+   recovery after the switched capacitor starts (1.8 us at tt, more than
+   3 us at ss).
+
+Tap difference spread under mismatch (open)
+   Ten samples at tt give 45.6 to 60.3 mV between the taps (4.7 mV sigma),
+   because each tap buffer's offset adds directly and both have small lvt
+   loads. The replica and Cs see the same taps, so the spread is neutral to
+   first order only.
+
+Core resized for matching lost its margin
+   A W = 8, L = 8 um core mirror with a 128 um2 pair took the core loop to
+   49 to 58 degrees and gave a wrong operating point at ss (``vcm`` at
+   0.737 V). The core amplifier's offset, multiplied about 6.2 times, is an
+   estimated 6.5 mV of the 9.3 mV sigma of ``vcm``, so it needs more
+   amplifier current or larger loads with a faster mirror pole rather than a
+   larger pair.
 
 Calibration loop
 ----------------
