@@ -77,10 +77,10 @@ Xb6 lone 0 0 vddd vddd run sky130_fd_sc_hd__buf_2
 Xb7 lone 0 0 vddd vddd cal_en sky130_fd_sc_hd__buf_2
 * four copies of the sc_res capacitor for Cs
 Vcs cs 0 dc 0 ac 1
-XCS1 cs 0 sky130_fd_pr__cap_mim_m3_1 W=30.39 L=30.39 MF=1
-XCS2 cs 0 sky130_fd_pr__cap_mim_m3_1 W=30.39 L=30.39 MF=1
-XCS3 cs 0 sky130_fd_pr__cap_mim_m3_1 W=30.39 L=30.39 MF=1
-XCS4 cs 0 sky130_fd_pr__cap_mim_m3_1 W=30.39 L=30.39 MF=1
+XCS1 cs 0 sky130_fd_pr__cap_mim_m3_1 W=29.54 L=29.54 MF=1
+XCS2 cs 0 sky130_fd_pr__cap_mim_m3_1 W=29.54 L=29.54 MF=1
+XCS3 cs 0 sky130_fd_pr__cap_mim_m3_1 W=29.54 L=29.54 MF=1
+XCS4 cs 0 sky130_fd_pr__cap_mim_m3_1 W=29.54 L=29.54 MF=1
 
 * device under test
 Xrep rinp rinn mp mn irep vcm cal_en vdd 0 gm_replica
@@ -101,8 +101,9 @@ Cwire_xn xn 0 20f
 set num_threads=1
 
 * The loop is meant to settle at Cs*fclk/account, by the account of Cs in the
-* calibration loop's documentation.
-let account = 1.0097
+* calibration loop's documentation. Chord compression (+1.44%), tap droop (+0.64%)
+* and the switches, X and integrator (+2.90%) put the replica's gm above Cs*fclk.
+let account = 0.9519
 
 * successive approximation, one transient a bit
 let code = 0

@@ -7,6 +7,7 @@ XIEp enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2
 XIEn enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPDP ib en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPDN vbn enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPDK vbk enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPDC vcf enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bias, 20 uA from ib_cal; PMOS unit W=4 L=1 is 10 uA, NMOS unit W=2 L=1 is 10 uA
@@ -15,8 +16,12 @@ XMB0 ib ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 
 XMB1 vbn ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB2 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB3 vry ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* about 0.5 V for the common mode of Cint
-XRY vry vss vss sky130_fd_pr__res_high_po_0p35 L=50
+* about 0.64 V for the common mode of Cint, which leaves the sink cascodes 0.2 V
+XRY vry vss vss sky130_fd_pr__res_high_po_0p35 L=60
+
+* sink cascode gate, about 0.98 V, so the sinks keep 0.3 V
+XMB4 vbk ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBK vbk vbk vss vss sky130_fd_pr__nfet_01v8_lvt L=3 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * X sources, 200 uA, feed the common-gate devices
 XMXP xp ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=80 nf=4 ad=11.6 as=17.4 pd=81.2 ps=122
@@ -50,13 +55,18 @@ XMFN vdd on gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 p
 XMSN gn vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=24 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
 
 * output sinks, 140 uA fixed and 60 uA from the common-mode loop
-* The sinks are long for matching. Their mismatch is a differential current
-* that the commutation cancels only in part, and at 1 um it was the largest
-* share of the integrator's in the calibration error.
-XMYP yp vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=56 nf=4 ad=8.12 as=12.2 pd=58.3 ps=87.4
-XMYN yn vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=56 nf=4 ad=8.12 as=12.2 pd=58.3 ps=87.4
-XMQP yp vcf vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=24 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
-XMQN yn vcf vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=24 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
+* The sinks are long for matching, and their mismatch is cancelled by the commutation.
+XMYP zp vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=56 nf=4 ad=8.12 as=12.2 pd=58.3 ps=87.4
+XMYN zn vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=56 nf=4 ad=8.12 as=12.2 pd=58.3 ps=87.4
+XMQP zp vcf vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=24 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
+XMQN zn vcf vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=24 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
+
+* sink cascodes
+* They hide the sinks' drain junctions (about 60 fF) from yp and yn. Every swap
+* shares the charge on yp and yn with the plates, and the + - - + order cancels that
+* only to first order, so a replica offset of 6 mV moved the result by two codes.
+XMKP yp vbk zp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.8
+XMKN yn vbk zn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.8
 
 * common-mode loop, one PMOS pair a side against vry
 XMCT1 sa ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -67,13 +77,15 @@ XMCC vss yn sc vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 p
 XMCD vcf vry sc vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCF vcf vcf vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Cint, one grounded plate cap a side, 0.40 pF plus the comparator gates
-* It grew with Cs (5.37 to 7.46 pF), so a packet steps a plate by as much as before.
+* Cint, one grounded plate cap a side, 0.82 pF plus the comparator gates
+* Twice the size that keeps a packet's step, because the share of charge at each
+* swap falls with the parasitics on yp and yn over Cint. A code step still moves
+* the held plates by about 19 mV against the comparator's 3 mV.
 * A grounded pair holds the plates' common mode against the 60 fC kicks
 * that the sc_res top-plate switches send through X at each phase edge,
 * and it moves with the plates at a swap, so it adds nothing to the leak.
-XCIP outp vss sky130_fd_pr__cap_mim_m3_1 W=14.2 L=14.2 MF=1
-XCIN outn vss sky130_fd_pr__cap_mim_m3_1 W=14.2 L=14.2 MF=1
+XCIP outp vss sky130_fd_pr__cap_mim_m3_1 W=20.1 L=20.1 MF=1
+XCIN outn vss sky130_fd_pr__cap_mim_m3_1 W=20.1 L=20.1 MF=1
 
 * commutation, small switches to keep the parasitic on yp/yn low
 XSS1n yp st outp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -86,7 +98,16 @@ XSC2n yn cr outp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29
 XSC2p yn cr_b outp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reset and hold short
-XSYn yp ys yn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSYp yp ys_b yn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* In reset the plates start from the replica's current times this switch's resistance,
+* which the chopping does not cancel, so the switch is four 1 um devices. Wider
+* fingers at L = 0.15 fall in kit bins that fail their parameter check at ff and 85 C.
+XSYn1 yp ys yn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSYn2 yp ys yn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSYn3 yp ys yn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSYn4 yp ys yn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSYp1 yp ys_b yn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSYp2 yp ys_b yn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSYp3 yp ys_b yn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSYp4 yp ys_b yn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends cal_integrator

@@ -4,12 +4,14 @@
 
 * bandgap core, about 4 uA a branch
 * Q2 is 24 units against one, so the amplifier's offset reaches vref only 6.2 times over.
-* R1 and R2 are 9 and 56 units of one wide resistor, so their ratio holds over the corners
+* R1 and R2 are 9 and 55 units of one wide resistor, so their ratio holds over the corners
 * and matches to about 0.2%. The mirror runs in strong inversion for matching, which holds
-* vcm to about 8 mV sigma but slows the loop to about 1.7 MHz.
-XMR1 va vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMR2 vb vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMR3 vref vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* vcm to about 8 mV sigma but slows the loop to about 1.6 MHz.
+* The mirror is W = 8 um so that MR3 keeps 0.15 V above its saturation voltage at 1.7 V and
+* 85 C. At W = 4 um it went into triode there and vcm fell 21.5 mV.
+XMR1 va vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMR2 vb vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMR3 vref vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XQ1 vss vss va sky130_fd_pr__pnp_05v5_W3p40L3p40
 XR1_0 vb r1_1 vss sky130_fd_pr__res_high_po_1p41 L=8.8
 XR1_1 r1_1 r1_2 vss sky130_fd_pr__res_high_po_1p41 L=8.8
@@ -44,6 +46,9 @@ XQ2_20 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_21 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_22 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_23 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
+* vref is Q3's VBE (about 0.73 V) plus R2's drop, 55 times the 9.1 mV that one R1 unit carries
+* (Vt ln 24 over nine units at 27 C), so 1.226 V and vcm 1.050 V at tt. With 56 units vcm
+* sat 7.8 mV high once MR3 no longer lost current in triode.
 XR2_00 vref r2_01 vss sky130_fd_pr__res_high_po_1p41 L=8.8
 XR2_01 r2_01 r2_02 vss sky130_fd_pr__res_high_po_1p41 L=8.8
 XR2_02 r2_02 r2_03 vss sky130_fd_pr__res_high_po_1p41 L=8.8
@@ -98,8 +103,7 @@ XR2_50 r2_50 r2_51 vss sky130_fd_pr__res_high_po_1p41 L=8.8
 XR2_51 r2_51 r2_52 vss sky130_fd_pr__res_high_po_1p41 L=8.8
 XR2_52 r2_52 r2_53 vss sky130_fd_pr__res_high_po_1p41 L=8.8
 XR2_53 r2_53 r2_54 vss sky130_fd_pr__res_high_po_1p41 L=8.8
-XR2_54 r2_54 r2_55 vss sky130_fd_pr__res_high_po_1p41 L=8.8
-XR2_55 r2_55 q3 vss sky130_fd_pr__res_high_po_1p41 L=8.8
+XR2_54 r2_54 q3 vss sky130_fd_pr__res_high_po_1p41 L=8.8
 XQ3 vss vss q3 sky130_fd_pr__pnp_05v5_W3p40L3p40
 * vref has no capacitor of its own. R2 is 127 kOhm, and the 0.2 pF that sat here slowed vref
 * by about 25 ns outside the core loop.
@@ -115,7 +119,7 @@ XMK4 vpga vlk vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 p
 XCVA va vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
 XMKT vtk vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
 * CK stands in for the gate area that left vpg with MR4 and MR5 and keeps the core near
-* 63 degrees. Without it the mirror pole at vlk leaves 48 degrees.
+* 65 degrees. At a ninth of its area the mirror pole at vlk left 57 degrees.
 XCK vpg vdd sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1
 
 * start-up
@@ -123,7 +127,8 @@ XCK vpg vdd sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1
 * vpg. MS2 senses its own light diode vnk, so the kick ends on the core current alone.
 * RS0 limits the kick. At 30 kOhm the core is running 100 ns after the supply at ss.
 XMS3 stx vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* MR4 and MR5 are small copies at the mirror's W/L, since only the core needs matching.
+* MR4 and MR5 are small copies at half the mirror's W/L, since only the core needs matching.
+* At the full W/L the operating point at ss settled with vref near 1.6 V.
 XMR5 vnk vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNK vnk vnk vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS2 stx vnk vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -134,9 +139,8 @@ XRS0 vks vss vss sky130_fd_pr__res_high_po_0p35 L=30
 * Every device on vnb is short and narrow. At L = 4 um the rail carried about 1.3 pF of gate,
 * which one 4 uA diode charged in about 300 ns, and no amplifier was biased before then.
 XMR4 vnb vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNB vnb vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
-XMPN vpb vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
-XMPB vpb vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* MNB is L = 2 um, so the L = 1 um devices on vnb still carry about 4 uA a unit from MR4's 2 uA.
+XMNB vnb vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=2 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
 * The core biases itself, so the bias block's 5 uA only ends in a diode. Tying the amplifier to
 * it made the start wait for the bias block, about 80 ns after the supply at tt.
 XMIB ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -208,24 +212,31 @@ XRL47 rl39 rl40 vss sky130_fd_pr__res_high_po_0p35 L=5
 XRL48 rl40 vss vss sky130_fd_pr__res_high_po_0p35 L=5
 
 * vrp buffer, the PMOS pass sources the switched-capacitor current
-XMBT vtb vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
-XMB1 vlb vrp_fb vtb vss sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMB2 vgb rtop vtb vss sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMB3 vlb vlb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB4 vgb vlb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The pair is regular-Vt, W = 40 um, for its lower threshold spread. The loads are lvt for
+* headroom at 1.7 V and long, since their offset reaches the input as 1/L at a fixed current.
+* Both tails are 6 uA, paid for by the PMOS bias branch that the vrn buffer no longer needs.
+XMBT vtb vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=0.75 L=1 nf=1 ad=0.22 as=0.22 pd=2.08 ps=2.08
+XMB1 vlb vrp_fb vtb vss sky130_fd_pr__nfet_01v8 W=40 L=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMB2 vgb rtop vtb vss sky130_fd_pr__nfet_01v8 W=40 L=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMB3 vlb vlb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMB4 vgb vlb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XMBP vrp vgb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XRZB vrp vbz vss sky130_fd_pr__res_high_po_0p35 L=40
-XCBC vbz vgb sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1
+XRZB vrp vbz vss sky130_fd_pr__res_high_po_0p35 L=80
+XCBC vbz vgb sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1
 
-* vrn buffer, PMOS input for the low pass gate, the NMOS pass sinks the current
-XMCT vtc vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
-XMC1 vlc vrn_fb vtc vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMC2 vgc rbot vtc vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMC3 vlc vlc vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XMC4 vgc vlc vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XMCP vrn vgc vss vss sky130_fd_pr__nfet_01v8_lvt W=40 L=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XRZC vrn vcz2 vss sky130_fd_pr__res_high_po_0p35 L=15
-XCCC vcz2 vgc sky130_fd_pr__cap_mim_m3_1 W=28 L=28 MF=1
+* vrn buffer, the NMOS pass sinks the current
+* The pair is the vrp buffer's, so the two offsets have the same spread. Its output sits near
+* 1 V, and the follower MCF (4 uA from MCS) shifts it down to the pass gate.
+XMCT vtc vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=0.75 L=1 nf=1 ad=0.22 as=0.22 pd=2.08 ps=2.08
+XMC1 vlc vrn_fb vtc vss sky130_fd_pr__nfet_01v8 W=40 L=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMC2 vgc rbot vtc vss sky130_fd_pr__nfet_01v8 W=40 L=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMC3 vlc vlc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMC4 vgc vlc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMCF vdd vgc vgn vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCS vgn vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XMCP vrn vgn vss vss sky130_fd_pr__nfet_01v8_lvt W=40 L=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XRZC vrn vcz2 vss sky130_fd_pr__res_high_po_0p35 L=40
+XCCC vcz2 vgc sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1
 
 * tap bleed, 5 kohm
 * It keeps 10 uA in both pass devices while the switched capacitor is stopped.

@@ -21,9 +21,10 @@ DAC current, and a sink at each pair drain takes the rest. The sinks of all
 cells that drive one node share that node's control line, and one
 common-mode amplifier a node drives it with a proportional and an integral
 path. A biquad therefore has two common-mode loops, one on node 1 (three
-cells) and one on node 2 (one cell and the next stage's input). Every
-mirror gate of the filter follows the DAC through an RC of about 0.6 us, so
-the loads and the tails move together on a code step.
+cells) and one on node 2 (one cell and the next stage's input). The
+tails' gates follow the DAC's diode through 300 ohm, and the loads'
+reference takes its gate from the diode itself, so the loads and the tails
+move together on a code step.
 
 While ``rst_n`` is low the calibration loop is powered with its clock phases
 stopped. A one-eighth replica of the gm cell, driven with 50 mV from the
@@ -40,9 +41,9 @@ bit in 12 cycles, from code 32, and ``done`` rises 75 cycles after
 the search ends on the nearest code. The loop is then powered down and the
 code is held, so no reference-clock spur reaches the signal path.
 
-The filter's tail line settles after the search's last code step through
-its RC, and its figures below are read 1 us after ``done``. The bandwidth
-is set once. If the die warms after calibration, the bandwidth follows the
+The filter's tails settle to 0.1% within about 300 ns of the search's last
+code step, and its figures below are read 300 ns after ``done``. The
+bandwidth is set once. If the die warms after calibration, the bandwidth follows the
 drift of the gm cells' bias, and a new ``rst_n`` pulse calibrates again.
 
 Section values

@@ -330,12 +330,17 @@ done about each:
    * - The 0.63 us tail line lags the search, so the main cells' gm is up to
        31% off at ``done`` and takes 1.6 to 2.6 us to come within 0.5%.
      - High
-     - Partly met. ``whole`` now reads its tone 1 us after ``done`` and the
-       datasheet gives that settling time. The same line also held the
+     - Met. The tails' gates now hang on the diode behind 300 ohm, and the
+       load reference takes its gate from the diode and is drawn at the
+       loads' finger, so the loads move with the tails and carry 0.594 to
+       0.603 of the tail at every code and corner. The tails settle to 0.1%
+       in 131 ns after one LSB and 312 ns after half the range, and every
+       node is back within 20 mV 220 ns after a code step (``cm_startup``
+       at tt, ss and ff and a step bench at tt, runs by hand). ``whole``
+       reads its tone 300 ns after ``done``. The same line had also held the
        replica's cascode gate line ``vbcn`` during the search, which ended
-       the whole circuit's search at code 62 at tt; the replica now makes
-       its own cascode bias from its DAC leg. Shortening the line to about
-       60 ns with a stronger load-reference line is open.
+       the whole circuit's search at code 62 at tt; the replica makes its
+       own cascode bias from its DAC leg.
      - ``whole`` and ``recal`` at every corner; ``cm_startup``.
    * - The Cs account mixes sign conventions, and its chord term (-0.58%)
        is too small for the wider replica pair (about -1.8% by hand).

@@ -117,7 +117,35 @@ Node loops fought after a sharp code step
    mirror gate of the filter now hangs on ``vbn``, which follows the diode
    through about 21 kOhm (a 0.6 us ramp with the tails' 30 pF), and both
    cascode lines carry MIM decoupling. The cost is the filter's settling
-   after ``done`` (see the whole circuit).
+   after ``done`` (see the whole circuit, and the tail line below).
+
+Load share that moved with the code
+   The load reference was drawn at 4 um fingers against the loads' 8 um, so
+   its threshold differed and the load share ran from 0.596 at code 0 to
+   0.631 at code 63 at tt (0.55 to 0.64 over corners). Each large code step
+   then left the slow integral path a trim step to make, and once the tail
+   line was fast that step latched node 1 high and node 2 low. The
+   reference is now drawn at the loads' finger, and the share is 0.594 to
+   0.603 at every code and corner.
+
+Fast reference alone latched the filter
+   Cutting the tail line's resistor to 1 kOhm and making the load reference
+   four times stronger, with its gate still on ``vbn``, latched the filter's
+   common mode on the step from code 63 to 0 (node 1 at +640 mV, node 2 at
+   -920 mV). With the reference's pole in series after the tails', a faster
+   tail line raises the loads' relative lag instead of cutting it. Side by
+   side at 300 and 600 ohm with the old fingers, the loads followed within
+   2% but the code-dependent share still drove node 1 by 300 mV or more.
+
+Tail line of 0.6 us replaced
+   The reference now takes its gate from the diode, and 300 ohm between the
+   diode and ``vbn`` gives a zero at 9 ns with the tails' 30 pF that cancels
+   the pole of ``vbp`` (28 pF of load gates on the reference's 1/gm). The
+   reference runs at twice ``itail``. The tails settle to 0.1% in 131 to
+   312 ns and every node is back within 20 mV in 220 ns after a code step
+   (runs by hand of ``cm_startup`` at tt, ss and ff and a step bench at tt).
+   At 150 and 200 ohm the nodes peaked at -305 and -244 mV after a step, and
+   600 ohm at half the reference current took 258 ns to recover.
 
 Common-mode bench held nodes that would not converge
    Holding a node with a series inductor, or a 1 GOhm resistor into 1 F,
@@ -283,19 +311,45 @@ A larger bleed lowered the taps
    to 48.02 and 47.36 mV at ss, because the pass devices' VGS moved away from
    their loads'. The 5 kOhm bleed stays.
 
-vrn buffer starved at ss (open)
-   The ``vrn`` buffer's PMOS pair takes the ladder's bottom, about 1.025 V,
-   from a 1.7 V supply, which leaves its tail 19 mV of drain voltage. It then
-   carries 0.8 uA instead of 8 uA, has a gain near 55 and crosses at
-   0.32 MHz. That gives the tap difference of 48.51 mV at ss and the slow
-   recovery after the switched capacitor starts (1.8 us at tt, more than
-   3 us at ss).
+vrn buffer starved at ss
+   The ``vrn`` buffer's PMOS pair took the ladder's bottom, about 1.025 V,
+   from a 1.7 V supply, which left its tail 19 mV of drain voltage. It then
+   carried 0.8 uA instead of 8 uA, had a gain near 55 and crossed at
+   0.32 MHz. That buffer now has an NMOS pair with a PMOS mirror load and an
+   lvt follower down to the gate of its NMOS pass device, and crosses at
+   2.1 MHz at ss. The first version had its feedback on the output side of
+   the pair and latched with both taps near vdd; the loop bench showed a
+   loop gain starting near -180 degrees.
 
-Tap difference spread under mismatch (open)
-   Ten samples at tt give 45.6 to 60.3 mV between the taps (4.7 mV sigma),
-   because each tap buffer's offset adds directly and both have small lvt
-   loads. The replica and Cs see the same taps, so the spread is neutral to
-   first order only.
+Tap difference spread under mismatch
+   Ten samples at tt gave 45.6 to 60.3 mV between the taps (4.7 mV sigma),
+   because each tap buffer's offset added directly and both had small lvt
+   pairs. Both buffers now have regular-Vt NMOS pairs of W = 40, L = 4 um
+   (3.36 against 5.46 mV um) and lvt PMOS loads of W = L = 12 um, which
+   give 47.88 to 50.41 mV (0.81 mV sigma). Loads of W = 6 um gave +7.5 mV
+   of systematic offset at ff and 30 to 45 degrees of margin, and the wider
+   loads needed a longer zero resistor and 32 um Miller capacitors.
+
+Tap difference at ss (open)
+   Under the running switched capacitor the tap difference is 47.75 mV at
+   ss (49 required) and 49.33 and 50.70 mV at tt and ff. The first stage of
+   each tap buffer has its output at the pass device's gate level and its
+   diode side at vdd less a load's VGS, so at ss the output-side load is
+   near triode and the stage's gain falls to about 100 (``vrn`` sits 2.8 mV
+   off its ladder tap under load). The taps also still take 1.8 us to
+   settle at tt after the switched capacitor starts, and do not settle in
+   3 us at ss. Levelling the two drains or cascoding the loads is next.
+
+Core mirror in triode at low supply and high temperature
+   ``vcm`` was 21.5 mV low at tt, 85 C and 1.7 V (``vcm`` bench), against
+   7.7 mV at 1.8 V. The core mirror's output device (W = 4, L = 8 um) needs
+   0.54 V of drain voltage and had 0.50 V there, so its current fell 4.7%
+   and ``vref`` fell 23 mV. At W = 8, L = 8 um it keeps 0.15 V of margin
+   with the same matching, and ``vcm`` is 10.4 mV low there (the
+   ``vcm_loops`` operating point). With the loss gone, R2 came down from 56
+   to 55 units to centre ``vcm``. Scaling the bias copies up with the mirror
+   let the ss operating point settle with ``vref`` near 1.6 V, so they stay
+   at half the mirror's ratio.
 
 Core resized for matching lost its margin
    A W = 8, L = 8 um core mirror with a 128 um2 pair took the core loop to
@@ -436,8 +490,9 @@ Nodesets removed from the AC run
 
 Filter still settling at done
    With the filter's tail line behind a 0.6 us RC, the tone window 60 ns
-   after ``done`` caught the filter still moving. The window now opens 1 us
-   after ``done``, and the datasheet gives that settling time.
+   after ``done`` caught the filter still moving. The window opened 1 us
+   after ``done`` until the tail line was shortened, and now opens 300 ns
+   after it.
 
 Misses at the crossings (open)
    Eight of the sixteen crossings of ``make crossings`` on commit
