@@ -51,43 +51,43 @@ Vleg_rep irep_dac irep 0
 XMDM itail itail vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=48 nf=12 ad=6.96 as=8.12 pd=51.5 ps=60.1
 Cwire_itail itail vss 60f
 XMT1 t1 itail vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=288 nf=72 ad=41.8 as=42.9 pd=330 ps=339
-XPA1 an1 vinp t1 t1 sky130_fd_pr__nfet_01v8_lvt L=0.4 W=72 nf=18 ad=10.44 as=11.6 pd=5.22 ps=13.8
-XPB1 ap1 vinn t1 t1 sky130_fd_pr__nfet_01v8_lvt L=0.4 W=72 nf=18 ad=10.44 as=11.6 pd=5.22 ps=13.8
+XPA1 an1 vinp t1 t1 sky130_fd_pr__nfet_01v8_lvt L=0.4 W=64 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.22
+XPB1 ap1 vinn t1 t1 sky130_fd_pr__nfet_01v8_lvt L=0.4 W=64 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.22
 Vn1 vdr an1 0
 Vp1 vdr ap1 0
 XMT2 t2 itail vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=288 nf=72 ad=41.8 as=42.9 pd=330 ps=339
-XPA2 an2 vinp t2 t2 sky130_fd_pr__nfet_01v8_lvt L=0.4 W=72 nf=18 ad=10.44 as=11.6 pd=5.22 ps=13.8
-XPB2 ap2 vinn t2 t2 sky130_fd_pr__nfet_01v8_lvt L=0.4 W=72 nf=18 ad=10.44 as=11.6 pd=5.22 ps=13.8
+XPA2 an2 vinp t2 t2 sky130_fd_pr__nfet_01v8_lvt L=0.4 W=64 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.22
+XPB2 ap2 vinn t2 t2 sky130_fd_pr__nfet_01v8_lvt L=0.4 W=64 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.22
 Vn2 vdr an2 0
 Vp2 vdr ap2 0
 XMT3 t3 itail vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=288 nf=72 ad=41.8 as=42.9 pd=330 ps=339
-XPA3 an3 vinp t3 t3 sky130_fd_pr__nfet_01v8_lvt L=0.4 W=72 nf=18 ad=10.44 as=11.6 pd=5.22 ps=13.8
-XPB3 ap3 vinn t3 t3 sky130_fd_pr__nfet_01v8_lvt L=0.4 W=72 nf=18 ad=10.44 as=11.6 pd=5.22 ps=13.8
+XPA3 an3 vinp t3 t3 sky130_fd_pr__nfet_01v8_lvt L=0.4 W=64 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.22
+XPB3 ap3 vinn t3 t3 sky130_fd_pr__nfet_01v8_lvt L=0.4 W=64 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.22
 Vn3 vdr an3 0
 Vp3 vdr ap3 0
 XMT4 t4 itail vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=288 nf=72 ad=41.8 as=42.9 pd=330 ps=339
-XPA4 an4 vinp t4 t4 sky130_fd_pr__nfet_01v8_lvt L=0.4 W=72 nf=18 ad=10.44 as=11.6 pd=5.22 ps=13.8
-XPB4 ap4 vinn t4 t4 sky130_fd_pr__nfet_01v8_lvt L=0.4 W=72 nf=18 ad=10.44 as=11.6 pd=5.22 ps=13.8
+XPA4 an4 vinp t4 t4 sky130_fd_pr__nfet_01v8_lvt L=0.4 W=64 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.22
+XPB4 ap4 vinn t4 t4 sky130_fd_pr__nfet_01v8_lvt L=0.4 W=64 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.22
 Vn4 vdr an4 0
 Vp4 vdr ap4 0
 XMT5 t5 itail vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=288 nf=72 ad=41.8 as=42.9 pd=330 ps=339
-XPA5 an5 vinp t5 t5 sky130_fd_pr__nfet_01v8_lvt L=0.4 W=72 nf=18 ad=10.44 as=11.6 pd=5.22 ps=13.8
-XPB5 ap5 vinn t5 t5 sky130_fd_pr__nfet_01v8_lvt L=0.4 W=72 nf=18 ad=10.44 as=11.6 pd=5.22 ps=13.8
+XPA5 an5 vinp t5 t5 sky130_fd_pr__nfet_01v8_lvt L=0.4 W=64 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.22
+XPB5 ap5 vinn t5 t5 sky130_fd_pr__nfet_01v8_lvt L=0.4 W=64 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.22
 Vn5 vdr an5 0
 Vp5 vdr ap5 0
 XMT6 t6 itail vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=288 nf=72 ad=41.8 as=42.9 pd=330 ps=339
-XPA6 an6 vinp t6 t6 sky130_fd_pr__nfet_01v8_lvt L=0.4 W=72 nf=18 ad=10.44 as=11.6 pd=5.22 ps=13.8
-XPB6 ap6 vinn t6 t6 sky130_fd_pr__nfet_01v8_lvt L=0.4 W=72 nf=18 ad=10.44 as=11.6 pd=5.22 ps=13.8
+XPA6 an6 vinp t6 t6 sky130_fd_pr__nfet_01v8_lvt L=0.4 W=64 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.22
+XPB6 ap6 vinn t6 t6 sky130_fd_pr__nfet_01v8_lvt L=0.4 W=64 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.22
 Vn6 vdr an6 0
 Vp6 vdr ap6 0
 XMT7 t7 itail vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=288 nf=72 ad=41.8 as=42.9 pd=330 ps=339
-XPA7 an7 vinp t7 t7 sky130_fd_pr__nfet_01v8_lvt L=0.4 W=72 nf=18 ad=10.44 as=11.6 pd=5.22 ps=13.8
-XPB7 ap7 vinn t7 t7 sky130_fd_pr__nfet_01v8_lvt L=0.4 W=72 nf=18 ad=10.44 as=11.6 pd=5.22 ps=13.8
+XPA7 an7 vinp t7 t7 sky130_fd_pr__nfet_01v8_lvt L=0.4 W=64 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.22
+XPB7 ap7 vinn t7 t7 sky130_fd_pr__nfet_01v8_lvt L=0.4 W=64 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.22
 Vn7 vdr an7 0
 Vp7 vdr ap7 0
 XMT8 t8 itail vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=288 nf=72 ad=41.8 as=42.9 pd=330 ps=339
-XPA8 an8 vinp t8 t8 sky130_fd_pr__nfet_01v8_lvt L=0.4 W=72 nf=18 ad=10.44 as=11.6 pd=5.22 ps=13.8
-XPB8 ap8 vinn t8 t8 sky130_fd_pr__nfet_01v8_lvt L=0.4 W=72 nf=18 ad=10.44 as=11.6 pd=5.22 ps=13.8
+XPA8 an8 vinp t8 t8 sky130_fd_pr__nfet_01v8_lvt L=0.4 W=64 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.22
+XPB8 ap8 vinn t8 t8 sky130_fd_pr__nfet_01v8_lvt L=0.4 W=64 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.22
 Vn8 vdr an8 0
 Vp8 vdr ap8 0
 

@@ -13,11 +13,15 @@
 .subckt gm_cell inp inn outp outn vcmc vbn vbcn vbcp vbp vdd vss
 
 * input pair
-* Wide enough that the tail keeps 0.3 V at code 63 at ss (VGS 0.75 V at 0.85 mA a side).
-* 28.8 um2 a device gives about 1 mV of offset sigma. The pair sits in its own p-well in a
+* The width trades HD3 against the tail's voltage. A narrower pair runs at a higher overdrive
+* once calibrated, which HD3 at ss needs, but its larger VGS leaves the tails near 0.32 V at ff
+* and code 63, where the tail device is no longer stiff. The cells' output common mode then
+* follows their input common mode, and node 1 and node 2 oscillate after a code step (56 and
+* 60 um both do). 64 um keeps the tails at 0.33 V there and 0.32 V at code 63 at ss.
+* 25.6 um2 a device gives about 1.1 mV of offset sigma. The pair sits in its own p-well in a
 * deep n-well with the body on the tail, because body effect would cost the tail about 50 mV.
-XMP1 dn inp tail tail sky130_fd_pr__nfet_01v8_lvt L=0.4 W=72 nf=18 ad=10.44 as=11.6 pd=5.22 ps=13.8
-XMP2 dp inn tail tail sky130_fd_pr__nfet_01v8_lvt L=0.4 W=72 nf=18 ad=10.44 as=11.6 pd=5.22 ps=13.8
+XMP1 dn inp tail tail sky130_fd_pr__nfet_01v8_lvt L=0.4 W=64 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.22
+XMP2 dp inn tail tail sky130_fd_pr__nfet_01v8_lvt L=0.4 W=64 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.22
 
 * tail, 72 units of the shared mirror
 XMT tail vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=288 nf=72 ad=41.76 as=42.92 pd=20.88 ps=29.46

@@ -18,7 +18,7 @@ XMC2 outp vbcr dp vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=4 nf=1 ad=1.16 as=1.16
 * starting when the search runs, so the replica makes its own from irep. A copy of the
 * pair on vcm puts rt at the tail's voltage, and a diode at several times the
 * cascodes' density sets the gate a fixed step above it.
-XRP vdd vcm rt rt sky130_fd_pr__nfet_01v8_lvt L=0.4 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XRP vdd vcm rt rt sky130_fd_pr__nfet_01v8_lvt L=0.4 W=6.22 nf=1 ad=1.8 as=1.8 pd=13.02 ps=13.02
 XRS rt irep vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24 nf=6 ad=3.48 as=4.64 pd=1.74 ps=10.32
 XCD vbcr vbcr rt vss sky130_fd_pr__nfet_01v8_lvt L=0.8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCL vbcr gl vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
@@ -47,8 +47,6 @@ XMT tail irep vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=36 nf=9 ad=5.22 as=6.3
 XMF gl irep vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=36 nf=9 ad=5.22 as=6.38 pd=38.6 ps=47.2
 
 * input pair, one eighth of the main pair, body on the tail as in the main cells
-* Two 4.5 um fingers against the main pair's eighteen of 4 um, because a whole
-* eighth of eighteen fingers does not exist.
-XMP1 dn inp tail tail sky130_fd_pr__nfet_01v8_lvt L=0.4 W=9 nf=2 ad=1.31 as=2.61 pd=5.08 ps=10.16
-XMP2 dp inn tail tail sky130_fd_pr__nfet_01v8_lvt L=0.4 W=9 nf=2 ad=1.31 as=2.61 pd=5.08 ps=10.16
+XMP1 dn inp tail tail sky130_fd_pr__nfet_01v8_lvt L=0.4 W=8 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
+XMP2 dp inn tail tail sky130_fd_pr__nfet_01v8_lvt L=0.4 W=8 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
 .ends gm_replica_core

@@ -63,9 +63,10 @@ XCBN vbcn vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 
 * NMOS cascode bias
 * XMRP copies the input pair at its current density with its gate on vcm, so rt sits at the
-* tails' voltage at every code and corner. XMCD runs at several times the cascodes' density,
-* which puts the pair drains a fixed step above the tail.
-XMRP vdd vcm rt rt sky130_fd_pr__nfet_01v8_lvt L=0.4 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* tails' voltage at every code and corner, and its width follows the pair's (64 um). XMCD
+* runs at several times the cascodes' density, which puts the pair drains a fixed step above
+* the tail.
+XMRP vdd vcm rt rt sky130_fd_pr__nfet_01v8_lvt L=0.4 W=6.22 nf=1 ad=1.8 as=1.8 pd=13.02 ps=13.02
 XMRS rt vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24 nf=6 ad=3.48 as=4.64 pd=1.74 ps=10.32
 XMCD vbcn vbcn rt vss sky130_fd_pr__nfet_01v8_lvt L=0.8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCL sc vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=32 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74

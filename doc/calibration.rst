@@ -227,18 +227,41 @@ DAC now in the loop, gives these shifts from the run without mismatch
 The replica's share is its own offset, since the bench measures gm on the
 same replica that the loop tuned, so its tail mirror cancels. Its pair is
 sized as one eighth of the main pair and keeps 6 mV of offset sigma against
-the 50 mV drive. The chopping therefore has to cancel offsets of about 12%
-of the signal to better than 1 part in 10, and it does not yet. The next
-step is to find which part of a cycle leaves the residue, with a fixed
-offset source at the replica's input in place of mismatch.
+the 50 mV drive, so the chopping has to cancel offsets of about 12% of the
+signal to better than 1 part in 10.
+
+We then put a fixed source of +6 mV and -6 mV at the replica's input, with no
+mismatch, and read the integrator's held plates at code 31. One code step
+moved the plates by 8.6 mV, and the 12 mV between the two offsets moved
+them by 37.6 mV, so 6 mV of offset moved the result by 2.2 codes (about
+1.8% of gm), and a positive offset made the loop land at a lower gm. Two
+mechanisms left the offset in the result:
+
+- At each swap, about 100 fF on the integrator's outputs (mostly the
+  sinks' drain junctions) shared charge with the 0.40 pF plates and took a
+  quarter to a half of the plate voltage. The order + - - + + - - +
+  cancels that only to first order, and the rest grows with the square of
+  the share.
+- The reset short, one 1 um device, started every window at the replica's
+  current times its resistance. That start value is not chopped, and it
+  carried 0.36 mV per mV of offset and about one code of fixed error.
+
+The integrator now has cascodes between its outputs and the sinks, which
+hide the junctions, twice the Cint (0.82 pF a side) and a reset short of
+four 1 um devices a side. The same 12 mV then moves the plates 4.5 mV
+against a code step of 18.7 mV, 0.24 code, which is about 18 times less
+sensitive than before. Ten samples at tt ended between -0.71% and +0.95%
+(0.49% sigma) with an intermediate version of these changes; the results
+below come from the final circuit.
 
 Sizing of Cs
 ------------
 
 The loop settles where the charge that the replica delivers in a cycle equals
 the charge that Cs removes. Cs is sized from the terms that move that balance
-away from the main cells' small-signal gm, each taken from a block run at tt.
-A positive term means that the loop lands with more gm than Cs*fclk.
+away from the main cells' small-signal gm, each taken from a block run at tt
+without mismatch. A positive term means that the loop lands with more gm
+than Cs*fclk.
 
 .. list-table::
    :header-rows: 1
@@ -247,50 +270,43 @@ A positive term means that the loop lands with more gm than Cs*fclk.
      - Value
      - Run that gives it
    * - Chord compression of the replica at 50 mV
-     - -0.58% (lands high by 0.58%)
-     - ``calloop`` at tt without mismatch, ``chord_pct`` (two operating
-       points at the found code against the small-signal gm)
+     - +1.44%
+     - ``calloop`` at tt, ``chord_pct`` (two operating points at the found
+       code against the small-signal gm)
    * - Tap droop, plates sampling the end of the charge phase against the
-       replica's mean
-     - +1.11% in the bench's taps; +1.16% for ``vcm_ref``
-     - ``calloop`` at tt, ``tap_droop_pct``; the ``vcm`` bench run by hand
-       at tt in the changed-plan review
+       replica's mean drive
+     - +0.64%
+     - ``calloop`` at tt, ``tap_droop_pct``
    * - Half LSB on the replica's leg
-     - +0.37% of gm at code 31, centred by the search, so 0 in the mean
-     - ``calloop`` at tt, ``half_lsb_pct``; ``dac`` bench ``half_lsb_ratio``
-   * - Switch resistance, settling and parasitics on X, together
-     - -2.6% (+-0.5% from where the balance falls within the code step)
-     - ``calloop`` at tt: the landing of 0.990 times Cs*fclk, less the terms
-       above
-   * - Replica to main, systematic
-     - 0.00% (gm), -0.11% (current)
-     - ``tracking`` at tt without mismatch, ``tracking_nominal_pct``
+     - +0.46% of gm at code 36, centred by the search, so 0 in the mean
+     - ``calloop`` at tt, ``half_lsb_pct``
+   * - Switch resistance, settling, parasitics on X and the integrator,
+       together
+     - +2.90% (+-0.48% from where the balance falls within the code step)
+     - ``calloop`` at tt with the earlier Cs of 7.46 pF: the landing of
+       1.0505 times Cs*fclk divided by the two terms above
+   * - Replica to main
+     - -0.27%
+     - ``tracking`` at tt, ``tracking_nominal_pct``
 
-The first three terms and the last have their own figure. Switch
-resistance, the settling of the virtual ground and the parasitics on X are
-not separated yet, because the charge measured at the branches' pins also
-holds what the X nodes exchange with the replica and the switches between
-the + and - cycles. Together they make Cs deliver 2.6% less than Cs*fclk.
+The product is 1.0477, so the loop settles at gm = 1.0477*Cs*fclk, and Cs
+must be 0.9545*gm_target/fclk. gm_target is one eighth of the main cells' Gm
+at the filter's design point. Runs of the lone cell and the ``biquad`` bench
+at tt gave the main cell 5.86 mS and f0 527.2 MHz at code 27, so
+f0 = 532 MHz needs Gm = 5.91 mS and gm_target = 0.739 mS. Cs is then
+7.05 pF, four plates of 1.764 pF, 29.54 um a side (C = 2.00 fF/um2 times the
+area plus 0.605 fF/um times the side, fitted to two of the kit's sizes).
+``calloop`` holds its result against Cs*fclk/0.9519, the product without
+the replica-to-main term, which the bench does not contain.
 
-The loop therefore settles at gm = Cs*fclk/1.0097, and Cs must be
-1.0097*gm_target/fclk, where gm_target is one eighth of the main cells' Gm
-at the filter's design point. ``calloop`` holds its result against
-Cs*fclk/1.0097. Runs of the lone cell and the ``biquad`` bench made by
-hand at tt while sizing gave the main cell 5.86 mS and f0 527.2 MHz at
-code 27, so f0 = 532 MHz needs Gm = 5.91 mS and gm_target =
-0.739 mS. Cs is then 7.46 pF, four plates of 1.866 pF, which are 30.39 um
-a side. The first cut sized Cs 6% above its target, of which about 3% was
-the integrator's systematic error that the longer sinks removed.
-
-The terms above were measured with the first replica pair (W = 4 um), one
-eighth of the first main pair. The main pair is now W = 72 um, so the
-replica's pair is W = 9 um, at a lower overdrive. A ``calloop`` run at tt
-without mismatch, made by hand with that pair (before the replica took its
-own cascode bias and Cint grew with Cs), gave chord compression -1.52%, tap
-droop +0.62% and half LSB +0.36%, and the loop landed at code 34 with the
-replica's gm 3.5% above Cs*fclk/1.0097. The account therefore has to be
-made again for the present replica before Cs is final, and until then the
-calibrated bandwidth sits a few percent high.
+The switch, settling and integrator term is the remainder of one landing,
+not a separate block measurement, so the check that follows only partly
+confirms it. With the earlier integrator the same remainder was +0.97%, so
+most of it belongs to the cascoded integrator. At the code that the new Cs
+gives (30) the chord and droop terms read +1.60% and +0.76%, so a second
+pass would move the product by about 0.3%. ``calloop`` at tt without
+mismatch with the new Cs ends at code 30 with the replica's gm 0.23% above
+its target.
 
 Results
 -------

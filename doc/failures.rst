@@ -431,11 +431,45 @@ Gap latches after half A closes
    343 ps. Kept as the break-before-make delay, the earlier dlygate cell gave
    57.5 ps at ss, so ``buf_1`` is used there.
 
-Residual gm error with mismatch (open)
-   With the changes above the loop lands within 1.6% without mismatch at the
-   three corners, but one of four mismatch samples at tt ended at -7.15%,
-   with the replica (-4.56), the integrator (-2.23), the comparator (-0.76)
-   and the DAC and bias (-0.33) sharing it.
+Residual gm error with mismatch
+   With the changes above the loop landed within 1.6% without mismatch at
+   the three corners, but one of four mismatch samples at tt ended at
+   -7.15%, with the replica (-4.56), the integrator (-2.23), the comparator
+   (-0.76) and the DAC and bias (-0.33) sharing it, and the sign-off run of
+   commit ``874a919`` gave -7.96% to +4.37% over 10 samples. A fixed offset
+   at the replica's input showed the cause: 6 mV moved the result by 2.2
+   codes. At each swap about 100 fF on the integrator's outputs, mostly the
+   sinks' drain junctions, shared charge with the 0.40 pF plates, which the
+   drive order cancels only to first order, and the 1 um reset short started
+   every window at the replica's current times its resistance, which is not
+   chopped. Cascodes on the sinks, twice the Cint and a reset short of four
+   1 um devices cut the sensitivity about 18 times (0.12 code for 6 mV), and
+   10 samples at tt of an intermediate version ended within -0.71% to
+   +0.95%.
+
+Kit bins at L = 0.15 um fail at ff and 85 C
+   lvt NMOS fingers of W = 2 and 4 um and PMOS fingers of W = 4 um at
+   L = 0.15 um fall into model bins that fail ngspice's parameter check at
+   ff and 85 C, and ``calamp`` then gave no loop gain at ff. The reset
+   switch is built from repeated 1 um devices instead of wider fingers.
+
+Cint's common mode from a resistor (open)
+   ``vry``, a resistor times a PMOS copy, spans about 0.63 V at tt to
+   0.87 V at ff, between the sink cascodes' headroom and the common-gate
+   device's saturation. At L = 66 um ff lost its boost loop gain, and at
+   L = 60 um ff passes with 15 dB of DC loop gain (24 to 25 dB at tt and
+   ss) but the swing at tt falls to 0.094 V. ``vry`` should be derived from
+   the cascodes' gate line.
+
+Replica's mirror chain lengthened alone
+   With the replica's diode, tail and copies at L = 3 um, 20 samples of
+   ``tracking`` at tt spread less (0.62% sigma) but ended from -2.15% to
+   +0.51%, because the two chains no longer shared their systematic error
+   (-0.65% at tt, -1.14% at ss without mismatch). Both chains at L = 3 um,
+   tried in copies of the bench's decks only, gave -1.16% to +0.93% with a
+   nominal of -0.05%. The main chain's unit is in every tail, the diode and
+   its copies in ``lpf_bias`` and the ``cm_amp`` tails, so that change is
+   open.
 
 Search ended at code 62 in the whole circuit
    With every block redesigned, ``calloop`` landed at code 34 at tt but the
