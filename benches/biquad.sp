@@ -60,12 +60,12 @@ XNEXT outp outn nxp nxn vcm vbn vbcn vbcp vbp vdd 0 biquad
 * lone cell on its own node loop, loaded by a next cell, for the cell's DC gain
 XCELL inp inn cp cn vcmc_cell vbn vbcn vbcp vbp vdd 0 gm_cell
 XCMCELL cp cn vcm vcmc_cell vbn vdd 0 cm_amp
-XC2CP cp 0 sky130_fd_pr__cap_mim_m3_1 W=36.15 L=36.15 MF=1
-XC2CN cn 0 sky130_fd_pr__cap_mim_m3_1 W=36.15 L=36.15 MF=1
+XC2CP cp 0 sky130_fd_pr__cap_mim_m3_1 W=36.84 L=36.84 MF=1
+XC2CN cn 0 sky130_fd_pr__cap_mim_m3_1 W=36.84 L=36.84 MF=1
 XLOAD cp cn lp ln vcmc_load vbn vbcn vbcp vbp vdd 0 gm_cell
 XCMLOAD lp ln vcm vcmc_load vbn vdd 0 cm_amp
-XC2LP lp 0 sky130_fd_pr__cap_mim_m3_1 W=36.15 L=36.15 MF=1
-XC2LN ln 0 sky130_fd_pr__cap_mim_m3_1 W=36.15 L=36.15 MF=1
+XC2LP lp 0 sky130_fd_pr__cap_mim_m3_1 W=36.84 L=36.84 MF=1
+XC2LN ln 0 sky130_fd_pr__cap_mim_m3_1 W=36.84 L=36.84 MF=1
 
 * control
 * tail_v is the input cell's tail, whose gates sit at the source's 1.05 V. The other cells

@@ -63,8 +63,8 @@ Iload vddload itailload pwl(0 0 {tramp} 167u)
 XBIASLOAD itailload vbnload vcm vbcnload vbcpload vbpload vddload 0 lpf_bias
 XLOAD outp outn loadp loadn vcmcload vbnload vbcnload vbcpload vbpload vddload 0 gm_cell
 XCMLOAD loadp loadn vcm vcmcload vbnload vddload 0 cm_amp
-XCLP loadp 0 sky130_fd_pr__cap_mim_m3_1 W=36.15 L=36.15 MF=1
-XCLN loadn 0 sky130_fd_pr__cap_mim_m3_1 W=36.15 L=36.15 MF=1
+XCLP loadp 0 sky130_fd_pr__cap_mim_m3_1 W=36.84 L=36.84 MF=1
+XCLN loadn 0 sky130_fd_pr__cap_mim_m3_1 W=36.84 L=36.84 MF=1
 Coutp outp 0 30f
 Coutn outn 0 30f
 

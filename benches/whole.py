@@ -82,8 +82,8 @@ xload_bias load_itail load_vbn vcm_load load_vbcn load_vbcp load_vbp vdd_load vs
 xload outp outn loadp loadn load_vcmc load_vbn load_vbcn load_vbcp load_vbp vdd_load vss gm_cell
 xload_cm loadp loadn vcm_load load_vcmc load_vbn vdd_load vss cm_amp
 vload_vcm vcm_load 0 {VCM}
-xload_cp loadp vss sky130_fd_pr__cap_mim_m3_1 W=36.15 L=36.15 MF=1
-xload_cn loadn vss sky130_fd_pr__cap_mim_m3_1 W=36.15 L=36.15 MF=1
+xload_cp loadp vss sky130_fd_pr__cap_mim_m3_1 W=36.84 L=36.84 MF=1
+xload_cn loadn vss sky130_fd_pr__cap_mim_m3_1 W=36.84 L=36.84 MF=1
 cload_outp outp vss {load_farads()}
 cload_outn outn vss {load_farads()}"""
 

@@ -20,22 +20,22 @@ XCM2 outp outn vcm vcmc2 vbn vdd vss cm_amp
 * next stage's inputs, a sense pair and wire. f0 = 532 MHz and Q = 0.577 with that cell need
 * 1.071 pF and 3.358 pF in total, and the biquad's own node voltages show 11 fF and 39 fF
 * more than the sum of the parts.
-* The 64 um pair has 22 fF less at each input (175 fF). Both totals are scaled by 0.95,
-* because the narrower pair needs more current for the same Gm and the calibration then
-* lands within about 1% of the 72 um design's tail current. Node 1 needs 1.017 pF and holds
-* 0.784 pF of devices, wire and excess, node 2 needs 3.190 pF and holds 0.554 pF, so the
-* MIMs are 0.233 pF and 2.636 pF a side.
+* The 64 um pair has 22 fF less at each input (175 fF). Both totals are scaled by 0.98,
+* because HD3 at ss needs the calibrated overdrive that a little more Gm gives, and 0.98
+* keeps the whole circuit at 22.9 mW at tt. Node 1 needs 1.050 pF and holds 0.784 pF of
+* devices, wire and excess, node 2 needs 3.291 pF and holds 0.554 pF, so the MIMs are
+* 0.266 pF and 2.737 pF a side.
 
 * node 1
-XC1P n1p vss sky130_fd_pr__cap_mim_m3_1 W=10.64 L=10.64 MF=1
-XC1N n1n vss sky130_fd_pr__cap_mim_m3_1 W=10.64 L=10.64 MF=1
+XC1P n1p vss sky130_fd_pr__cap_mim_m3_1 W=11.37 L=11.37 MF=1
+XC1N n1n vss sky130_fd_pr__cap_mim_m3_1 W=11.37 L=11.37 MF=1
 * estimated wire, node 1
 Cwire_n1p n1p vss 10f
 Cwire_n1n n1n vss 10f
 
 * node 2
-XC2P outp vss sky130_fd_pr__cap_mim_m3_1 W=36.15 L=36.15 MF=1
-XC2N outn vss sky130_fd_pr__cap_mim_m3_1 W=36.15 L=36.15 MF=1
+XC2P outp vss sky130_fd_pr__cap_mim_m3_1 W=36.84 L=36.84 MF=1
+XC2N outn vss sky130_fd_pr__cap_mim_m3_1 W=36.84 L=36.84 MF=1
 * estimated wire, node 2
 Cwire_n2p outp vss 10f
 Cwire_n2n outn vss 10f

@@ -176,6 +176,24 @@ Q moves with the cap corners (open)
    shares would need about 0.7 pF of dummy gate capacitance on node 2 a side,
    which has not been tried.
 
+Narrow pair oscillated in common mode at ff
+   HD3 at ss follows the calibrated overdrive, so the pair was narrowed
+   from W = 72 um to 56 um with C1 and C2 at 0.9 (-37.4 dBc at ss and
+   -37.7 dBc at tt on an ideal tail current set for 300 MHz, against -34.3
+   and -34.7 dBc at W = 72 um). At ff, 85 C and code 63 the tail device is
+   still soft below about 0.35 V (its current rises 4% from 0.30 to 0.35 V),
+   and the narrower pair's larger VGS left the tails near 0.32 V. Each
+   cell's output common mode then followed its input common mode, and after
+   the step to code 63 node 1 and node 2 went into a rail-to-rail
+   oscillation that never stopped (``cm_startup`` at ff). Rescaling the
+   cascode copy XMRP to the narrower pair did not help, since it sets the
+   pair-drain step and not the tail. W = 60 um with C at 0.93 oscillated
+   too (-36.7 dBc at ss). W = 64 um with C at 0.95 is stable at ff, keeps
+   the tails at 0.33 V and gives -35.7 dBc at ss and -36.0 dBc at tt on the
+   same bench. ``cmfb`` passed every width, because it opens each node's
+   loop with the other node held, so only the ``cm_startup`` transient at
+   ff judges the loop through the cells.
+
 Tuning and bias
 ---------------
 
