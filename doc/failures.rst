@@ -568,3 +568,80 @@ Misses at the crossings (open)
    Q that rises with temperature and code (0.608 at code 63), worth 6.8%.
    The same sensitivity puts most of the spread between ss and ff on the
    cap corners' Q (0.562 and 0.606, open above).
+
+Rows still missed
+-----------------
+
+Each row that the design still misses, with every attempt on it and the
+figure that attempt gave. The figures of the present design are those of
+the sign-off run named in the README's results.
+
+``cell_dc_gain`` at ff, code 63
+   The row needs 46 dB at every code and corner.
+
+   1. lvt loads and cascodes, L = 0.5 and 0.35 um, W = 288 um: 42 dB at tt.
+   2. lvt, L = 0.75 and 0.5 um, W = 432 and 384 um: 37.7 dB at ff, code 63.
+   3. lvt, W = 576 and 256 um: 39.2 dB at ff, code 63.
+   4. Standard-threshold loads and cascodes at the present sizes: 45.58 dB
+      at ff, code 63, at 1.8 V, and 43.47 dB at ff's own 1.9 V (sign-off run
+      of commit ``874a919``).
+   5. The same cell with the load reference at the loads' finger: 45.22 dB
+      (``biquad`` at ff, run by hand), and 45.54 dB with the W = 64 um pair.
+
+   At ff and code 63 the tail carries 2.2 mA and the NMOS cascodes keep
+   33 mV of margin, so more gain needs more headroom than the tail's 0.3 V
+   at ss leaves. Code 63 is not reached at ff's own passives (the search
+   ends near code 12 there).
+
+``tracking``
+   The row needs main gm within 1.5% of eight times the replica's in each
+   of 20 samples at tt.
+
+   1. First cut, diodes of 5.5 and 5.4 um2 and a 7.5 um2 replica tail: 2 to
+      2.7% sigma of gm ratio.
+   2. Every mirror device one unit of W = 4, L = 1.5 um (main diode 12,
+      replica diode 12, replica tail 9): -2.05% to +1.46%, 2 of 20 outside
+      (sign-off run of commit ``874a919``, and again on commit ``5a4913d``).
+   3. The replica's chain alone at L = 3 um: -2.15% to +0.51%, 1 of 20
+      outside, with the nominal moved to -0.65% at tt and -1.14% at ss.
+   4. Both chains at L = 3 um, in copies of the bench's decks only:
+      -1.16% to +0.93%, all inside, nominal -0.05%.
+
+   The fourth attempt meets the row but changes the unit of every tail, the
+   diode and its copies in ``lpf_bias`` and the ``cm_amp`` tails, which
+   moves the tails' saturation at code 63 and the tail line's time
+   constant. It is the next step.
+
+``tap_difference`` at ss
+   The row needs 49 to 51 mV between the taps under the running switched
+   capacitor.
+
+   1. The first bandgap ``vcm_ref``: 48.65 mV at ss (sign-off run of commit
+      ``874a919``).
+   2. Bleed between the taps cut from 5 to 2.5 and 1.25 kOhm: 48.02 and
+      47.36 mV at ss.
+   3. Bias devices shortened for settling: 48.51 mV at ss.
+   4. NMOS-input ``vrn`` buffer and both buffers sized for offset: 47.75 mV
+      at ss, with the spread over samples cut from 4.7 to 0.81 mV sigma.
+
+   The first stage of each tap buffer has unequal drain voltages at ss (see
+   the tap difference at ss above). The replica and Cs take the same taps,
+   so the error moves the calibration only through the chord term.
+
+``filter_cm_settling_mismatch``
+   The row needs every filter node within 20 mV of 1.05 V in each of 10
+   samples at tt.
+
+   1. Sign-off run of commit ``874a919``: -19.2 to +20.45 mV, one value
+      outside.
+   2. The fast tail line with the W = 72 um pair: -19.0 to +19.54 mV, met
+      (``cm_startup``, 10 samples, run by hand).
+   3. The W = 64 um pair with the first bandgap: -20.81 to +20.30 mV, 7
+      values outside.
+   4. The W = 64 um pair with the tap buffers sized for offset: -22.33 to
+      +12.94 mV, 5 values outside (``cm_startup``, 10 samples, on commit
+      ``de7197d``).
+
+   The nodes stay within about 9 mV of ``vcm`` in every sample, and the
+   rest is the 7.8 mV sigma of ``vcm`` itself, mostly its core amplifier's
+   offset multiplied by about 6.2.
