@@ -292,21 +292,25 @@ than Cs*fclk.
 The product is 1.0477, so the loop settles at gm = 1.0477*Cs*fclk, and Cs
 must be 0.9545*gm_target/fclk. gm_target is one eighth of the main cells' Gm
 at the filter's design point. Runs of the lone cell and the ``biquad`` bench
-at tt gave the main cell 5.86 mS and f0 527.2 MHz at code 27, so
-f0 = 532 MHz needs Gm = 5.91 mS and gm_target = 0.739 mS. Cs is then
-7.05 pF, four plates of 1.764 pF, 29.54 um a side (C = 2.00 fF/um2 times the
-area plus 0.605 fF/um times the side, fitted to two of the kit's sizes).
-``calloop`` holds its result against Cs*fclk/0.9519, the product without
-the replica-to-main term, which the bench does not contain.
+at tt gave the W = 72 um cell 5.86 mS and f0 527.2 MHz at code 27, so
+f0 = 532 MHz needed Gm = 5.91 mS with that design's node capacitors. The
+present nodes hold 0.98 of those totals (the biquad's sizing comment), so
+Gm = 5.79 mS and gm_target = 0.724 mS. Cs is then 6.91 pF, four plates of
+1.728 pF, 29.25 um a side (C = 2.00 fF/um2 times the area plus 0.605 fF/um
+times the side, fitted to two of the kit's sizes). ``calloop`` holds its
+result against Cs*fclk/0.9519, the product without the replica-to-main
+term, which the bench does not contain.
 
 The switch, settling and integrator term is the remainder of one landing,
 not a separate block measurement, so the check that follows only partly
 confirms it. With the earlier integrator the same remainder was +0.97%, so
 most of it belongs to the cascoded integrator. At the code that the new Cs
 gives (30) the chord and droop terms read +1.60% and +0.76%, so a second
-pass would move the product by about 0.3%. ``calloop`` at tt without
-mismatch with the new Cs ends at code 30 with the replica's gm 0.23% above
-its target.
+pass would move the product by about 0.3%. The terms were measured with a
+replica pair of W = 9 um, one eighth of the W = 72 um main pair. With the
+present W = 8 um pair and Cs of 6.70 pF (node capacitors at 0.95),
+``calloop`` at tt without mismatch ended at code 31 with the replica's gm
+0.35% above its target and chord compression of +1.37%.
 
 Results
 -------

@@ -29,7 +29,7 @@ move together on a code step.
 While ``rst_n`` is low the calibration loop is powered with its clock phases
 stopped. A one-eighth replica of the gm cell, driven with 50 mV from the
 taps of ``vcm_ref``, delivers its current into a gain-boosted common-gate
-integrator, and a switched capacitor Cs of 7.46 pF clocked at 100 MHz takes
+integrator, and a switched capacitor Cs of 6.91 pF clocked at 100 MHz takes
 the same charge back when the replica's gm equals Cs times fclk. The replica
 has its own mirror leg, its loads and its cascode bias follow that leg, so
 it does not wait for the filter. The difference integrates over 8 reference
@@ -49,15 +49,17 @@ drift of the gm cells' bias, and a new ``rst_n`` pulse calibrates again.
 Section values
 --------------
 
-C1 and C2 are 0.244 pF and 2.76 pF a side of MIM. They were computed from
-the lone cell's Gm (5.86 mS at code 27, tt), its output conductance
-(8.1 uS), its excess phase at 532 MHz (91 mrad) and the node capacitances
-of the cells on each node, all from runs of the cell made by hand at tt
-while sizing, with no fit to the filter's response. In the sign-off run
-the ``biquad`` bench gives f0 = 529.9 MHz and Q = 0.579 at the nominal code
-at tt, against 532 MHz and 0.577. Node 1 is 77% device capacitance and node
-2 18%, so Q moves with the MIM corners to 0.562 at ss and 0.606 at ff in
-the same run.
+C1 and C2 are 0.266 pF and 2.737 pF a side of MIM. They were computed from
+the lone W = 72 um cell's Gm (5.86 mS at code 27, tt), its output
+conductance (8.1 uS), its excess phase at 532 MHz (91 mrad) and the node
+capacitances of the cells on each node, all from runs of the cell made by
+hand at tt while sizing, with no fit to the filter's response. The present
+W = 64 um pair takes 22 fF off each input, and both nodes' totals are 0.98
+of that design's, because HD3 at ss needs the calibrated overdrive that a
+little more Gm gives. In the sign-off run of commit ``b8dd2df`` the ``biquad`` bench gives
+f0 = 510.1 MHz and Q = 0.578 at the nominal code at tt, against 532 MHz and
+0.577. Node 1 is about 75% device capacitance and node 2 about 17%, so Q
+moves with the MIM corners to 0.561 at ss and 0.601 at ff in the same run.
 
 Pins
 ----

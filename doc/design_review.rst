@@ -315,10 +315,13 @@ done about each:
        and a model of both biquads with the pair's real I-V gives HD3 of
        -34.2 to -34.6 dBc at 100 mV peak over the three corners.
      - Binding row at risk
-     - Open. ``whole`` at tt with the filter settled (reset released 2.4 us
-       after the supply, run by hand) gave -35.7 dBc, so the margin is thin.
-       The proposed fix is a narrower pair (W near 56 um) with C1, C2 and Cs
-       scaled by 0.9 for the lower Gm.
+     - Fixed with thin margin. W = 56 and 60 um pairs gave -37.4 and
+       -36.7 dBc at ss on an ideal tail current but left the tails near
+       0.32 V at ff and code 63, where node 1 and node 2 oscillated in common
+       mode after a code step. The pair is W = 64 um, with the node
+       capacitors and Cs at 0.98 of the W = 72 um design's, and ``whole``
+       gives -35.1 dBc at ss (design-failure log: narrow pair oscillated in
+       common mode at ff).
      - Row ``hd3`` at every corner in ``whole``.
    * - Transmission-gate switches at mid-rail lose their drive at ss, so the
        SC packets would not settle and the loop would end low.
@@ -345,30 +348,38 @@ done about each:
    * - The Cs account mixes sign conventions, and its chord term (-0.58%)
        is too small for the wider replica pair (about -1.8% by hand).
      - Bandwidth about 1 to 3% high
-     - Open. ``calloop`` with the present replica gives -1.52% of chord
-       compression and lands 3.5% above the account's target, so the
-       account is to be made again (see the calibration loop's timing
-       document).
+     - Fixed. The account was made again for the cascoded integrator and
+       the present replica, with one sign convention (a positive term lands
+       the loop with more gm than Cs*fclk): chord compression +1.44%, tap
+       droop +0.64%, switches, settling and integrator +2.90%, replica to
+       main -0.27%, so Cs = 0.9545*gm_target/fclk (the calibration loop's
+       document, sizing of Cs).
      - ``calloop``; row ``bandwidth`` at every corner.
    * - The node device shares (77% and 18%) move Q by -3.3% and +5.0% at
        the cap corners, against the +-2% budget, and group-delay variation
        reaches 9.3% at ss by hand.
      - Row ``group_delay`` at risk at ss
-     - Open. Dummy gate capacitance on node 2 or a Q pre-distortion of
-       about +1% are the candidates.
+     - Open. The group-delay row holds at ss (8.18% in the sign-off run of commit ``b8dd2df``),
+       but the cap corners' Q moves f-3dB by about 1.9 times as much, so ss
+       calibrates near 288 MHz and ff near 312 MHz. Equalising the shares
+       would need about 2 pF of gate capacitance on node 2 a side, whose
+       voltage dependence HD3 would see.
      - ``biquad`` at every corner; row ``group_delay``.
    * - The tail-mirror unit runs at gm/ID 7 to 13, not in strong inversion,
        so replica-to-main tracking is 0.45 to 0.63% sigma of gm.
      - Bandwidth margin
-     - Open. ``tracking`` misses +-1.5% in 2 of 20 samples at tt (0.62%
-       sigma at the nominal code). Larger diodes and replica tail need more
-       area at the same unit or a change of the unit for every tail.
+     - Open. ``tracking`` misses +-1.5% in 2 of 20 samples at tt. The
+       replica's chain alone at L = 3 um narrowed the spread but moved the
+       nominal to -0.65%, and both chains at L = 3 um, tried in the bench's
+       own copies, met the row (-1.16% to +0.93%). That unit change for every
+       tail is the next step.
      - Row ``tracking``.
    * - Cint stayed at 0.29 pF while Cs grew to 7.46 pF, so the integrator
        would leave its swing at 1.6 sigma of replica offset.
      - Calibration fails on some dies
-     - Fixed. Cint grew with Cs to 0.40 pF a plate, so a packet steps a
-       plate as much as before.
+     - Fixed. Cint grew with Cs to 0.40 pF a plate, and then to 0.82 pF with
+       cascoded sinks, which also removed most of the replica's offset from
+       the result (the calibration loop's document, mismatch).
      - ``calamp`` prints ``swing_v``; ``calloop`` samples.
    * - The cell's gain is 45.6 dB at ff and code 63, against 46 dB at every
        code and corner.
@@ -386,3 +397,115 @@ done about each:
      - Low
      - The datasheet gives the built values.
      - Datasheet.
+
+Review of the calibration, tail-line, reference and pair changes
+----------------------------------------------------------------
+
+A later round changed the integrator (cascoded sinks, Cint of 0.82 pF, a
+wider reset short), the tail line (300 ohm, load reference on the diode),
+the tap buffers and core mirror of ``vcm_ref``, the pair (W = 64 um) with
+the node capacitors, the replica pair and Cs, and added a comparator offset
+row. A fresh reviewer who saw only the requirements, the plan and a
+description of these changes (with the node capacitors at 0.95 of the
+W = 72 um design's, before the final 0.98) worked them by hand and with
+decks of one to five devices, with sizes of its own for parts it could not
+see. The findings and what was done about each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 32 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - A lone W = 64 um pair at 100 mV peak gives -34.6 dBc at the tt
+       calibrated point and -32.0 dBc at ss, -20 C, which puts the filter
+       near -32.8 dBc at ss and about -31 dBc at the cold low-cap crossing.
+     - Binding row
+     - Partly met. With the node capacitors at 0.98 the whole circuit gives
+       -35.1 dBc at ss, -36.6 dBc at tt and -37.4 dBc at ff in the sign-off run of commit ``b8dd2df``,
+       so the filter cancels more than the lone pair suggests. The cold
+       crossings are recorded in the crossings document. A pair at a third
+       of the W/L needs the headroom found elsewhere first.
+     - Row ``hd3`` in ``whole``; ``make crossings``.
+   * - The tail has 0.29 V at ss, 1.7 V, -20 C and the top code with a
+       1.05 V input (0.24 V at a 1.00 V input), and the 72-unit tail carries
+       only 0.952 of its ratio at 0.30 V.
+     - High
+     - Not met as stated. The ``biquad`` bench gives the tail 0.320 V there
+       with the DAC's own code-63 current, above the row. A 1.00 V input
+       common mode is still not benched.
+     - Row ``tail_headroom``.
+   * - The mirror unit runs at gm/ID 9.3 to 12.6, so tracking is 0.65 to
+       0.95% sigma of gm before the DAC legs, against the plan's 0.5%.
+     - High
+     - Open. The row misses in 2 of 20 samples. Both chains at L = 3 um met
+       it in the bench's own copies, and a 2 by 2 series-parallel unit is
+       the reviewer's alternative. The plan's gm/ID of 6 cannot coexist with
+       a 0.3 V tail, so it becomes an area rule.
+     - Row ``tracking``.
+   * - Node device shares of 0.77 and 0.17 move Q by about 3.4% at the MIM
+       corners, outside the +-2% budget, and leave little group-delay margin
+       at high caps.
+     - High
+     - Open. The group-delay row holds at ss (8.18%, sign-off run of commit ``b8dd2df``). A nominal Q about 1.5%
+       high is the reviewer's fix. Equalising the shares would move f-3dB
+       by about 8% and is not pursued.
+     - Rows ``group_delay`` and ``bandwidth`` at every corner.
+   * - The account's +2.90% for switches, settling and the integrator is the
+       remainder of one landing, and chord compression runs from about 1%
+       (85 C) to 2.7% (ff, -20 C) against one +1.44% term.
+     - High
+     - Open. The remainder comes from one run at tt, not from corner
+       results, but it is not split into block terms yet, and the chord
+       term is taken at tt only. The calibrated bandwidth at the corners and
+       crossings shows what is left.
+     - ``calloop``; rows ``bandwidth`` and ``bandwidth_mismatch``;
+       ``make crossings``.
+   * - The integrator's output cascode needs its drain above about 0.47 V,
+       which the plates reach on a 3 sigma replica offset at tt, and ``vry``
+       from a resistor moves from 0.63 V at tt to 0.87 V at ff.
+     - High
+     - Open (design-failure log, Cint's common mode from a resistor).
+       ``calloop`` with 10 samples holds the row, but ``calamp`` reports a
+       swing of 0.094 V at tt. ``vry`` from the bandgap and a cascode gate
+       from a replica of the sink are the fix.
+     - ``calamp``; ``calloop`` samples.
+   * - Cell gain at ff, 85 C, 1.7 V and code 63 is about 45.2 dB with the
+       pair at 0.25 V of drain voltage, and the lvt L = 0.25 um NMOS
+       cascode is the weak side.
+     - Medium
+     - Open. An NMOS cascode of L = 0.35 um or a pair kept at 0.35 V of
+       drain voltage is a sixth attempt on the row, not tried yet.
+     - Row ``cell_dc_gain``.
+   * - The 300 ohm zero (9 ns) does not track the ``vbp`` pole, which runs
+       from 4.1 to 12.8 ns over codes and corners, so a 32-code step leaves
+       about 165 uA a side on node 1 for about 10 ns.
+     - Medium
+     - Met at the locked corners: ``cm_startup`` steps 0, 27 and 63 and
+       keeps every node within 20 mV at tt, ss and ff, and the nodes recover
+       within 220 ns. The supply ends at each corner are not run.
+     - Row ``filter_cm_settling``.
+   * - ``vcm_ref``'s core mirror gate sits 0.1 to 0.36 V above ground at
+       1.7 V, the tap-buffer pairs go into triode above about 20 uA, and a
+       slow supply ramp at ss is not shown.
+     - Medium
+     - Open. ``vcm_startup`` holds at tt, ss and ff with the bench's ramp,
+       and ``vcm`` at 85 C and 1.7 V is within 14 mV at tt, ss and ff (runs
+       by hand). A 1 ms ramp is not run.
+     - Rows ``vcm_settling`` and ``vcm_accuracy``.
+   * - The half-LSB signal on Cint is about 9.5 mV, and a sigma from 20
+       samples read at 2.95 mV allows 4.4 mV at 95% confidence.
+     - Low
+     - Noted. 3 mV of offset is 0.09% of gm at the integrator, so the row
+       is kept as a check of the comparator, with that caveat.
+     - Row ``comparator_offset``.
+   * - The node totals need Gm = 6.02 mS for 532 MHz without excess phase,
+       while the loop aims at 5.62 mS, so excess phase carries about 7% of
+       f0 with no budget line.
+     - Medium
+     - Reason for none in the circuit. The excess phase (91 mrad at
+       532 MHz) is a term of the node capacitors' sizing in the biquad, and
+       the model is to carry it as a named term.
+     - ``biquad`` f0 and Q; the model.

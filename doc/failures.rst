@@ -358,6 +358,29 @@ Tap difference at ss (open)
    settle at tt after the switched capacitor starts, and do not settle in
    3 us at ss. Levelling the two drains or cascoding the loads is next.
 
+vcm mismatch fills the common-mode rows' budget (open)
+   ``whole_cm_mismatch`` misses in one of eight samples (20.1 mV against
+   20, sign-off run of commit ``b8dd2df``), and ``filter_cm_settling_mismatch``
+   misses in five values of ten samples. Both read the nodes against 1.05 V,
+   so ``vcm_ref``'s own spread adds in full. Keeping the kit's mismatch in
+   one device group at a time (20 operating points at tt, the others' term
+   scaled away per instance, in sign-off's ``hsa`` mode) gave sigmas of
+   4.35 mV for the core amplifier's pair, 3.65 mV for the core mirror,
+   2.40 mV for the core amplifier's loads and 0.5 to 1.4 mV for each of the
+   transistors' bank, R1 and R2, the ladder, its regulator and the ``vcm``
+   buffer; 7.35 mV with all. Attempt 1: a regular-Vt core pair of the same
+   size cut the pair's share to 2.87 mV but raised the loads' to 3.41 mV,
+   since the pair's gm fell, and left 7.10 mV in all (7.22 mV in the ``vcm``
+   bench's 10 samples); its tail kept only 81 mV at ss and 85 C. A core
+   mirror of W = L = 16 um cut its share to 1.82 mV but slowed the core loop
+   from 1.38 to 0.48 MHz, too slow for ``vcm_settling``. Loads of L = 16 um
+   left the bench's operating point at ``vref`` near 1.6 V at ss. The design
+   keeps the first core. A core with about twice the branch current, so
+   that the larger mirror and loads keep the loop's speed, is the next step.
+   The first share run used ngspice's default mode and showed the
+   regular-Vt pair at 4.55 mV; sign-off runs in ``hsa`` mode, whose draws
+   differ, so shares are now taken with sign-off's own initialisation.
+
 Core mirror in triode at low supply and high temperature
    ``vcm`` was 21.5 mV low at tt, 85 C and 1.7 V (``vcm`` bench), against
    7.7 mV at 1.8 V. The core mirror's output device (W = 4, L = 8 um) needs

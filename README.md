@@ -13,7 +13,7 @@ NOWLIP is a fourth-order linear-phase gm-C low-pass filter on SKY130 for the ADC
  clk_ref ─► phase_gen (φ1, φ2, gap latches) ──────────────────────────────────┘
 ```
 
-The signal path is two identical biquads, each a two-integrator loop of four telescopic gm cells (nfet_01v8_lvt pairs) on cap_mim_m3_1. The cells' PMOS loads carry 0.6 of the tail by feed-forward, and one common-mode amplifier a node trims the rest, so each biquad has exactly two common-mode loops. A 6-bit PMOS current-steering DAC sets every tail from 0.49 to 1.69 times nominal. The calibration loop is powered while `rst_n` is low. After `rst_n` rises, the search in `rtl/tune_sar.sv` decides one bit every 12 reference cycles and raises `done` 75 cycles later, when the loop is powered down. The filter's tail line then settles through a 0.6 µs RC, so the `whole` bench reads its figures 1 µs after `done`.
+The signal path is two identical biquads, each a two-integrator loop of four telescopic gm cells (nfet_01v8_lvt pairs) on cap_mim_m3_1. The cells' PMOS loads carry 0.6 of the tail by feed-forward, and one common-mode amplifier a node trims the rest, so each biquad has exactly two common-mode loops. A 6-bit PMOS current-steering DAC sets every tail from 0.49 to 1.69 times nominal. The calibration loop is powered while `rst_n` is low. After `rst_n` rises, the search in `rtl/tune_sar.sv` decides one bit every 12 reference cycles and raises `done` 75 cycles later, when the loop is powered down. The filter's tails follow the DAC through 300 Ω and settle within about 300 ns of the last code step, so the `whole` bench reads its figures 300 ns after `done`.
 
 ## Results
 
@@ -91,7 +91,7 @@ make tables                   # gm/ID tables in tables/
 make crossings                # whole at the crossings of the supply, temperature, passive and load ranges
 ```
 
-`make sim` takes any corner of `signoff/nowlip.limits.toml` (tt, ss, ff) and optional temperature and supply overrides, and prints the figures of the `whole` bench. It runs about 13 minutes on one core at tt (790 to 890 s in runs by hand while other simulations shared the machine). Every Python step runs in a virtual environment that make builds under `build/venv` from `requirements.txt` on first use, so a new clone needs only `make`. `make crossings` runs its 16 cases side by side, one core each, on a copy of the last commit, and writes `doc/crossings.rst`.
+`make sim` takes any corner of `signoff/nowlip.limits.toml` (tt, ss, ff) and optional temperature and supply overrides, and prints the figures of the `whole` bench. It runs about 12 to 14 minutes on one core at tt (690 to 860 s in runs by hand while other simulations shared the machine). Every Python step runs in a virtual environment that make builds under `build/venv` from `requirements.txt` on first use, so a new clone needs only `make`. `make crossings` runs its 16 cases side by side, one core each, on a copy of the last commit, and writes `doc/crossings.rst`.
 
 ## Tools
 
@@ -126,7 +126,7 @@ The analog top `circuits/nowlip.spice` takes the logic's outputs (`code0` to `co
 
 | View | State |
 |---|---|
-| Schematic (hand-written SPICE) | every block; signal path redesigned with one common-mode loop a node |
+| Schematic (hand-written SPICE) | every block; one common-mode loop a node, a 300 Ω tail line, a cascoded calibration integrator |
 | Logic | RTL, self-checking bench, reset test, hardened with the stock flow |
 | Layout, DRC, LVS, extraction | not drawn yet |
 | Model | not built yet |
