@@ -309,7 +309,7 @@ gives (30) the chord and droop terms read +1.60% and +0.76%, so a second
 pass would move the product by about 0.3%. The terms were measured with a
 replica pair of W = 9 um, one eighth of the W = 72 um main pair. With the
 present W = 8 um pair and Cs of 6.70 pF (node capacitors at 0.95),
-``calloop`` at tt without mismatch ended at code 31 with the replica's gm
+``calloop`` at tt without mismatch (run by hand on commit ``de7197d``) ended at code 31 with the replica's gm
 0.35% above its target and chord compression of +1.37%.
 
 Results

@@ -368,7 +368,7 @@ done about each:
    * - The tail-mirror unit runs at gm/ID 7 to 13, not in strong inversion,
        so replica-to-main tracking is 0.45 to 0.63% sigma of gm.
      - Bandwidth margin
-     - Open. ``tracking`` misses +-1.5% in 2 of 20 samples at tt. The
+     - Open. ``tracking`` misses +-1.5% in 3 of 20 samples at tt (-1.81% to +1.61%, sign-off run of commit ``b8dd2df``). The
        replica's chain alone at L = 3 um narrowed the spread but moved the
        nominal to -0.65%, and both chains at L = 3 um, tried in the bench's
        own copies, met the row (-1.16% to +0.93%). That unit change for every
@@ -440,7 +440,7 @@ see. The findings and what was done about each:
    * - The mirror unit runs at gm/ID 9.3 to 12.6, so tracking is 0.65 to
        0.95% sigma of gm before the DAC legs, against the plan's 0.5%.
      - High
-     - Open. The row misses in 2 of 20 samples. Both chains at L = 3 um met
+     - Open. The row misses in 3 of 20 samples (sign-off run of commit ``b8dd2df``). Both chains at L = 3 um met
        it in the bench's own copies, and a 2 by 2 series-parallel unit is
        the reviewer's alternative. The plan's gm/ID of 6 cannot coexist with
        a 0.3 V tail, so it becomes an area rule.

@@ -244,7 +244,7 @@ Mirror chains at 2 to 2.7% of gm sigma
    W = 4 um, L = 1.5 um: main tails 72 units, both diodes 12 and the
    replica's tail 9. The replica's 72 um2 diode and 54 um2 tail still give
    1.0 mV, so ``tracking`` is 0.53% sigma at the nominal code and misses
-   +-1.5% in 2 of 20 samples at tt (open).
+   +-1.5% in 3 of 20 samples at tt (-1.81% to +1.61%, sign-off run of commit ``b8dd2df``; open).
 
 DAC line too slow to start
    Rescaling the DAC to 1.67 times its current with five-finger units put

@@ -17,65 +17,66 @@ The signal path is two identical biquads, each a two-integrator loop of four tel
 
 ## Results
 
-The table is `spec/table.md` of the sign-off run of commit `874a919` (`signoff run` on 8 cores of this machine, 3800 s); the commit after it changes only documents and `signoff/pending`. Every figure comes from the schematics with estimated wire loads; nothing is drawn or extracted yet, so the bandwidth row, which binds the extracted biquad, is judged on the schematic only. Rows still open are listed, with their reasons and best figures, in `signoff/pending`.
+The table is `spec/table.md` of the sign-off run in a clean-clone `.ci/run` of commit `b8dd2df` (8 cores of this machine, 4216 s for the rows while other simulations shared the machine); the commits after it change only documents and `signoff/pending`. Every figure comes from the schematics with estimated wire loads; nothing is drawn or extracted yet, so the bandwidth row, which binds the extracted biquad, is judged on the schematic only. Rows still open are listed, with their reasons and best figures, in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Calibrated -3 dB bandwidth, extracted biquad | at least 282, at most 318 | 319.79 | MHz | ff | 300.07 | 319.79 | missed on the schematic |
-| Group-delay variation, 30 MHz to the -3 dB frequency, after calibration | at most 10 | 8.0504 | % | ss | 3.7674 | 8.0504 | met on the schematic |
+| Calibrated -3 dB bandwidth, extracted biquad | at least 282, at most 318 | 287.36 | MHz | ss | 287.36 | 311.03 | met on the schematic |
+| Group-delay variation, 30 MHz to the -3 dB frequency, after calibration | at most 10 | 8.182 | % | ss | 4.173 | 8.182 | met on the schematic |
 | Reference cycles from reset release to calibration done | at most 96 | 75 | cycles | tt | 75 | 75 | met on the schematic |
-| Output differential offset sigma, fixed-seed mismatch | at most 8 | 3.2667 | mV | tt, sigma of 30 samples | 3.2667 | 3.2667 | met on the schematic |
+| Output differential offset sigma, fixed-seed mismatch | at most 8 | 6.007 | mV | tt, sigma of 30 samples | 6.007 | 6.007 | met on the schematic |
 | Tuning DAC differential nonlinearity, mismatch run | at most 0.5 | 0.1618 | LSB | tt sample 9 | 0.0385 | 0.1618 | met on the schematic |
 | Tuning DAC monotonic over all 64 codes, mismatch run | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
-| HD3 at 200 mVpp-diff output and 50 MHz, after calibration | at most -35 | -34.334 | dBc | ss | -36.166 | -34.334 | missed on the schematic |
-| Supply power, both supplies, after calibration | at most 24 | 23.23 | mW | tt | 23.23 | 23.23 | met on the schematic |
-| Gain of the 50 MHz tone through the whole circuit after calibration, typical | at least -1, at most 0.5 | -0.1338 | dB | tt | -0.1338 | -0.1338 | met on the schematic |
-| Gain of the 50 MHz tone through the whole circuit after calibration | at least -1.5, at most 0.5 | -0.1338 | dB | tt | -0.155 | -0.1338 | met on the schematic |
-| Common-mode feedback loop phase margin, gm cells on the most loaded node | at least 60 | 66.721 | deg | ff | 66.721 | 85.505 | met on the schematic |
-| Calibration integrator amplifier phase margin in its feedback network | at least 60 | 66.302 | deg | tt | 66.302 | 71.574 | met on the schematic |
-| Bias reference settled within 2% after the supply settles, fast and slow ramps | at most 500 | 403.45 | ns | ss | 348.86 | 403.45 | met on the schematic |
+| HD3 at 200 mVpp-diff output and 50 MHz, after calibration | at most -35 | -35.115 | dBc | ss | -37.387 | -35.115 | met on the schematic |
+| Supply power, both supplies, after calibration | at most 24 | 22.893 | mW | tt | 22.893 | 22.893 | met on the schematic |
+| Gain of the 50 MHz tone through the whole circuit after calibration, typical | at least -1, at most 0.5 | -0.1462 | dB | tt | -0.1462 | -0.1462 | met on the schematic |
+| Gain of the 50 MHz tone through the whole circuit after calibration | at least -1.5, at most 0.5 | -0.1462 | dB | tt | -0.1603 | -0.1462 | met on the schematic |
+| Common-mode feedback loop phase margin, gm cells on the most loaded node | at least 60 | 67.42 | deg | ff | 67.42 | 87.972 | met on the schematic |
+| Calibration integrator amplifier phase margin in its feedback network | at least 60 | 64.446 | deg | tt | 64.446 | 99.934 | met on the schematic |
+| Bias reference settled within 2% after the supply settles, fast and slow ramps | at most 500 | 403.48 | ns | ss | 348.76 | 403.48 | met on the schematic |
 | Calibrated bandwidth, model against transistors | at most 3 |  | % |  |  |  | not measured |
 | Self-checking bench of the calibration logic around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs that are unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the hardened logic, slow and fast corners, 5% derate | at least 0 | 0.6698 | ns | tt | 0.6698 | 0.6698 | met |
 | Worst hold slack of the hardened logic, slow and fast corners, 5% derate | at least 0 | 0.1114 | ns | tt | 0.1114 | 0.1114 | met |
 | Routing and antenna violations of the hardened logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Calibrated -3 dB bandwidth within 3% | at least 291, at most 309 | 319.79 | MHz | ff | 300.07 | 319.79 | missed on the schematic (stretch) |
-| HD3 at 200 mVpp-diff output and 50 MHz, after calibration | at most -40 | -34.334 | dBc | ss | -36.166 | -34.334 | missed on the schematic (stretch) |
-| DC gain of the gm cell in a biquad, codes 0, nominal and 63 | at least 46 | 43.466 | dB | ff | 43.466 | 58.968 | missed on the schematic |
-| Tail voltage of the input cell at code 63 with the DAC's own code-63 current, its gates at 1.05 V | at least 0.3 | 0.32948 | V | ss | 0.32948 | 0.35161 | met on the schematic |
-| Common mode of every filter node off 1.05 V at the end of each held code and 150 ns after an input common-mode step | at least -20, at most 20 | -7.88 | mV | ff | -7.88 | 2.54 | met on the schematic |
-| Common mode of every filter node off 1.05 V, as filter_cm_settling, mismatch run | at least -20, at most 20 | 20.452 | mV | tt sample 4 | -19.217 | 20.452 | missed on the schematic |
-| Worst common mode of the output, midpoint and both node-1 pairs off 1.05 V over the tone window | at most 20 | 10.803 | mV | ff | 4.806 | 10.803 | met on the schematic |
-| Worst common mode of the signal nodes off 1.05 V over the tone window, mismatch run | at most 20 | 19.322 | mV | tt sample 3 | 5.561 | 19.322 | met on the schematic |
-| Calibrated -3 dB bandwidth of the whole circuit, mismatch run | at least 282, at most 318 | 328.9 | MHz | tt sample 1 | 294.11 | 328.9 | missed on the schematic |
-| Main cells' gm against eight times the replica's through both mirror chains, worst code, mismatch run | at least -1.5, at most 1.5 | -2.0478 | % | tt sample 4 | -2.0478 | 1.4554 | missed on the schematic |
-| Residual gm error of the calibration loop after the search, mismatch run | at least -2, at most 2 | -7.9646 | % | tt sample 3 | -7.9646 | 4.3732 | missed on the schematic |
-| Code change of a second calibration after a 500 ns rst_n pulse | at most 1 | 1 |  | ss | 0 | 1 | met on the schematic |
+| Calibrated -3 dB bandwidth within 3% | at least 291, at most 309 | 287.36 | MHz | ss | 287.36 | 311.03 | missed on the schematic (stretch) |
+| HD3 at 200 mVpp-diff output and 50 MHz, after calibration | at most -40 | -35.115 | dBc | ss | -37.387 | -35.115 | missed on the schematic (stretch) |
+| DC gain of the gm cell in a biquad, codes 0, nominal and 63 | at least 46 | 45.555 | dB | ff | 45.555 | 58.371 | missed on the schematic |
+| Tail voltage of the input cell at code 63 with the DAC's own code-63 current, its gates at 1.05 V | at least 0.3 | 0.31954 | V | ss | 0.31954 | 0.33654 | met on the schematic |
+| Common mode of every filter node off 1.05 V at the end of each held code and 150 ns after an input common-mode step | at least -20, at most 20 | -6.892 | mV | ff | -6.892 | -1.488 | met on the schematic |
+| Common mode of every filter node off 1.05 V, as filter_cm_settling, mismatch run | at least -20, at most 20 | -22.339 | mV | tt sample 5 | -22.339 | 12.937 | missed on the schematic |
+| Worst common mode of the output, midpoint and both node-1 pairs off 1.05 V over the tone window | at most 20 | 9.382 | mV | ff | 5.571 | 9.382 | met on the schematic |
+| Worst common mode of the signal nodes off 1.05 V over the tone window, mismatch run | at most 20 | 20.105 | mV | tt sample 8 | 6.381 | 20.105 | missed on the schematic |
+| Calibrated -3 dB bandwidth of the whole circuit, mismatch run | at least 282, at most 318 | 307.1 | MHz | tt sample 5 | 296.6 | 307.1 | met on the schematic |
+| Main cells' gm against eight times the replica's through both mirror chains, worst code, mismatch run | at least -1.5, at most 1.5 | -1.8146 | % | tt sample 4 | -1.8146 | 1.6054 | missed on the schematic |
+| Residual gm error of the calibration loop after the search, mismatch run | at least -2, at most 2 | 0.75377 | % | tt sample 6 | -0.17158 | 0.75377 | met on the schematic |
+| StrongARM input offset sigma, mismatch run | at most 3 | 2.9528 | mV | tt, sigma of 20 samples | 2.9528 | 2.9528 | met on the schematic |
+| Code change of a second calibration after a 500 ns rst_n pulse | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Reference cycles of the second calibration after a 500 ns rst_n pulse | at most 96 | 75 | cycles | tt | 75 | 75 | met on the schematic |
-| vcm_ref output against 1.05 V, switched capacitor running | at least -20, at most 20 | -4.548 | mV | ff | -4.548 | 1.21 | met on the schematic |
-| vcm_ref output against 1.05 V, mismatch run | at least -20, at most 20 | -12.423 | mV | tt sample 10 | -12.423 | 11.858 | met on the schematic |
-| vcm against its final value when the loop starts, 500 ns after the supply ramp | at least -10, at most 10 | 40.033 | mV | ss | 12.037 | 40.033 | missed on the schematic |
-| Mean of vrp - vrn under the running switched capacitor | at least 49, at most 51 | 48.653 | mV | ss | 48.653 | 50.206 | missed on the schematic |
-| Phase margin of the vcm_ref bandgap core loop | at least 60 | 62.715 | deg | ss | 62.715 | 66.873 | met on the schematic |
-| Phase margin of the vcm_ref ladder regulator | at least 60 | 75.147 | deg | ff | 75.147 | 90.448 | met on the schematic |
-| Phase margin of the vcm buffer, switched capacitor parked and running | at least 60 | 68.776 | deg | ff | 68.776 | 84.992 | met on the schematic |
-| Phase margin of the vrp tap buffer, switched capacitor parked and running | at least 60 | 63.788 | deg | ff | 63.788 | 75.65 | met on the schematic |
-| Phase margin of the vrn tap buffer, switched capacitor parked and running | at least 60 | 77.648 | deg | tt | 77.648 | 81.222 | met on the schematic |
-| Non-overlap of the top-plate phases after both clock edges | at least 150 | 253.76 | ps | ff | 253.76 | 422.88 | met on the schematic |
-| Gap-latched controls settled before half A's top plate closes onto X | at least 100 | 129.75 | ps | ss | 129.75 | 445.69 | met on the schematic |
-| Gap-latched controls move only after the phi2 top plates have opened | at least 20 | 38.87 | ps | ff | 38.87 | 253.51 | met on the schematic |
-| Half A's polarity latched before its charge-phase bottom switch closes | at least 100 | 181.35 | ps | tt | 181.35 | 217.65 | met on the schematic |
+| vcm_ref output against 1.05 V, switched capacitor running | at least -20, at most 20 | -3.538 | mV | ff | -3.538 | 0.104 | met on the schematic |
+| vcm_ref output against 1.05 V, mismatch run | at least -20, at most 20 | -13.253 | mV | tt sample 5 | -13.253 | 10.858 | met on the schematic |
+| vcm against its final value when the loop starts, 500 ns after the supply ramp | at least -10, at most 10 | -8.968 | mV | ss | -8.968 | 3.019 | met on the schematic |
+| Mean of vrp - vrn under the running switched capacitor | at least 49, at most 51 | 47.804 | mV | ss | 47.804 | 50.769 | missed on the schematic |
+| Phase margin of the vcm_ref bandgap core loop | at least 60 | 64.534 | deg | ss | 64.534 | 68.26 | met on the schematic |
+| Phase margin of the vcm_ref ladder regulator | at least 60 | 66.088 | deg | ff | 66.088 | 75.987 | met on the schematic |
+| Phase margin of the vcm buffer, switched capacitor parked and running | at least 60 | 61.119 | deg | ff | 61.119 | 67.082 | met on the schematic |
+| Phase margin of the vrp tap buffer, switched capacitor parked and running | at least 60 | 60.562 | deg | ff | 60.562 | 65.758 | met on the schematic |
+| Phase margin of the vrn tap buffer, switched capacitor parked and running | at least 60 | 68.848 | deg | ff | 68.848 | 82.692 | met on the schematic |
+| Non-overlap of the top-plate phases after both clock edges | at least 150 | 253.61 | ps | ff | 253.61 | 422.74 | met on the schematic |
+| Gap-latched controls settled before half A's top plate closes onto X | at least 100 | 132.17 | ps | ss | 132.17 | 446.81 | met on the schematic |
+| Gap-latched controls move only after the phi2 top plates have opened | at least 20 | 38.7 | ps | ff | 38.7 | 253.76 | met on the schematic |
+| Half A's polarity latched before its charge-phase bottom switch closes | at least 100 | 181.35 | ps | tt | 181.35 | 217.64 | met on the schematic |
 
 The `whole` bench of the same run, per corner (the common mode is the worst signal node's over the tone window):
 
 | Corner | Code | f-3dB (MHz) | Group-delay variation (%) | HD3 (dBc) | Tone gain (dB) | Power (mW) | CM error (mV) | Run time (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 33 | 315.6 | 6.21 | -35.8 | -0.13 | 23.2 | 5.0 | 910 |
-| ss, 1.7 V, -20 C, high passives | 55 | 300.1 | 8.05 | -34.3 | -0.15 | 21.4 | 4.8 | 883 |
-| ff, 1.9 V, 85 C, low passives | 13 | 319.8 | 3.77 | -36.2 | -0.15 | 23.7 | 10.8 | 848 |
+| tt, 1.8 V, 27 C | 33 | 301.9 | 6.46 | -36.6 | -0.15 | 22.9 | 5.6 | 1561 |
+| ss, 1.7 V, -20 C, high passives | 55 | 287.4 | 8.18 | -35.1 | -0.16 | 21.1 | 5.7 | 1362 |
+| ff, 1.9 V, 85 C, low passives | 14 | 311.0 | 4.17 | -37.4 | -0.16 | 24.0 | 9.4 | 1341 |
 
-Calibration ends 75 reference cycles after `rst_n` at every corner, and the figures are read 1 µs after `done`.
+Calibration ends 75 reference cycles after `rst_n` at every corner, and the figures are read 300 ns after `done`. Run times are each transient's analysis time in that run, taken while other simulations shared the machine.
 
 ![Filter at the calibrated code, tt](doc/plots/response_tt.png)
 ![Start-up calibration, tt](doc/plots/calibration_tt.png)
