@@ -315,9 +315,10 @@ present W = 8 um pair and Cs of 6.70 pF (node capacitors at 0.95),
 Results
 -------
 
-Schematic runs with estimated wire loads from the sign-off run of commit
-``874a919``, with the present replica pair, Cs and Cint. Rows with samples
-run at tt only in that run.
+Schematic runs with estimated wire loads. The rows with samples come from
+the sign-off run of commit ``b8dd2df`` and ran at tt only; ``calamp`` and
+the single ``calloop`` runs were made with ``signoff sim`` on commit
+``c808489``, whose circuits are those of ``b8dd2df``.
 
 .. list-table::
    :header-rows: 1
@@ -329,7 +330,7 @@ run at tt only in that run.
      - ff
    * - ``tracking``, 20 samples
      - ``tracking_pct``, worst code (%)
-     - -2.05 to +1.46, 2 outside +-1.5
+     - -1.81 to +1.61, 3 outside +-1.5
      - not run
      - not run
    * - ``dac``, 20 samples
@@ -339,23 +340,32 @@ run at tt only in that run.
      - not run
    * - ``calamp``
      - ``pm_deg``
-     - 66.3
-     - 67.9
-     - 71.6
+     - 64.4
+     - 66.5
+     - 99.9
    * - ``calamp``
      - ``swing_v``
-     - 0.186
-     - 0.283
-     - 0.344
+     - 0.120
+     - 0.328
+     - 0.365
    * - ``calloop``, 10 samples
      - ``gm_error_pct``
-     - -7.96 to +4.37, 7 outside +-2
+     - -0.17 to +0.75
+     - not run
+     - not run
+   * - ``calloop``, no mismatch
+     - ``code``, ``gm_error_pct``
+     - 34, -0.07
      - not run
      - not run
 
-The tracking row is missed. The mirrors run in moderate inversion (gm/ID
-near 9.4 at the nominal code and more below it), and most of the variance
-is the replica's chain (its 72 um2 diode and 54 um2 tail). The calibration
-row is missed in 7 of 10 samples, and the Cs account above is still that of
-the first replica pair. The block-by-block shares in the mismatch section
-were measured before integration, with the first replica pair.
+At tt, 1.7 V and 85 C the loop lands at code 46 with the replica's gm
+0.12% above its target (``chord_pct`` -0.93 and ``tap_droop_pct`` 0.09,
+against -1.28 and 0.79 at tt and 27 C), and
+``tracking`` gives -1.56% to +1.32% in its 20 samples, so the loop holds
+the replica's gm at the hot crossing too. The tracking row is missed at
+27 C. The mirrors run in moderate inversion (gm/ID near 9.4 at the nominal
+code and more below it), and most of the variance is the replica's chain
+(its 72 um2 diode and 54 um2 tail); the design-failure log holds the
+attempts on it. The block-by-block shares in the mismatch section were
+measured before integration, with the first replica pair.

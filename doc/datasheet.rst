@@ -98,9 +98,9 @@ Pins
 Characteristics
 ---------------
 
-Figures from the sign-off run of commit ``874a919`` (``signoff run`` on
-8 cores of this machine, before the clean-clone CI of the following
-commit), on the schematics with estimated wire loads. Typical is tt, 1.8 V,
+Figures from the sign-off run of commit ``b8dd2df`` (``signoff run`` from a
+clean clone on 8 cores of this machine), on the schematics with estimated
+wire loads. The circuits have not changed since. Typical is tt, 1.8 V,
 27 C; the extremes are ss, 1.7 V, -20 C with high passives and ff, 1.9 V,
 85 C with low passives. Nothing is drawn or extracted yet.
 
@@ -114,26 +114,26 @@ commit), on the schematics with estimated wire loads. Typical is tt, 1.8 V,
      - Unit
      - Limit
    * - Calibrated -3 dB bandwidth
-     - 300.1
-     - 315.6
-     - 319.8
+     - 287.4
+     - 301.9
+     - 311.0
      - MHz
      - 282 to 318
    * - Group-delay variation, 30 MHz to f-3dB
-     - 8.05
-     - 6.21
-     - 3.77
+     - 8.18
+     - 6.46
+     - 4.17
      - %
      - at most 10
    * - HD3, 200 mVpp-diff output, 50 MHz
-     - -34.3
-     - -35.8
-     - -36.2
+     - -35.1
+     - -36.6
+     - -37.4
      - dBc
      - at most -35
    * - Gain of a 50 MHz tone
+     - -0.16
      - -0.15
-     - -0.13
      - -0.16
      - dB
      - -1.5 to 0.5
@@ -144,58 +144,73 @@ commit), on the schematics with estimated wire loads. Typical is tt, 1.8 V,
      - cycles
      - at most 96
    * - Supply power after calibration
-     - 21.4
-     - 23.2
-     - 23.7
+     - 21.1
+     - 22.9
+     - 24.0
      - mW
      - at most 24 at tt
    * - Worst common mode of the signal nodes off 1.05 V, tone window
-     - 4.8
-     - 5.0
-     - 10.8
+     - 5.7
+     - 5.6
+     - 9.4
      - mV
      - at most 20
    * - Calibrated code
      - 55
      - 33
-     - 13
+     - 14
      -
      - 0 to 63
    * - Biquad f0 and Q at the nominal code, before calibration
-     - 434 / 0.562
-     - 530 / 0.579
-     - 633 / 0.606
+     - 419.7 / 0.561
+     - 510.1 / 0.578
+     - 610.5 / 0.601
      - MHz / -
      - 532 / 0.577
 
-With 8 mismatch samples at tt the search ends on codes 29 to 36 and the
-bandwidth lies between 294.1 and 328.9 MHz. The figures are read 1 us after
-``done``, when the filter's tail line has settled through its RC. Eight of
-the sixteen crossings of the supply, temperature, passive and load ranges
-were run (the crossings document); at several of them the bandwidth, HD3
-and the output common mode miss their limits.
+With 8 mismatch samples at tt the calibrated bandwidth lies between 296.6
+and 307.1 MHz, and the worst common mode of the signal nodes over the tone
+window between 6.4 and 20.1 mV (one sample over 20 mV). The figures are
+read 300 ns after ``done``, when the filter's tail line has settled through
+its RC. The sixteen crossings of the supply, temperature, passive and load
+ranges are recorded in the crossings document, with the cases that miss.
 
 Known limits of this revision
 -----------------------------
 
-- The calibrated bandwidth is 319.8 MHz at ff and up to 328.9 MHz with
-  mismatch at tt. The Cs account was made with the first replica pair and
-  must be made again for the present one, which lands 3.5% high at tt.
-- HD3 is -34.3 dBc at ss (-35 required), because the wide input pair runs
-  at an overdrive near 0.13 V once calibrated.
-- The gm cell's DC gain is 43.5 dB at code 63 at ff (46 wanted); ff
-  calibrates near code 13.
-- Q moves with the MIM corners (0.562 at ss, 0.606 at ff).
-- ``vcm`` and the tap difference are not settled when the loop starts
-  500 ns after the supply.
+Figures from the sign-off run of commit ``b8dd2df`` unless a line names
+another run.
+
+- The calibrated bandwidth meets 282 to 318 MHz at the three corners and
+  in 8 mismatch samples, but not the 3% stretch at ss (287.4 MHz). At the
+  crossings it reaches 325.6 and 327.1 MHz at 1.7 V and 85 C (tt and ff)
+  and falls to 281.3 MHz at ss, 1.9 V, -20 C (crossings document, commit
+  ``c808489``).
+- HD3 is -35.1 dBc at ss, on the limit, and -31.3 to -34.8 dBc at -20 C
+  crossings, because the wide input pair runs at a low overdrive once
+  calibrated.
+- The gm cell's DC gain is 45.6 dB at code 63 at ff (46 wanted); ff
+  calibrates near code 14.
+- Q moves with the MIM corners (0.561 at ss, 0.601 at ff).
+- ``vcm_ref``'s own mismatch (about 8 mV sigma) takes most of the 20 mV
+  common-mode budget: one of 8 samples of the whole circuit reads 20.1 mV,
+  and the filter nodes reach -22.3 mV in 10 samples of ``cm_startup``.
+- The main-to-replica gm ratio spreads from -1.81% to +1.61% in 20
+  samples (1.5% wanted), and the tap difference is 47.8 mV at ss (49 to
+  51 mV).
+- At ss with low passives the filter has a second DC state with the
+  signal nodes near 0.15 V, which the AC run's operating point found; the
+  transient from the supply ramp does not enter it.
 
 Plots
 -----
 
 The plots were made by ``scripts/plots.py`` from the ``whole`` bench at tt
-in the same sign-off run. The filter starts with its bias, so at tt it
-passes the tone only from about ``done`` on, overshoots near 1.8 us and has
-settled well before the window 1 us after ``done``.
+in a ``signoff sim`` run on commit ``c808489``, which gave the sign-off
+run's figures (code 33, 301.9 MHz, -36.6 dBc). The filter passes the tone
+from about 500 ns, swells while the search tries the high codes near
+950 ns, and has settled before the window that opens 300 ns after
+``done``.
 
 .. image:: plots/response_tt.png
 

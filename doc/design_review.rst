@@ -52,9 +52,11 @@ First review
      - Open. ``make crossings`` runs ``whole`` at every process corner at
        both supply and temperature ends, with the passives set against the
        transistors and at both load ends, and records the result in the
-       crossings document. Eight of its sixteen cases were run on commit
-       ``3f10e63``: ff with high passives ends on code 63, and the
-       bandwidth reaches 320 to 334 MHz at several crossings (open).
+       crossings document. All sixteen cases were run on commit
+       ``c808489``: ff with high passives ends on code 63 (293.1 MHz), and
+       the bandwidth reaches 325.6 and 327.1 MHz at 1.7 V and 85 C (tt and
+       ff), where ``calloop`` still lands on its target, so the rest is the
+       filter's f0 and Q at a high code (open).
      - ``make crossings``; ``whole`` prints ``code``.
    * - A sign-only search truncates, an error of one LSB on one side.
      - About 1% of bandwidth
@@ -425,8 +427,9 @@ see. The findings and what was done about each:
      - Binding row
      - Partly met. With the node capacitors at 0.98 the whole circuit gives
        -35.1 dBc at ss, -36.6 dBc at tt and -37.4 dBc at ff in the sign-off run of commit ``b8dd2df``,
-       so the filter cancels more than the lone pair suggests. The cold
-       crossings are recorded in the crossings document. A pair at a third
+       so the filter cancels more than the lone pair suggests. At -20 C the
+       crossings give -31.3 to -34.8 dBc (ff at both supplies, tt at both,
+       ss at 1.9 V; crossings document, commit ``c808489``). A pair at a third
        of the W/L needs the headroom found elsewhere first.
      - Row ``hd3`` in ``whole``; ``make crossings``.
    * - The tail has 0.29 V at ss, 1.7 V, -20 C and the top code with a

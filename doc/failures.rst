@@ -375,8 +375,28 @@ vcm mismatch fills the common-mode rows' budget (open)
    mirror of W = L = 16 um cut its share to 1.82 mV but slowed the core loop
    from 1.38 to 0.48 MHz, too slow for ``vcm_settling``. Loads of L = 16 um
    left the bench's operating point at ``vref`` near 1.6 V at ss. The design
-   keeps the first core. A core with about twice the branch current, so
-   that the larger mirror and loads keep the loop's speed, is the next step.
+   keeps the first core.
+
+   Attempts 2 and 3 were read from operating points of ``vcm_ref`` alone
+   with 60 mismatch seeds at tt in sign-off's ``hsa`` mode (the design gives
+   8.19 mV sigma there), and from ``vcm_loops`` and ``vcm_startup`` at ss
+   through ``signoff sim``. A pair of four times the area (W = 32, L = 8 um)
+   alone gave 6.37 mV, but its gate capacitance on ``vb``, behind R1's
+   21 kOhm, took the core loop from 64.5 to 43.1 degrees and ``vcm`` was
+   142 mV off 500 ns after the supply. Attempt 2 doubled the core current
+   (8 uA a branch, R1 and R2 units of half the length, mirror W = 16,
+   L = 8 um, amplifier tail 8 uA, amplifier loads W = 4, L = 8 um) with that
+   pair: 5.64 mV sigma, but the core loop kept 50.1 degrees at ss, ``vcm``
+   rang up to 1.20 V at 400 ns and was 32.4 mV off at 500 ns (``vcm_settling``
+   allows 10 mV), and ``vcm`` sat 13.7 mV high, since Q3's VBE rises by
+   Vt ln 2 at twice the current. Attempt 3 halved that pair's length
+   (W = 32, L = 4 um) and took R2 to 53 units: 6.71 mV sigma, ``vcm``
+   1.4 mV low, but 13.6 mV off at 500 ns at ss, and ``vcm_loops`` stopped
+   at ss with the core's loop gain starting at 180 degrees. The design keeps
+   the first core. Its offset reaches ``vref`` about 6.2 times over and the
+   pair's node ``vb`` sits behind R1, so a smaller offset costs start-up
+   time that ``vcm_settling`` does not give; ``whole_cm_mismatch`` stays
+   open with its figure.
    The first share run used ngspice's default mode and showed the
    regular-Vt pair at 4.55 mV; sign-off runs in ``hsa`` mode, whose draws
    differ, so shares are now taken with sign-off's own initialisation.
@@ -570,27 +590,43 @@ Filter still settling at done
    after it.
 
 Misses at the crossings (open)
-   Eight of the sixteen crossings of ``make crossings`` on commit
-   ``3f10e63`` miss rows that hold at the locked corners: the bandwidth
-   reaches 320 to 334 MHz (ss with low passives, tt and ff at 1.7 V, hot and
-   cold), HD3 falls to -30.8 dBc at ss with low passives and -32.9 dBc at
-   tt, 1.7 V, -20 C, the output common mode is 27 to 38 mV off at 85 C and
-   1.7 V, and ff with high passives ends on code 63. The high bandwidth
-   follows the Cs account, the HD3 the wide pair.
+   All sixteen crossings of ``make crossings`` ran on commit ``c808489``
+   (the circuits of the sign-off run named in the README). Twelve of them
+   miss a row that holds at the locked corners:
 
-   Runs at tt, 85 C and 1.7 V on commit ``a951e43`` trace the hot case.
-   ``vcm_ref`` gives 1.0286 V there (-21.4 mV, against -7.7 mV at 85 C and
-   1.8 V, ``vcm`` bench), which the filter's common-mode loops follow. The
-   loop alone lands at code 46 with the replica's gm 4.7% above its target
-   (``calloop``), 1.2 points more than at 27 C, and ``tracking`` gives
-   -0.18%. The ``biquad`` bench at code 43, the whole circuit's code there,
-   gives f0 = 563.6 MHz and Q = 0.598 against 529.9 MHz and 0.579 at code
-   27 and 27 C. The f-3dB of two equal biquads moves 1.9 times as fast as
-   their Q near 0.577, so the high bandwidth at 85 C is f0 5.9% above its
-   532 MHz target (of which the Cs account explains about 3.5 points) and a
-   Q that rises with temperature and code (0.608 at code 63), worth 6.8%.
-   The same sensitivity puts most of the spread between ss and ff on the
-   cap corners' Q (0.562 and 0.606, open above).
+   - bandwidth 325.6 MHz at tt, 1.7 V, 85 C and 327.1 MHz at ff, 1.7 V,
+     85 C (318 allowed), and 281.3 MHz at ss, 1.9 V, -20 C (282 needed);
+   - HD3 from -31.3 to -34.8 dBc at -20 C (tt at both supplies, ff at both
+     supplies, ss at 1.9 V);
+   - power from 28.8 to 34.2 mW at 85 C and at ff with high passives, which
+     ends on code 63; ``signoff sim`` judges the power row, which the
+     specification bounds at the typical corner, at every crossing;
+   - at ss with low passives the AC run's operating point settled in a
+     second state of the filter, with every signal node near 0.15 V, while
+     the transient held 1.05 V after calibrating to code 13, so ``whole``
+     failed its own check and gave no AC figure.
+
+   The output common mode stays within 20 mV everywhere (19.6 mV at ff,
+   1.7 V, 85 C), and the earlier 27 to 38 mV misses at 85 C and 1.7 V are
+   gone with the present ``vcm_ref``.
+
+   Runs at tt, 85 C and 1.7 V on commit ``c808489`` (``signoff sim``,
+   without mismatch unless stated) trace the hot case. ``calloop`` lands at
+   code 46 with the replica's gm 0.12% above its target (-0.07% at code 34
+   at 27 C and 1.8 V), and ``tracking`` with 20 samples spreads from -1.56%
+   to +1.32% (-1.81% to +1.61% at 27 C), so the loop and the mirrors hold
+   gm. The high bandwidth is the filter's own: at code 46 the cells run
+   well above the nominal code's current, node 1 is about 75% device
+   capacitance, and f0 and Q both rise with code and temperature (an
+   earlier run of the ``biquad`` bench at code 43 gave f0 = 563.6 MHz and
+   Q = 0.598 against 529.9 MHz and 0.579 at code 27 and 27 C, on commit
+   ``a951e43``). The f-3dB of two equal biquads moves 1.9 times as fast
+   as their Q near 0.577. The fix is a node 1 with more of its capacitance
+   in MIM, which costs the cells' Gm and power. At -20 C the search lands
+   lower (codes 13 to 34) and the wide pair's overdrive falls with it,
+   which is the HD3 miss. The second operating point at ss with low
+   passives is a state the transient does not reach from the supply ramp,
+   but a filter with two DC states needs a start-up guarantee; it is open.
 
 Rows still missed
 -----------------

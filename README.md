@@ -17,7 +17,7 @@ The signal path is two identical biquads, each a two-integrator loop of four tel
 
 ## Results
 
-The table is `spec/table.md` of the sign-off run in a clean-clone `.ci/run` of commit `b8dd2df` (8 cores of this machine, 4216 s for the rows while other simulations shared the machine); the commits after it change only documents and `signoff/pending`. Every figure comes from the schematics with estimated wire loads; nothing is drawn or extracted yet, so the bandwidth row, which binds the extracted biquad, is judged on the schematic only. Rows still open are listed, with their reasons and best figures, in `signoff/pending`.
+The table is `spec/table.md` of the sign-off run in a clean-clone `.ci/run` of commit `b8dd2df` (8 cores of this machine, 4216 s for the rows while other simulations shared the machine); the commits after it change only documents, `signoff/pending`, the plots and one sentence that the crossings script writes. Every figure comes from the schematics with estimated wire loads; nothing is drawn or extracted yet, so the bandwidth row, which binds the extracted biquad, is judged on the schematic only. Rows still open are listed, with their reasons and best figures, in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -131,5 +131,6 @@ The analog top `circuits/nowlip.spice` takes the logic's outputs (`code0` to `co
 | Logic | RTL, self-checking bench, reset test, hardened with the stock flow |
 | Layout, DRC, LVS, extraction | not drawn yet |
 | Model | not built yet |
+| Crossings | all 16 cases of `whole` run on commit `c808489`; 12 miss a row (the crossings document; causes in the design-failure log) |
 
 Open rows and parts are listed in `signoff/pending`. The datasheet is `doc/datasheet.rst`, the calibration loop's timing and Cs account `doc/calibration.rst`, the design review `doc/design_review.rst` and the design failures `doc/failures.rst`.
