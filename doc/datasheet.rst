@@ -100,7 +100,8 @@ Characteristics
 
 Figures from the sign-off run of commit ``b8dd2df`` (``signoff run`` from a
 clean clone on 8 cores of this machine), on the schematics with estimated
-wire loads. The circuits have not changed since. Typical is tt, 1.8 V,
+wire loads. The circuits have not changed since, and the clean-clone CI run
+of commit ``8d4b03f`` gave the same figures. Typical is tt, 1.8 V,
 27 C; the extremes are ss, 1.7 V, -20 C with high passives and ff, 1.9 V,
 85 C with low passives. Nothing is drawn or extracted yet.
 

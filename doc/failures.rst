@@ -628,6 +628,54 @@ Misses at the crossings (open)
    passives is a state the transient does not reach from the supply ramp,
    but a filter with two DC states needs a start-up guarantee; it is open.
 
+Layout
+------
+
+The primitives of ``layout/primitives.py`` (a MOSFET with fingers, both tap
+strips and the MIM) were checked one at a time in a run folder, each as its
+own top cell: KLayout with the kit's ``sky130A_mr.drc`` on one thread,
+Magic's ``drc(full)`` style, and netgen against a one-device netlist after
+Magic's extraction. Every MOSFET flavour at nf of 2 to 4, the gm cell's
+devices at full size, two of the common-mode amplifier's and both MIM sizes
+gave zero errors in both decks and matched. The tap strips gave zero DRC errors, but netgen compares
+no cell without a device, so their LVS was not run alone. They were
+matched only as the body ties of the MOSFET cells.
+
+KLayout's deck checked nothing by default
+   ``sky130A_mr.drc`` leaves its front-end, back-end and off-grid sections
+   off unless asked and runs four threads. It is run with ``feol``,
+   ``beol`` and ``offgrid`` set and ``thr=1``, and its log shows each
+   section.
+
+KLayout's deck misses the gate end-cap rules
+   A planted 0.08 um gate end cap was flagged by Magic (poly.8) and not by
+   KLayout, whose deck has no poly.7, poly.8 or licon.5 rule. Magic's full
+   deck is the one that guards the front end.
+
+Via enclosure at the ends of a met2 strap
+   A met2 strap that ended flush with the outer met1 strips left the end
+   vias 0.055 um of enclosure on both axes (m2.5). The strap now runs
+   0.03 um past the outer strips.
+
+Tap well too narrow
+   A 0.41 um tap with 0.18 um of well either side is 0.77 um, under
+   nwell.1's 0.84 um. The tap's well is grown to 0.84 um, as is a PMOS well.
+
+Two wells in one PMOS cell
+   Magic wants every well to hold a tap, and the device's and the tap's
+   wells sat 0.42 um apart (nwell.2a needs 1.27 um). A PMOS and its tap
+   share one well.
+
+Poly contact to p diffusion
+   Magic checks 0.235 um from a poly contact to p diffusion (licon.9 plus
+   psd.5a), more than licon.14's 0.19 um. The gate contact bar sits
+   0.235 um from diffusion for both polarities.
+
+Port labels on the label purpose alone
+   Only text on a metal's pin purpose (68/16 on met1) becomes a port in
+   Magic, so ``label()`` writes the pin shape and text on the pin purpose
+   and text on the label purpose too.
+
 Rows still missed
 -----------------
 

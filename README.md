@@ -17,7 +17,7 @@ The signal path is two identical biquads, each a two-integrator loop of four tel
 
 ## Results
 
-The table is `spec/table.md` of the sign-off run in a clean-clone `.ci/run` of commit `b8dd2df` (8 cores of this machine, 4216 s for the rows while other simulations shared the machine); the commits after it change only documents, `signoff/pending`, the plots and one sentence that the crossings script writes. Every figure comes from the schematics with estimated wire loads; nothing is drawn or extracted yet, so the bandwidth row, which binds the extracted biquad, is judged on the schematic only. Rows still open are listed, with their reasons and best figures, in `signoff/pending`.
+The table is `spec/table.md` of the sign-off run in a clean-clone `.ci/run` of commit `8d4b03f` (8 cores of this machine, 2656 s for the rows, 2716 s for the whole CI run); the commit after it changes no circuit, bench or configuration. The same table came from the sign-off run of commit `b8dd2df`, whose circuits these are. Every figure comes from the schematics with estimated wire loads; nothing is drawn or extracted yet, so the bandwidth row, which binds the extracted biquad, is judged on the schematic only. Rows still open are listed, with their reasons and best figures, in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -72,9 +72,9 @@ The `whole` bench of the same run, per corner (the common mode is the worst sign
 
 | Corner | Code | f-3dB (MHz) | Group-delay variation (%) | HD3 (dBc) | Tone gain (dB) | Power (mW) | CM error (mV) | Run time (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 33 | 301.9 | 6.46 | -36.6 | -0.15 | 22.9 | 5.6 | 1561 |
-| ss, 1.7 V, -20 C, high passives | 55 | 287.4 | 8.18 | -35.1 | -0.16 | 21.1 | 5.7 | 1362 |
-| ff, 1.9 V, 85 C, low passives | 14 | 311.0 | 4.17 | -37.4 | -0.16 | 24.0 | 9.4 | 1341 |
+| tt, 1.8 V, 27 C | 33 | 301.9 | 6.46 | -36.6 | -0.15 | 22.9 | 5.6 | 678 |
+| ss, 1.7 V, -20 C, high passives | 55 | 287.4 | 8.18 | -35.1 | -0.16 | 21.1 | 5.7 | 728 |
+| ff, 1.9 V, 85 C, low passives | 14 | 311.0 | 4.17 | -37.4 | -0.16 | 24.0 | 9.4 | 659 |
 
 Calibration ends 75 reference cycles after `rst_n` at every corner, and the figures are read 300 ns after `done`. Run times are each transient's analysis time in that run, taken while other simulations shared the machine.
 
@@ -129,7 +129,7 @@ The analog top `circuits/nowlip.spice` takes the logic's outputs (`code0` to `co
 |---|---|
 | Schematic (hand-written SPICE) | every block; one common-mode loop a node, a 300 Ω tail line, a cascoded calibration integrator |
 | Logic | RTL, self-checking bench, reset test, hardened with the stock flow |
-| Layout, DRC, LVS, extraction | not drawn yet |
+| Layout, DRC, LVS, extraction | primitives only (`layout/primitives.py`: MOSFET with fingers, taps, MIM), each checked alone by hand in KLayout, Magic and netgen; the biquad is not drawn yet |
 | Model | not built yet |
 | Crossings | all 16 cases of `whole` run on commit `c808489`; 12 miss a row (the crossings document; causes in the design-failure log) |
 
