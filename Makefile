@@ -79,7 +79,11 @@ test: venv
 signoff: venv cosim
 	$(WITH_VENV) signoff run $(CONFIG)
 
-layout model longruns:
+# One biquad in gdstk; DRC, LVS and extraction are not configured yet
+layout: venv
+	$(PYTHON) layout/biquad.py --out $(BUILD)/gds/biquad.gds
+
+model longruns:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 1
 
 clean:

@@ -199,9 +199,9 @@ another run.
 - The main-to-replica gm ratio spreads from -1.81% to +1.61% in 20
   samples (1.5% wanted), and the tap difference is 47.8 mV at ss (49 to
   51 mV).
-- At ss with low passives the filter has a second DC state with the
-  signal nodes near 0.15 V, which the AC run's operating point found; the
-  transient from the supply ramp does not enter it.
+- At ss with low passives the filter has a second DC state, with the
+  second biquad's output near 0.15 V, which the AC run's operating point
+  found; the transient from the supply ramp does not enter it.
 
 Plots
 -----

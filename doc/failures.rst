@@ -624,9 +624,23 @@ Misses at the crossings (open)
    as their Q near 0.577. The fix is a node 1 with more of its capacitance
    in MIM, which costs the cells' Gm and power. At -20 C the search lands
    lower (codes 13 to 34) and the wide pair's overdrive falls with it,
-   which is the HD3 miss. The second operating point at ss with low
-   passives is a state the transient does not reach from the supply ramp,
-   but a filter with two DC states needs a start-up guarantee; it is open.
+   which is the HD3 miss.
+
+   The second operating point at ss with low passives (``whole``'s AC run,
+   code 13) has the first biquad and the midpoint near 1.05 V, but the
+   second biquad's output at 0.146 V and its node 1 at 1.576 V. With its
+   input at 0.15 V the feedback cell's tail leaves saturation and stops
+   sinking, while its loads still carry their feed-forward share of the
+   DAC's current into node 1, which the node's common-mode amplifier can
+   only trim. Node 1 then rises, the integrator cell pulls the output
+   lower, and the two nodes hold each other there, as we read the node
+   voltages of that operating point. This is the positive
+   common-mode loop through an unsaturated tail that the plan warns of.
+   The transient from the supply ramp does not enter it, but a filter with
+   two DC states needs a start-up guarantee, for example a load
+   feed-forward that follows each cell's own tail rather than the DAC, or
+   a common-mode amplifier with the range to absorb a whole share. It is
+   open.
 
 Layout
 ------
@@ -675,6 +689,64 @@ Port labels on the label purpose alone
    Only text on a metal's pin purpose (68/16 on met1) becomes a port in
    Magic, so ``label()`` writes the pin shape and text on the pin purpose
    and text on the label purpose too.
+
+The first cut of the biquad (``make layout``) places the four gm cells in
+two rows mirrored about a routing channel, the two common-mode amplifiers
+and C2 on the left and right, and C1 on the right, in 276.2 by 162.0 um.
+Each cell keeps its input pair common-centroid in a deep n-well of its own
+(quarters ABBA over BAAB with poly dummies at the row ends), its tail at the
+channel side and its PMOS loads and cascodes at the outer edge. Every net
+of a cell runs on met2 bars to vertical met3 spines, and the ports leave on
+met2 tracks in the channel, with vdd and vss on met4 buses. The same checks
+as for the primitives, run on the whole block (Magic on the block and on
+each cell), gave zero DRC errors in both decks, and netgen matched the
+flattened extraction against ``biquad``, ``gm_cell`` and ``cm_amp``
+without their estimated wire capacitors (88 devices, 51 nets). These
+checks ran in a run folder, not through sign-off, whose configuration for
+the drawn biquad is not written yet.
+
+Input pairs of the four cells cannot share a row
+   Each pair's body is its own cell's tail, so each pair needs an isolated
+   p-well, and the pairs of different cells cannot be interdigitated in
+   one well. Each cell is common-centroid on its own instead.
+
+Latch-up rule near the cascodes
+   Magic flagged LU.2 at the NMOS cascodes, whose nearest p-tap was the
+   isolated one inside the deep n-well. A vss tap row now sits below the
+   cascodes.
+
+Via1 enclosure on horizontal met1
+   Via1 on a horizontal met1 strip had 0.06 um of end enclosure (via.5a
+   needs 0.085 um), and one extra via1 overlapped a tap's. The end margins
+   are 0.085 um and the extra via is gone.
+
+Hierarchical LVS reports a port on the isolated p-well
+   Magic exports each pair's isolated p-well as an extra ``gm_cell`` pin,
+   so netgen's hierarchical run reports port errors. The flattened
+   comparison is the one of record.
+
+netgen says match with property errors
+   netgen's last line reads as a match even when device sizes differ. A
+   tail planted at W = 280 um in the reference was reported only as
+   property errors, so the comparison counts those as a failure. A drain
+   swapped on one cascode gave "Netlists do not match".
+
+Supply wiring over the current limit
+   The first routing fed each cell's supplies through 0.3 um met2 and one
+   via2, against the kit's 0.48 mA a via2 for several milliamperes. Each
+   cell now has five supply spines, and the block has met4 buses reached
+   through columns of via3.
+
+Node 1 carries 272 fF of wiring a side (open)
+   Magic's coupling extraction of the first cut gives 272 fF on each side
+   of node 1 and about 235 fF on node 2, against the 10 fF a side that the
+   schematic estimates. Only 33 fF of node 1 is top-level wiring. The rest
+   is the primitives' full-height met1 fingers, since a PMOS cascode of
+   nf = 32 alone shows 32 fF between its drain and source strips, and three
+   cell outputs land on node 1. That is as large as C1 (266 fF), so the
+   node cannot be centred by C1 alone. Shorter met1 fingers on the drains
+   and drain strips kept apart from the source strips are the next step,
+   before C1 and C2 are refitted from the extracted netlist.
 
 Rows still missed
 -----------------

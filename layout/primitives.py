@@ -8,6 +8,7 @@ import gdstk
 # GDS layer/datatype pairs, from libs.tech/klayout/tech/sky130A.lyp
 LAYERS = {
     "nwell": (64, 20),
+    "dnwell": (64, 18),
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),

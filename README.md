@@ -17,7 +17,7 @@ The signal path is two identical biquads, each a two-integrator loop of four tel
 
 ## Results
 
-The table is `spec/table.md` of the sign-off run in a clean-clone `.ci/run` of commit `8d4b03f` (8 cores of this machine, 2656 s for the rows, 2716 s for the whole CI run); the commit after it changes no circuit, bench or configuration. The same table came from the sign-off run of commit `b8dd2df`, whose circuits these are. Every figure comes from the schematics with estimated wire loads; nothing is drawn or extracted yet, so the bandwidth row, which binds the extracted biquad, is judged on the schematic only. Rows still open are listed, with their reasons and best figures, in `signoff/pending`.
+The table is `spec/table.md` of the sign-off run in a clean-clone `.ci/run` of commit `8d4b03f` (8 cores of this machine, 2656 s for the rows, 2716 s for the whole CI run); the commit after it changes no circuit, bench or configuration. The same table came from the sign-off run of commit `b8dd2df`, whose circuits these are. Every figure comes from the schematics with estimated wire loads; nothing drawn is extracted into the simulations yet, so the bandwidth row, which binds the extracted biquad, is judged on the schematic only. Rows still open are listed, with their reasons and best figures, in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -90,6 +90,7 @@ make test                     # the project's tests
 make signoff                  # every check of signoff/nowlip.toml
 make tables                   # gm/ID tables in tables/
 make crossings                # whole at the crossings of the supply, temperature, passive and load ranges
+make layout                   # one biquad in build/gds/biquad.gds
 ```
 
 `make sim` takes any corner of `signoff/nowlip.limits.toml` (tt, ss, ff) and optional temperature and supply overrides, and prints the figures of the `whole` bench. It runs about 12 to 14 minutes on one core at tt (690 to 860 s in runs by hand while other simulations shared the machine). Every Python step runs in a virtual environment that make builds under `build/venv` from `requirements.txt` on first use, so a new clone needs only `make`. `make crossings` runs its 16 cases side by side, one core each, on a copy of the last commit, and writes `doc/crossings.rst`.
@@ -129,7 +130,7 @@ The analog top `circuits/nowlip.spice` takes the logic's outputs (`code0` to `co
 |---|---|
 | Schematic (hand-written SPICE) | every block; one common-mode loop a node, a 300 Ω tail line, a cascoded calibration integrator |
 | Logic | RTL, self-checking bench, reset test, hardened with the stock flow |
-| Layout, DRC, LVS, extraction | primitives only (`layout/primitives.py`: MOSFET with fingers, taps, MIM), each checked alone by hand in KLayout, Magic and netgen; the biquad is not drawn yet |
+| Layout, DRC, LVS, extraction | first cut of one biquad (`make layout`, 276.2 by 162.0 um), DRC-clean in KLayout and Magic and LVS-matched in checks run by hand; not yet under sign-off, and node 1 carries 272 fF of wiring a side |
 | Model | not built yet |
 | Crossings | all 16 cases of `whole` run on commit `c808489`; 12 miss a row (the crossings document; causes in the design-failure log) |
 
