@@ -17,7 +17,7 @@ The signal path is two identical biquads, each a two-integrator loop of four tel
 
 ## Results
 
-The table is `spec/table.md` of the sign-off run in a clean-clone `.ci/run` of commit `8d4b03f` (8 cores of this machine, 2656 s for the rows, 2716 s for the whole CI run); the commit after it changes no circuit, bench or configuration. The same table came from the sign-off run of commit `b8dd2df`, whose circuits these are. Every figure comes from the schematics with estimated wire loads; nothing drawn is extracted into the simulations yet, so the bandwidth row, which binds the extracted biquad, is judged on the schematic only. Rows still open are listed, with their reasons and best figures, in `signoff/pending`.
+The table is `spec/table.md` of the sign-off run in a clean-clone `.ci/run` of commit `8d4b03f` (8 cores of this machine, 2656 s for the rows, 2716 s for the whole CI run); the commits after it change no circuit, bench or sign-off configuration. The same table came from the sign-off run of commit `b8dd2df`, whose circuits these are. Every figure comes from the schematics with estimated wire loads; nothing drawn is extracted into the simulations yet, so the bandwidth row, which binds the extracted biquad, is judged on the schematic only. Rows still open are listed, with their reasons and best figures, in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
