@@ -13,13 +13,14 @@ VDD ?=
 # of the project's own, which sign-off's commands reach through PATH.
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python3
+PYTHON_EXE ?= python3
 WITH_VENV := PATH="$(abspath $(VENV))/bin:$$PATH"
 TESTS ?= tests
 
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(LIMITS) | head -n 3)
 AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD) --at vddd=$(VDD))
 
-.PHONY: all venv cosim tables sim corner crossings test signoff logic-bench reset-test layout model longruns clean
+.PHONY: all venv cosim tables sim corner crossings test signoff logic-bench reset-test layout layout-plot extract model longruns clean
 
 all: venv cosim
 
@@ -45,7 +46,7 @@ tables: venv
 	$(PYTHON) scripts/tables.py
 
 # Whole circuit at one corner
-sim: corner venv cosim
+sim: corner venv cosim extract
 	$(WITH_VENV) signoff sim $(CONFIG) whole --corner $(CORNER) $(AT)
 
 # The whole bench at the crossings of the specification's ranges, side by side, outside CI
@@ -76,12 +77,21 @@ reset-test: $(BUILD)/reset/reset
 test: venv
 	$(PYTHON) -m pytest -q $(TESTS)
 
-signoff: venv cosim
+signoff: venv cosim extract
 	$(WITH_VENV) signoff run $(CONFIG)
 
-# One biquad in gdstk; DRC, LVS and extraction are not configured yet
+# One biquad in gdstk, then its netlist as sign-off extracts it, with the fingers of each
+# device merged back into one multi-finger device (layout/merge_fingers.py says why)
 layout: venv
 	$(PYTHON) layout/biquad.py --out $(BUILD)/gds/biquad.gds
+
+# The datasheet's layout picture, rendered by KLayout's Python
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/biquad.gds doc/plots/biquad_layout.png
+
+extract: layout
+	$(WITH_VENV) signoff extract -D extracted= signoff/biquad.toml biquad
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/biquad.spice $(BUILD)/extracted/biquad_nf.spice
 
 model longruns:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 1

@@ -92,12 +92,12 @@ foreach code 0 27 63
     quit 1
   end
   if $code = 63
-    let headroom = v(xdut.xgin.tail)
+    let headroom = v(xdut.xgin_tail)
     let tails = vector(4)
-    let tails[0] = v(xdut.xgdamp.tail)
-    let tails[1] = v(xdut.xgfb.tail)
-    let tails[2] = v(xdut.xgint.tail)
-    let tails[3] = v(xnext.xgin.tail)
+    let tails[0] = v(xdut.xgdamp_tail)
+    let tails[1] = v(xdut.xgfb_tail)
+    let tails[2] = v(xdut.xgint_tail)
+    let tails[3] = v(xnext.xgin_tail)
     let lowest = vecmin(tails)
     echo "tail_v = $&headroom"
     echo "tail_node_v = $&lowest"

@@ -60,6 +60,6 @@ Coutn outn 0 30f
 .control
 set num_threads=1
 op
-wrdata offset.txt v(vcm) v(outp) v(outn) v(xdut.midp) v(xdut.midn) v(xdut.xbq1.n1p) v(xdut.xbq1.n1n) v(xdut.xbq2.n1p) v(xdut.xbq2.n1n) v(xdut.xbq1.vcmc1) v(xdut.xbq1.vcmc2) v(xdut.xbq2.vcmc1) v(xdut.xbq2.vcmc2) v(xdut.xbq1.xcm1.vi) v(xdut.xbq1.xcm2.vi) v(xdut.xbq2.xcm1.vi) v(xdut.xbq2.xcm2.vi)
+wrdata offset.txt v(vcm) v(outp) v(outn) v(xdut.midp) v(xdut.midn) v(xdut.xbq1.n1p) v(xdut.xbq1.n1n) v(xdut.xbq2.n1p) v(xdut.xbq2.n1n) v(xdut.xbq1.vcmc1) v(xdut.xbq1.vcmc2) v(xdut.xbq2.vcmc1) v(xdut.xbq2.vcmc2) v(xdut.xbq1.xcm1_vi) v(xdut.xbq1.xcm2_vi) v(xdut.xbq2.xcm1_vi) v(xdut.xbq2.xcm2_vi)
 .endc
 .end

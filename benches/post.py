@@ -44,6 +44,16 @@ def biquad(folder):
         print(f"a0_db = {20 * np.log10(abs(cell[0])):.3f}")
 
 
+def pair(folder):
+    """pair.txt holds the two sections' cascade response and the first section's, both against the first's input."""
+    frequency, (cascade, first) = read_wrdata(folder / "pair.txt", 2, complex_values=True)
+    f0, q = measure.biquad_fit(frequency, first)
+    print(f"gd_var_pct = {measure.group_delay_variation(frequency, cascade):.4f}")
+    print(f"f3db_mhz = {measure.f3db(frequency, cascade) / 1e6:.4f}")
+    print(f"f0_mhz = {f0 / 1e6:.4f}")
+    print(f"q = {q:.5f}")
+
+
 def dac(folder):
     """dac.txt holds both legs' currents against the code, one row a code."""
     codes, (main, replica) = read_wrdata(folder / "dac.txt", 2)
@@ -277,7 +287,7 @@ def phase_gen(folder):
 
 FIGURES = {"loopgain": loopgain, "cmloops": cmloops, "cm_startup": cm_startup, "biquad": biquad, "dac": dac, "startup": startup,
            "tracking": tracking, "vcm_loops": vcm_loops, "vcm": vcm, "vcm_startup": vcm_startup, "phase_gen": phase_gen,
-           "strongarm": strongarm, "offset": offset}
+           "strongarm": strongarm, "offset": offset, "pair": pair}
 
 
 def main():

@@ -19,7 +19,10 @@ from nowlip import measure  # noqa: E402
 from nowlip.measure import MeasureError  # noqa: E402
 from nowlip.spicedata import read_operating_point, read_wrdata  # noqa: E402
 
-PARENTS = ["circuits/biquad.spice", "circuits/lpf.spice", "circuits/nowlip.spice"]
+# Both biquads come from the drawn biquad's extracted netlist in $SIGNOFF_NETLIST; the
+# parents that hold them are schematics.
+PARENTS = ["circuits/lpf.spice", "circuits/nowlip.spice"]
+EXTRACTED_BIQUAD = "* biquad, extracted"
 COSIM = ROOT / "build/cosim/tune_sar_cosim.so"
 
 PERIOD = 10e-9
@@ -63,7 +66,18 @@ def logic_supply(vdd):
     return float(os.environ.get("SIGNOFF_VDDD", vdd))
 
 
+def extracted_biquad(netlist):
+    """Fail unless the cells' netlist holds the biquad extracted from its layout."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        sys.exit(f"whole: cannot read the cells' netlist: {error}")
+    if EXTRACTED_BIQUAD not in text or ".subckt biquad " not in text:
+        sys.exit(f"whole: {netlist} holds no extracted biquad; run make extract and list the biquad with its layout")
+
+
 def includes(env):
+    extracted_biquad(env["netlist"])
     lines = [f'.include "{env["header"]}"', f'.include "{env["netlist"]}"']
     lines += [f'.include "{ROOT / path}"' for path in PARENTS]
     return "\n".join(lines)

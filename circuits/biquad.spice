@@ -16,28 +16,29 @@ XCM2 outp outn vcm vcmc2 vbn vdd vss cm_amp
 * We started from the 72 um cell at tt and the nominal code: Gm 5.86 mS with 91 mrad of
 * excess phase at 532 MHz, 8.1 uS of output conductance, 129 fF at each output, 197 fF at
 * each input and 27 fF at each sense input of a cm_amp. Node 1 holds three outputs, two
-* inputs, a sense pair and 10 fF of wire, node 2 one output, the feedback cell's and the
-* next stage's inputs, a sense pair and wire. f0 = 532 MHz and Q = 0.577 with that cell need
-* 1.071 pF and 3.358 pF in total, and the biquad's own node voltages show 11 fF and 39 fF
-* more than the sum of the parts.
+* inputs and a sense pair, node 2 one output, the feedback cell's and the next stage's
+* inputs and a sense pair. f0 = 532 MHz and Q = 0.577 with that cell need 1.071 pF and
+* 3.358 pF in total, and the biquad's own node voltages show 11 fF and 39 fF more than the
+* sum of the parts.
 * The 64 um pair has 22 fF less at each input (175 fF). Both totals are scaled by 0.98,
 * because HD3 at ss needs the calibrated overdrive that a little more Gm gives, and 0.98
-* keeps the whole circuit at 22.9 mW at tt. Node 1 needs 1.050 pF and holds 0.784 pF of
-* devices, wire and excess, node 2 needs 3.291 pF and holds 0.554 pF, so the MIMs are
-* 0.266 pF and 2.737 pF a side.
+* keeps the whole circuit at 22.9 mW at tt. Node 1 needs 1.050 pF and holds 0.774 pF of
+* devices and excess, node 2 needs 3.291 pF and holds 0.544 pF.
+* The rest is the drawn wiring and the MIM. The MIMs are sized on the extracted biquad
+* (two in cascade, bench biquad of signoff/biquad.toml at tt): they bring its f0 and Q at
+* the nominal code back to the 510.1 MHz and 0.578 that the schematic with 10 fF of wire
+* estimate gave (508.6 MHz and 0.579 after the refit). That leaves about 118 fF of node 1
+* and 120 fF of node 2 to the wiring as the filter sees it (the extracted netlist's
+* capacitors sum to 172.5/172.2 fF on n1p/n1n and 123.6/129.2 fF on outp/outn, couplings
+* to nets that move with the node included),
+* and MIMs of 158.1 fF and 2.627 pF.
 
 * node 1
-XC1P n1p vss sky130_fd_pr__cap_mim_m3_1 W=11.37 L=11.37 MF=1
-XC1N n1n vss sky130_fd_pr__cap_mim_m3_1 W=11.37 L=11.37 MF=1
-* estimated wire, node 1
-Cwire_n1p n1p vss 10f
-Cwire_n1n n1n vss 10f
+XC1P n1p vss sky130_fd_pr__cap_mim_m3_1 W=8.74 L=8.74 MF=1
+XC1N n1n vss sky130_fd_pr__cap_mim_m3_1 W=8.74 L=8.74 MF=1
 
 * node 2
-XC2P outp vss sky130_fd_pr__cap_mim_m3_1 W=36.84 L=36.84 MF=1
-XC2N outn vss sky130_fd_pr__cap_mim_m3_1 W=36.84 L=36.84 MF=1
-* estimated wire, node 2
-Cwire_n2p outp vss 10f
-Cwire_n2n outn vss 10f
+XC2P outp vss sky130_fd_pr__cap_mim_m3_1 W=36.09 L=36.09 MF=1
+XC2N outn vss sky130_fd_pr__cap_mim_m3_1 W=36.09 L=36.09 MF=1
 
 .ends biquad

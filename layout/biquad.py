@@ -63,10 +63,13 @@ class Block:
         self.spine_extra = {}
 
     def fet(self, device, w, l, nf, x, y, gate, source, drain, levels, ends="top"):
-        fet = prim.mosfet(self.cell, device, w, l, nf, (x, y), ends)
-        self.bars.append((source, snap(y + level(levels[source])), fet.source))
+        source_y = snap(y + level(levels[source]))
+        drain_y = snap(y + level(levels[drain]))
+        pads = {"source": source_y, "drain": drain_y} if self.route else None
+        fet = prim.mosfet(self.cell, device, w, l, nf, (x, y), ends, pads=pads)
+        self.bars.append((source, source_y, fet.source))
         if fet.drain:
-            self.bars.append((drain, snap(y + level(levels[drain])), fet.drain))
+            self.bars.append((drain, drain_y, fet.drain))
         for box in fet.gate:
             self.bars.append((gate, snap((box[1] + box[3]) / 2), [box]))
         return fet
@@ -317,13 +320,13 @@ def cm_amp(route=True):
     nwell(block.cell, (left - 0.6, well_bottom, right + 0.6, 31.6))
 
     # integrating capacitor below the devices, top plate vi and bottom plate vdd
-    cap = prim.cap_mim(block.cell, 31.6, 31.6, (left + 1.0, -33.6))
+    cap = prim.cap_mim(block.cell, 31.6, 31.6, (left + 1.0, -33.6), bar_side="top")
     if route:
         # vdd reaches the bottom plate by running its spine into it.
-        block.spine_extra["vdd"] = [cap.bbox[3] - 0.3]
+        block.spine_extra["vdd"] = [cap.bottom[0][3] - 0.3]
         strap_y = 3.0
-        plate = cap.top[0]
-        rect(block.cell, "met4", 20.0 - 0.3, plate[3] - 1.0, 20.0 + 0.3, strap_y + 0.2)
+        bar = cap.top[0]
+        rect(block.cell, "met4", 20.0 - 0.3, bar[1], 20.0 + 0.3, strap_y + 0.2)
         via3(block.cell, 20.0, strap_y)
         block.spine_extra["vi"] = [strap_y]
 
@@ -367,9 +370,25 @@ GM_INSTANCES = [
 # name, x, mirrored in x, port map
 CM_INSTANCES = [("XCM2", 57.0, True, {"senp": "outp", "senn": "outn", "vcmc": "vcmc2"}),
                 ("XCM1", 222.0, False, {"senp": "n1p", "senn": "n1n", "vcmc": "vcmc1"})]
-# name, top plate net, capm x, side
-CAPS = [("XC2P", "outp", 2.0, 36.84), ("XC2N", "outn", 42.0, 36.84),
-        ("XC1P", "n1p", 224.0, 11.37), ("XC1N", "n1n", 238.0, 11.37)]
+# name, top plate net, centre x of the capm; the sides are the schematic's
+CAPS = [("XC2P", "outp", 20.42), ("XC2N", "outn", 60.42), ("XC1P", "n1p", 225.2), ("XC1N", "n1n", 239.2)]
+SCHEMATIC = HERE.parent / "circuits/biquad.spice"
+
+
+def mim_sides(path=SCHEMATIC):
+    """Side of each square node MIM, read from the biquad's schematic, so that the two agree."""
+    sides = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) > 3 and fields[3] == "sky130_fd_pr__cap_mim_m3_1":
+            values = dict(field.split("=") for field in fields[4:])
+            if values["W"] != values["L"]:
+                raise ValueError(f"{fields[0]} in {path} is not square")
+            sides[fields[0]] = float(values["W"])
+    missing = [name for name, _, _ in CAPS if name not in sides]
+    if missing:
+        raise ValueError(f"{path} has no {', '.join(missing)}")
+    return sides
 
 
 def track_y(net):
@@ -405,7 +424,10 @@ def build(route=True):
                 drops.append((nets.get(port, port), snap(x_top), snap(y_top)))
 
     # node capacitors above the channel, both plates reached from below
-    for name, net, x, side in CAPS:
+    sides = mim_sides()
+    for name, net, centre in CAPS:
+        side = sides[name]
+        x = snap(centre - side / 2)
         cap = prim.cap_mim(top, side, side, (x, CAP_Y))
         riser_y = snap(CAP_Y - 1.7)
         plate = cap.top[0]

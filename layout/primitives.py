@@ -217,12 +217,40 @@ def via1_strap(cell, strips, y_center, height=0.26, x_extend=0.03):
 
 # MOSFET
 
-def mosfet(cell, device, w, l, nf, origin=(0, 0), gate_ends="top", sd_width=0.28, met1_width=0.26):
+PAD_HEIGHT = 0.65   # two mcons at their pitch, with m1.5 at both ends
+
+
+def pad_span(y_center, li_box):
+    """Vertical extent of a met1 pad centred on y_center, kept on the li strip.
+
+    The pad must hold a via1 at y_center with via.5a of met1 above and below it
+    and one mcon with m1.5 at its ends.
+    """
+    low = snap_down(y_center - PAD_HEIGHT / 2)
+    low = max(li_box[1], min(low, li_box[3] - PAD_HEIGHT))
+    high = min(li_box[3], low + PAD_HEIGHT)
+    via_half = R["via.1a"] / 2 + R["via.5a"]
+    if y_center - via_half < low - 1e-9 or y_center + via_half > high + 1e-9:
+        raise ValueError(f"a pad at y {y_center:.3f} does not fit the strip from {li_box[1]:.3f} to {li_box[3]:.3f}")
+    if high - low < R["ct.1"] + 2 * R["m1.5"] - 1e-9:
+        raise ValueError(f"a pad at y {y_center:.3f} has no room for an mcon")
+    return low, high
+
+def mosfet(cell, device, w, l, nf, origin=(0, 0), gate_ends="top", sd_width=0.28, met1_width=0.26,
+           pads=None):
     """Multi-finger MOSFET with diffusion from (x, y) to the right and up.
 
     Fingers run vertically. Contact columns alternate source and drain starting
     with a source, so an even nf has sources at both ends. gate_ends is "top",
     "bottom" or "both" and sets where the poly gates are joined and contacted.
+
+    Each column's li strip joins all of its contacts. Without pads, met1 covers
+    the whole strip. pads = {"source": y, "drain": y} gives each column only a
+    met1 pad centred on that y, for the via1 of its net's bar: a full-height met1
+    finger beside the next column's adds about 0.13 fF an um of width between
+    source and drain (extracted on the biquad's PMOS cascodes), and the li
+    strip's own resistance, about 200 ohm a finger of 8 um, is small against
+    the device's.
     """
     polarity, lvt = DEVICES[device]
     if w < R["difftap.2"]:
@@ -249,9 +277,13 @@ def mosfet(cell, device, w, l, nf, origin=(0, 0), gate_ends="top", sd_width=0.28
         column_x = x + end + index * pitch
         li_box = licon_li_column(cell, column_x, y + R["licon.5c"], y + w - R["licon.5c"])
         center = column_x + contact / 2
-        met1_box = (center - met1_width / 2, li_box[1], center + met1_width / 2, li_box[3])
+        role = "source" if index % 2 == 0 else "drain"
+        low, high = li_box[1], li_box[3]
+        if pads is not None:
+            low, high = pad_span(pads[role], li_box)
+        met1_box = (center - met1_width / 2, low, center + met1_width / 2, high)
         strip = mcon_met1(cell, li_box, met1_box, vertical=True)
-        (terminals.source if index % 2 == 0 else terminals.drain).append(strip)
+        getattr(terminals, role).append(strip)
 
     # gates and their contact bars
     gate_x = [x + end + contact + sd_gap + index * pitch for index in range(nf)]
@@ -353,11 +385,17 @@ def tap_strip(cell, kind, length, origin=(0, 0), height=0.41):
 
 # MIM capacitor
 
-def cap_mim(cell, w, l, origin=(0, 0), tab=1.0):
+def cap_mim(cell, w, l, origin=(0, 0), tab=1.0, strap=1.2, strap_pitch=10.0, bar_side="bottom"):
     """sky130_fd_pr__cap_mim_m3_1 with capm from (x, y) to (x + w, y + l).
 
-    The met3 bottom plate reaches out by `tab` on the left as its terminal.
-    The met4 top plate sits over the via3 array inside capm.
+    The met3 bottom plate reaches out by `tab` on the left as its terminal. The
+    top plate is reached by met4 straps over via3 columns, one every
+    `strap_pitch` or so, joined by a met4 bar just below the capm (or above it,
+    with bar_side="top"), which is the top terminal. Magic's extraction counts met4 over the bottom plate as
+    capacitance between the plates even where the capm lies between them and
+    shields it (108 fF for a full met4 cover of a 35.6 um plate, which the
+    kit's area model already holds), so met4 covers the plate only where the
+    straps need it.
     """
     if min(w, l) < R["capm.1"]:
         raise ValueError(f"capm below {R['capm.1']} um")
@@ -368,16 +406,27 @@ def cap_mim(cell, w, l, origin=(0, 0), tab=1.0):
 
     size = R["via3.1"]
     margin = R["capm.4"]
-    columns = cut_positions(x + margin, x + w - margin, size, R["via3.2"])
+    count = max(1, round(w / strap_pitch))
     rows = cut_positions(y + margin, y + l - margin, size, R["via3.2"])
-    for via_x in columns:
-        for via_y in rows:
-            rect(cell, "via3", via_x, via_y, via_x + size, via_y + size)
-    top = rect(cell, "met4", columns[0] - R["m4.3"], rows[0] - R["m4.3"],
-               columns[-1] + size + R["m4.3"], rows[-1] + size + R["m4.3"])
+    if bar_side == "bottom":
+        bar = rect(cell, "met4", x, snap(plate[1] - 1.1), x + w, snap(plate[1] - 0.3))
+    elif bar_side == "top":
+        bar = rect(cell, "met4", x, snap(plate[3] + 0.3), x + w, snap(plate[3] + 1.1))
+    else:
+        raise ValueError(f"bar_side must be bottom or top, not {bar_side}")
+    for index in range(count):
+        centre = snap(x + w * (index + 0.5) / count)
+        left = max(x + margin, centre - strap / 2 + R["m4.3"])
+        right = min(x + w - margin, centre + strap / 2 - R["m4.3"])
+        columns = cut_positions(left, right, size, R["via3.2"])
+        for via_x in columns:
+            for via_y in rows:
+                rect(cell, "via3", via_x, via_y, via_x + size, via_y + size)
+        rect(cell, "met4", columns[0] - R["m4.3"], min(bar[1], rows[0] - R["m4.3"]),
+             columns[-1] + size + R["m4.3"], max(bar[3], rows[-1] + size + R["m4.3"]))
 
     terminals = Terminals()
-    terminals.top.append(top)
+    terminals.top.append(bar)
     terminals.bottom.append(bottom)
-    terminals.bbox = (bottom[0], plate[1], plate[2], plate[3])
+    terminals.bbox = (bottom[0], min(bar[1], plate[1]), plate[2], max(bar[3], plate[3]))
     return terminals

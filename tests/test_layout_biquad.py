@@ -28,4 +28,25 @@ def test_the_biquad_holds_four_cells_two_amplifiers_and_four_plates(tmp_path):
     assert names.count("cm_amp") == 2
     capm = [polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == (89, 44)]
     sides = sorted(round(polygon.bounding_box()[1][0] - polygon.bounding_box()[0][0], 2) for polygon in capm)
-    assert sides == [11.37, 11.37, 36.84, 36.84]
+    assert sides == sorted(schematic_sides())
+
+
+def schematic_sides():
+    sides = []
+    for line in (ROOT / "circuits/biquad.spice").read_text().splitlines():
+        fields = line.split()
+        if len(fields) > 4 and fields[3] == "sky130_fd_pr__cap_mim_m3_1":
+            sides.append(float(fields[4].split("=")[1]))
+    assert len(sides) == 4
+    return sides
+
+
+def test_c2_halves_are_equal_and_level_about_the_differential_axis(tmp_path):
+    gds = tmp_path / "biquad.gds"
+    subprocess.run([sys.executable, str(ROOT / "layout/biquad.py"), "--out", str(gds)], check=True)
+    top, = gdstk.read_gds(str(gds)).top_level()
+    boxes = sorted((polygon.bounding_box() for polygon in top.polygons if (polygon.layer, polygon.datatype) == (89, 44)),
+                   key=lambda box: box[0][0])
+    c2p, c2n = boxes[0], boxes[1]
+    assert c2p[1][0] - c2p[0][0] == c2n[1][0] - c2n[0][0]
+    assert c2p[0][1] == c2n[0][1] and c2p[1][1] == c2n[1][1]

@@ -58,3 +58,49 @@ def test_sizes_without_a_model_are_refused():
         primitives.mosfet(cell, "nfet_01v8_lvt", 0.3, 0.5, 2)
     with pytest.raises(ValueError):
         primitives.tap_strip(cell, "guard", 5)
+
+
+def test_pads_keep_met1_to_a_short_piece_at_each_net_bar():
+    cell = gdstk.Cell("cascode")
+    terminals = primitives.mosfet(cell, "pfet_01v8", 8, 0.35, 4, pads={"source": 1.0, "drain": 3.0})
+    for strip in terminals.source:
+        assert strip[3] - strip[1] == pytest.approx(primitives.PAD_HEIGHT)
+        assert strip[1] < 1.0 < strip[3]
+    for strip in terminals.drain:
+        assert strip[1] < 3.0 < strip[3]
+    # the li strips still join every contact of a column
+    columns = [box for box in shapes(cell, "li") if box[1][1] - box[0][1] > 7]
+    assert len(columns) == 5
+
+
+def test_a_pad_off_its_strip_is_refused():
+    cell = gdstk.Cell("narrow")
+    with pytest.raises(ValueError, match="does not fit"):
+        primitives.mosfet(cell, "nfet_01v8_lvt", 2, 0.5, 2, pads={"source": 0.35, "drain": 1.95})
+
+
+def area_inside(boxes, frame):
+    total = 0.0
+    for (x0, y0), (x1, y1) in boxes:
+        width = min(x1, frame[1][0]) - max(x0, frame[0][0])
+        height = min(y1, frame[1][1]) - max(y0, frame[0][1])
+        total += max(width, 0) * max(height, 0)
+    return total
+
+
+def test_mim_top_plate_straps_cover_a_fifth_of_the_plate_at_most():
+    for side in (8.74, 36.09):
+        cell = gdstk.Cell("mim")
+        primitives.cap_mim(cell, side, side)
+        capm, = shapes(cell, "capm")
+        assert 0 < area_inside(shapes(cell, "met4"), capm) <= 0.2 * side * side
+
+
+def test_every_via3_of_the_mim_lies_under_a_strap():
+    cell = gdstk.Cell("mim")
+    terminals = primitives.cap_mim(cell, 36.09, 36.09)
+    straps = shapes(cell, "met4")
+    for (x0, y0), (x1, y1) in shapes(cell, "via3"):
+        assert any(sx0 <= x0 and x1 <= sx1 and sy0 <= y0 and y1 <= sy1 for (sx0, sy0), (sx1, sy1) in straps)
+    bar = terminals.top[0]
+    assert bar[3] < shapes(cell, "capm")[0][0][1]
