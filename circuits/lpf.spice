@@ -57,9 +57,12 @@ XMKS vbcp vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=16 nf=4 ad=2.32 as=3.4
 * cascode line decoupling
 * Both cascode lines see the sources of every cell's cascodes through their gate
 * capacitance. Without these caps a large common-mode swing after a code step moves
-* vbcp by several hundred millivolts and all cells with it.
-XCBP vbcp vdd sky130_fd_pr__cap_mim_m3_1 W=40 L=40 MF=1
-XCBN vbcn vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+* vbcp by several hundred millivolts and all cells with it. The drawn biquad adds about
+* 25 fF a side from each node 1 to vbcp, and with 40 and 30 um plates the step from code
+* 27 to 63 at ff then left the second biquad swinging until it latched; twice the area
+* settles it within 7 mV.
+XCBP vbcp vdd sky130_fd_pr__cap_mim_m3_1 W=57 L=57 MF=1
+XCBN vbcn vss sky130_fd_pr__cap_mim_m3_1 W=42.5 L=42.5 MF=1
 
 * NMOS cascode bias
 * XMRP copies the input pair at its current density with its gate on vcm, so rt sits at the
