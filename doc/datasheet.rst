@@ -49,17 +49,47 @@ drift of the gm cells' bias, and a new ``rst_n`` pulse calibrates again.
 Section values
 --------------
 
-C1 and C2 are 0.266 pF and 2.737 pF a side of MIM. They were computed from
-the lone W = 72 um cell's Gm (5.86 mS at code 27, tt), its output
-conductance (8.1 uS), its excess phase at 532 MHz (91 mrad) and the node
-capacitances of the cells on each node, all from runs of the cell made by
-hand at tt while sizing, with no fit to the filter's response. The present
-W = 64 um pair takes 22 fF off each input, and both nodes' totals are 0.98
-of that design's, because HD3 at ss needs the calibrated overdrive that a
-little more Gm gives. In the sign-off run of commit ``b8dd2df`` the ``biquad`` bench gives
-f0 = 510.1 MHz and Q = 0.578 at the nominal code at tt, against 532 MHz and
-0.577. Node 1 is about 75% device capacitance and node 2 about 17%, so Q
-moves with the MIM corners to 0.561 at ss and 0.601 at ff in the same run.
+The node capacitances were first computed from the lone W = 72 um cell's Gm
+(5.86 mS at code 27, tt), its output conductance (8.1 uS), its excess phase
+at 532 MHz (91 mrad) and the node capacitances of the cells on each node,
+all from runs of the cell made by hand at tt while sizing, with no fit to
+the filter's response. The present W = 64 um pair takes 22 fF off each
+input, and both nodes' totals are 0.98 of that design's, because HD3 at ss
+needs the calibrated overdrive that a little more Gm gives. With 10 fF of
+estimated wire a side, that schematic gave f0 = 510.1 MHz and Q = 0.578 at
+the nominal code at tt.
+
+Since the biquad is drawn, C1 and C2 are taken net of its extracted wiring.
+They are 158.1 fF and 2.627 pF a side (8.74 and 36.09 um squares), which
+bring the extracted biquad back to 508.6 MHz and Q = 0.579 at the nominal
+code at tt (``biquad`` bench of ``signoff/biquad.toml``, run by hand on
+the circuits of commit ``111e719``). Node 1 is then about 85% device and wiring capacitance
+and node 2 about 20%, so Q moves with the MIM corners, to 0.558 at ss and
+0.607 at ff (``biquad`` bench of the sign-off run of commit ``3b188aa``).
+
+Layout
+------
+
+One biquad is drawn (``make layout``) in 275.8 by 162.0 um. The four gm
+cells sit in two rows mirrored about a routing channel that carries the
+ports, vdd and vss. Each cell's input pair is common-centroid in a deep
+n-well of its own, because its body is its own tail, with the tail at the
+channel side and the PMOS loads and cascodes at the outer edge. The two
+common-mode amplifiers sit at the ends, with the C2 halves side by side
+above one and the C1 halves above the other, each pair at the same height.
+
+Sign-off's extraction (capacitance only, ``make extract``) gives 4,285 fF
+of wiring in the whole block: 172.5 fF on n1p, 172.2 fF on n1n, 123.6 fF on
+outp and 129.2 fF on outn (node 2), against the 10 fF a node that the
+schematic once estimated. Each figure is the sum of the extracted netlist's
+capacitors on that net, couplings to nets that move with the node included.
+Every figure below that involves the filter comes from this extracted
+netlist for both biquads.
+
+The picture is rendered by ``layout/plot.py`` (``make layout-plot``) from the
+GDS of commit ``111e719``.
+
+.. image:: plots/biquad_layout.png
 
 Pins
 ----
@@ -98,12 +128,11 @@ Pins
 Characteristics
 ---------------
 
-Figures from the sign-off run of commit ``b8dd2df`` (``signoff run`` from a
-clean clone on 8 cores of this machine), on the schematics with estimated
-wire loads. The circuits have not changed since, and the clean-clone CI run
-of commit ``8d4b03f`` gave the same figures. Typical is tt, 1.8 V,
-27 C; the extremes are ss, 1.7 V, -20 C with high passives and ff, 1.9 V,
-85 C with low passives. Nothing is drawn or extracted yet.
+Figures from the sign-off run of commit ``3b188aa`` (``signoff run`` in a
+clean-clone CI run on 8 cores of this machine). Both biquads come from the
+drawn biquad's extracted netlist; the other blocks are schematics with
+estimated wire loads. Typical is tt, 1.8 V, 27 C; the extremes are ss,
+1.7 V, -20 C with high passives and ff, 1.9 V, 85 C with low passives.
 
 .. list-table::
    :header-rows: 1
@@ -115,27 +144,27 @@ of commit ``8d4b03f`` gave the same figures. Typical is tt, 1.8 V,
      - Unit
      - Limit
    * - Calibrated -3 dB bandwidth
-     - 287.4
-     - 301.9
-     - 311.0
+     - 290.8
+     - 306.2
+     - 315.9
      - MHz
      - 282 to 318
    * - Group-delay variation, 30 MHz to f-3dB
-     - 8.18
-     - 6.46
-     - 4.17
+     - 7.87
+     - 5.70
+     - 2.84
      - %
      - at most 10
    * - HD3, 200 mVpp-diff output, 50 MHz
-     - -35.1
+     - -35.0
      - -36.6
-     - -37.4
+     - -37.2
      - dBc
      - at most -35
    * - Gain of a 50 MHz tone
      - -0.16
      - -0.15
-     - -0.16
+     - -0.15
      - dB
      - -1.5 to 0.5
    * - Calibration time
@@ -151,9 +180,9 @@ of commit ``8d4b03f`` gave the same figures. Typical is tt, 1.8 V,
      - mW
      - at most 24 at tt
    * - Worst common mode of the signal nodes off 1.05 V, tone window
-     - 5.7
-     - 5.6
-     - 9.4
+     - 7.1
+     - 7.1
+     - 11.1
      - mV
      - at most 20
    * - Calibrated code
@@ -163,55 +192,59 @@ of commit ``8d4b03f`` gave the same figures. Typical is tt, 1.8 V,
      -
      - 0 to 63
    * - Biquad f0 and Q at the nominal code, before calibration
-     - 419.7 / 0.561
-     - 510.1 / 0.578
-     - 610.5 / 0.601
+     - 423.2 / 0.558
+     - 508.6 / 0.579
+     - 600.9 / 0.607
      - MHz / -
      - 532 / 0.577
 
-With 8 mismatch samples at tt the calibrated bandwidth lies between 296.6
-and 307.1 MHz, and the worst common mode of the signal nodes over the tone
-window between 6.4 and 20.1 mV (one sample over 20 mV). The figures are
+With 8 mismatch samples at tt the calibrated bandwidth lies between 301.9
+and 308.0 MHz, and the worst common mode of the signal nodes over the tone
+window between 7.0 and 20.8 mV (one sample over 20 mV). The figures are
 read 300 ns after ``done``, when the filter's tail line has settled through
 its RC. The sixteen crossings of the supply, temperature, passive and load
-ranges are recorded in the crossings document, with the cases that miss.
+ranges are recorded in the crossings document, with the cases that miss;
+they ran on commit ``c808489`` with the biquad on its schematic and have not
+been run on the drawn biquad.
 
 Known limits of this revision
 -----------------------------
 
-Figures from the sign-off run of commit ``b8dd2df`` unless a line names
+Figures from the sign-off run of commit ``3b188aa`` unless a line names
 another run.
 
 - The calibrated bandwidth meets 282 to 318 MHz at the three corners and
-  in 8 mismatch samples, but not the 3% stretch at ss (287.4 MHz). At the
-  crossings it reaches 325.6 and 327.1 MHz at 1.7 V and 85 C (tt and ff)
-  and falls to 281.3 MHz at ss, 1.9 V, -20 C (crossings document, commit
-  ``c808489``).
-- HD3 is -35.1 dBc at ss, on the limit, and -31.3 to -34.8 dBc at -20 C
-  crossings, because the wide input pair runs at a low overdrive once
+  in 8 mismatch samples, but not the 3% stretch at ff (315.9 MHz). At the
+  crossings (schematic biquad, commit ``c808489``) it reached 325.6 and
+  327.1 MHz at 1.7 V and 85 C (tt and ff) and fell to 281.3 MHz at ss,
+  1.9 V, -20 C.
+- HD3 is -35.0 dBc at ss, on the limit, and was -31.3 to -34.8 dBc at the
+  -20 C crossings, because the wide input pair runs at a low overdrive once
   calibrated.
 - The gm cell's DC gain is 45.6 dB at code 63 at ff (46 wanted); ff
   calibrates near code 14.
-- Q moves with the MIM corners (0.561 at ss, 0.601 at ff).
+- Q moves with the MIM corners (0.558 at ss, 0.607 at ff), because node 1
+  is mostly device and wiring capacitance.
 - ``vcm_ref``'s own mismatch (about 8 mV sigma) takes most of the 20 mV
-  common-mode budget: one of 8 samples of the whole circuit reads 20.1 mV,
-  and the filter nodes reach -22.3 mV in 10 samples of ``cm_startup``.
+  common-mode budget: one of 8 samples of the whole circuit reads 20.8 mV,
+  and the filter nodes reach -21.6 mV in 10 samples of ``cm_startup``.
 - The main-to-replica gm ratio spreads from -1.81% to +1.61% in 20
   samples (1.5% wanted), and the tap difference is 47.8 mV at ss (49 to
   51 mV).
-- At ss with low passives the filter has a second DC state, with the
-  second biquad's output near 0.15 V, which the AC run's operating point
-  found; the transient from the supply ramp does not enter it.
+- At ss with low passives the schematic filter had a second DC state, with
+  the second biquad's output near 0.15 V, which the AC run's operating
+  point found at that crossing; the transient from the supply ramp does not
+  enter it.
 
 Plots
 -----
 
 The plots were made by ``scripts/plots.py`` from the ``whole`` bench at tt
-in a ``signoff sim`` run on commit ``c808489``, which gave the sign-off
-run's figures (code 33, 301.9 MHz, -36.6 dBc). The filter passes the tone
-from about 500 ns, swells while the search tries the high codes near
-950 ns, and has settled before the window that opens 300 ns after
-``done``.
+in a ``signoff sim`` run by hand on the circuits and layout of commit
+``111e719``, which gave the sign-off run's figures (code 33, 306.2 MHz,
+-36.6 dBc). The filter passes the tone from about 500 ns, swells while the
+search tries the high codes near 950 ns, and has settled before the window
+that opens 300 ns after ``done``.
 
 .. image:: plots/response_tt.png
 

@@ -119,10 +119,12 @@ Second review
        samples.
    * - No bench measures the calibrated bandwidth of the extracted biquad.
      - Row ``bandwidth`` unproven
-     - Not built yet. Once the biquad is drawn, ``whole`` takes its extracted
-       netlist for both biquads, in the AC run at the found code too, and
-       fails if it is missing.
-     - Open, listed in ``signoff/pending``.
+     - The biquad is drawn (``make layout``) and listed with its layout in
+       both configurations. ``whole`` takes its extracted netlist for both
+       biquads, in the transient and in the AC run at the found code, and
+       stops if the cells' netlist holds no extracted biquad.
+     - ``whole`` at tt, ss and ff (row ``bandwidth``); ``biquad`` of
+       ``signoff/biquad.toml`` (row ``biquad_group_delay``).
    * - The half of Cs that dumps on phi1 is charged under the opposite drive,
        so the two halves cancel.
      - Calibration fails
@@ -512,3 +514,64 @@ see. The findings and what was done about each:
        532 MHz) is a term of the node capacitors' sizing in the biquad, and
        the model is to carry it as a named term.
      - ``biquad`` f0 and Q; the model.
+
+Review of the drawn core
+------------------------
+
+The drawn biquad departs from the plan's placement. Each cell's input pair
+has its body on its own tail, so it needs a p-well of its own in a deep
+n-well, and the four cells' pairs cannot share two rows. Each pair is
+common-centroid on its own (quarters ABBA over BAAB, poly dummies at the row
+ends), the C1 and C2 halves sit side by side at the same height, and C1 and
+C2 were refitted on the extracted netlist. Simulation takes that netlist
+with each device's fingers merged. A fresh reviewer who saw only the
+requirements, the plan and a description of the change worked it through
+with its own device runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 32 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Magic counts the met4 that covers a MIM's top plate as capacitance
+       to the bottom plate (108.5 fF for a 35.6 um plate), which silicon
+       does not have, so the refitted C2 would be about 110 fF short and
+       the calibrated bandwidth about 5% high (above 318 MHz at low
+       passives).
+     - High
+     - Fixed. The top plate is reached by met4 straps over a fifth of the
+       plate at most, each plate's capacitance to vss fell from 121 to
+       47 fF, and C1 and C2 were refitted on the new extraction.
+     - Test ``test_mim_top_plate_straps_cover_a_fifth_of_the_plate_at_most``;
+       ``biquad`` of ``signoff/biquad.toml``; ``whole`` (row
+       ``bandwidth``).
+   * - Node 1 is 85% devices and wiring and node 2 about 20%, so the
+       passive corners move C1 and C2 by different factors and Q by -3.5%
+       and +4.5%, against the plan's budget of +-2% from all sources.
+     - Medium
+     - Reason for none. The group-delay rows hold (the drawn pair at
+       8.65% at ss, ``whole`` at its corners). The review's hand model puts
+       the calibrated bandwidth's move with the passives under 1%; no run
+       has measured that share apart from the corners. The review's fix,
+       not taken, moves about 1 pF a side of node 2's MIM into
+       dummy-gate capacitance so that both nodes move alike.
+     - ``biquad`` of ``signoff/biquad.toml`` at tt, ss and ff (Q printed);
+       ``whole`` at its corners.
+   * - The tail at code 63 at ss, -20 C could sit at 0.29 to 0.30 V with the
+       pair drains at 0.65 to 0.8 V, under the 0.3 V rule.
+     - Medium
+     - Not shown on the circuit. The row measures the input cell's tail on
+       the extracted biquad with the DAC's own code-63 current.
+     - Row ``tail_headroom`` (``biquad`` bench of ``signoff/nowlip.toml``).
+   * - The merge of fingers was checked outside the benches' ngspice mode,
+       where eight fingers and one device of nf = 8 differ by 3% in
+       current, so the merged netlist was not shown to equal the
+       extraction.
+     - Low
+     - Fixed. In the benches' mode (``ngbehavior=hsa``) the two carry the
+       same current to six digits, and the biquad pair bench run per finger gave
+       f0 and Q within 0.2% of the merged run.
+     - Test ``test_merged_device_carries_the_fingers_current_in_ngspice``.

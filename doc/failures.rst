@@ -737,16 +737,88 @@ Supply wiring over the current limit
    cell now has five supply spines, and the block has met4 buses reached
    through columns of via3.
 
-Node 1 carries 272 fF of wiring a side (open)
-   Magic's coupling extraction of the first cut gives 272 fF on each side
+Node 1 carried 272 fF of wiring a side
+   Magic's coupling extraction of the first cut gave 272 fF on each side
    of node 1 and about 235 fF on node 2, against the 10 fF a side that the
-   schematic estimates. Only 33 fF of node 1 is top-level wiring. The rest
-   is the primitives' full-height met1 fingers, since a PMOS cascode of
-   nf = 32 alone shows 32 fF between its drain and source strips, and three
-   cell outputs land on node 1. That is as large as C1 (266 fF), so the
-   node cannot be centred by C1 alone. Shorter met1 fingers on the drains
-   and drain strips kept apart from the source strips are the next step,
-   before C1 and C2 are refitted from the extracted netlist.
+   schematic estimated. Only 33 fF of node 1 was top-level wiring. The rest
+   was the primitives' full-height met1 fingers: a PMOS cascode of nf = 32
+   alone showed 32 fF between its drain and source strips, and three cell
+   outputs land on node 1. That was as large as C1 (266 fF). The fix keeps
+   each diffusion column's li strip, which joins all of its contacts, and
+   gives it met1 only as a 0.65 um pad under its own net's met2 bar
+   (``pads`` of ``mosfet``). Node 1 then carried 183 fF a side (cascode
+   drain to source 13.7 fF, to its gate 24.5 fF).
+
+Magic counts met4 over a MIM as capacitance between its plates
+   After the pads, node 2 still showed 121 fF from each top plate to vss,
+   its own bottom plate. The MIM primitive covered the whole capm with
+   met4, and Magic counts met4 over met3 as plate-to-plate capacitance
+   even where the capm lies between them and shields it. The third design
+   review extracted a lone 35.6 um MIM with full met4 and found 108.5 fF of
+   it, which the kit's area model already holds. By the review's own
+   computation, MIMs refitted on that netlist would come out about 110 fF
+   short on silicon and the bandwidth about 5% high. The top plate is now reached by a met4 strap over a via3
+   column every 10 um or so, joined by a bar outside the plate, which
+   covers at most a fifth of it. Each top plate's capacitance to vss fell
+   from 121 fF to 47 fF, and sign-off's extraction gives 172.5 fF a side
+   on node 1 and 123.6 to 129.2 fF on node 2. The straps' own share, about
+   15 fF on C2, is still counted.
+
+The extracted netlist has one device a finger
+   Sign-off's extraction writes each finger as a device: 1,604 for one
+   biquad. ngspice then took 3.2 GB and 3 min 48 s for one AC run of two
+   biquads at tt, most of it in an operating point that gmin and source
+   stepping could not find. ``layout/merge_fingers.py`` writes the fingers
+   of each device back as one device with nf fingers and the sums of their
+   widths, areas and perimeters (82 devices), and both configurations take
+   that netlist through ``extracted``; sign-off matches it against the
+   schematic. The same bench then took 31 s and gave f0 465.05 MHz and
+   Q 0.5943 against 465.89 MHz and 0.594 per finger (tt, before the
+   refit). Eight fingers and one device of nf = 8 with the summed areas
+   carry the same drain current to six digits in the benches' ngspice mode
+   (``ngbehavior=hsa``), and their drain capacitances differ by 0.8%; a
+   known-answer test holds the currents equal. Without ``hsa`` the two
+   differ by 3% in current, which a first check run without it showed.
+
+sign-off extract wants the netlist it is about to make
+   With ``extracted`` set, ``signoff extract`` stops because that file does
+   not exist yet. The path is a variable of ``signoff/biquad.toml``, which
+   ``make extract`` empties for the extraction and sets for everything else.
+
+The drawn core's row was judged on schematics
+   The first ``biquad`` bench of ``signoff/biquad.toml`` took the bias chain
+   and the output load's gm cell as listed cells, and sign-off judged the
+   row on their schematics and failed it. The bench now loads the second
+   biquad with a third drawn biquad, whose input is the next stage's input
+   pair, and 30 fF a side, and takes the bias chain (bias, vcm_ref, the DAC
+   at code 27 and lpf_bias) as a fixture on its schematic, which sign-off
+   notes as kit devices in no layout.
+
+Risers of a smaller C1 collided
+   Refitting C1 from 11.37 to 8.61 um moved its top-plate riser onto the
+   vcm and vdd risers of the common-mode amplifier below. The plates are
+   now placed by their centres, and C1's centres were chosen where the
+   layout script's own collision check passes.
+
+Common-mode swing after a code step at ff on the drawn biquad
+   The first sign-off run with both biquads extracted (circuits of commit ``111e719``)
+   failed ``filter_cm_settling`` at ff with 776 mV. After the bench's step
+   from code 27 to 63, node 1 and node 2 of the second biquad swung in
+   antiphase with a period near 100 ns, grew over about 400 ns and latched,
+   with node 1 near 0.8 V and node 2 near 1.7 V. The schematic, with the
+   refitted MIMs and no wire, settled within 7 mV on the same bench. Runs
+   of the sign-off deck by hand showed how small the margin was: the same
+   netlist held at code 63 from the supply ramp settled within 5 mV, and
+   leaving out of the extraction any one group of wiring capacitors (those
+   of the common-mode amplifiers and the vcmc lines, those of the tails, or
+   those of the signal nodes) let the step settle too. The extraction
+   couples each side of node 1 by 22 to 25 fF to vbcp, the PMOS cascode
+   line that all eight cells share. Twice the area of both cascode-line
+   decoupling MIMs in ``lpf_bias`` (57 and 42.5 um plates) settles the step
+   within 7 mV at ff and 4 mV at tt and ss (``cm_startup`` with
+   ``signoff sim``, run by hand, and the same in the sign-off run of commit
+   ``3b188aa``). A 300 ohm tail resistor of half or one
+   and a half times its length did not help.
 
 Rows still missed
 -----------------

@@ -17,21 +17,21 @@ The signal path is two identical biquads, each a two-integrator loop of four tel
 
 ## Results
 
-The table is `spec/table.md` of the sign-off run in a clean-clone `.ci/run` of commit `8d4b03f` (8 cores of this machine, 2656 s for the rows, 2716 s for the whole CI run); the commits after it change no circuit, bench or sign-off configuration. The same table came from the sign-off run of commit `b8dd2df`, whose circuits these are. Every figure comes from the schematics with estimated wire loads; nothing drawn is extracted into the simulations yet, so the bandwidth row, which binds the extracted biquad, is judged on the schematic only. Rows still open are listed, with their reasons and best figures, in `signoff/pending`.
+The table is `spec/table.md` of the sign-off run of `signoff/nowlip.toml` in a clean-clone `.ci/run` of the circuits, benches and sign-off configuration of commit `3b188aa` (8 cores of this machine, 3721 s for the rows, 3880 s for the whole CI run). Both biquads are the drawn one, simulated from its extracted netlist; every other block is a schematic with estimated wire loads, which is why sign-off marks the rows "on the schematic". Rows still open are listed, with their reasons and best figures, in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Calibrated -3 dB bandwidth, extracted biquad | at least 282, at most 318 | 287.36 | MHz | ss | 287.36 | 311.03 | met on the schematic |
-| Group-delay variation, 30 MHz to the -3 dB frequency, after calibration | at most 10 | 8.182 | % | ss | 4.173 | 8.182 | met on the schematic |
+| Calibrated -3 dB bandwidth, extracted biquad | at least 282, at most 318 | 315.9 | MHz | ff | 290.81 | 315.9 | met on the schematic |
+| Group-delay variation, 30 MHz to the -3 dB frequency, after calibration | at most 10 | 7.8718 | % | ss | 2.8378 | 7.8718 | met on the schematic |
 | Reference cycles from reset release to calibration done | at most 96 | 75 | cycles | tt | 75 | 75 | met on the schematic |
-| Output differential offset sigma, fixed-seed mismatch | at most 8 | 6.007 | mV | tt, sigma of 30 samples | 6.007 | 6.007 | met on the schematic |
+| Output differential offset sigma, fixed-seed mismatch | at most 8 | 5.5323 | mV | tt, sigma of 30 samples | 5.5323 | 5.5323 | met on the schematic |
 | Tuning DAC differential nonlinearity, mismatch run | at most 0.5 | 0.1618 | LSB | tt sample 9 | 0.0385 | 0.1618 | met on the schematic |
 | Tuning DAC monotonic over all 64 codes, mismatch run | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
-| HD3 at 200 mVpp-diff output and 50 MHz, after calibration | at most -35 | -35.115 | dBc | ss | -37.387 | -35.115 | met on the schematic |
+| HD3 at 200 mVpp-diff output and 50 MHz, after calibration | at most -35 | -35.04 | dBc | ss | -37.217 | -35.04 | met on the schematic |
 | Supply power, both supplies, after calibration | at most 24 | 22.893 | mW | tt | 22.893 | 22.893 | met on the schematic |
-| Gain of the 50 MHz tone through the whole circuit after calibration, typical | at least -1, at most 0.5 | -0.1462 | dB | tt | -0.1462 | -0.1462 | met on the schematic |
-| Gain of the 50 MHz tone through the whole circuit after calibration | at least -1.5, at most 0.5 | -0.1462 | dB | tt | -0.1603 | -0.1462 | met on the schematic |
-| Common-mode feedback loop phase margin, gm cells on the most loaded node | at least 60 | 67.42 | deg | ff | 67.42 | 87.972 | met on the schematic |
+| Gain of the 50 MHz tone through the whole circuit after calibration, typical | at least -1, at most 0.5 | -0.1535 | dB | tt | -0.1535 | -0.1535 | met on the schematic |
+| Gain of the 50 MHz tone through the whole circuit after calibration | at least -1.5, at most 0.5 | -0.151 | dB | ff | -0.1581 | -0.151 | met on the schematic |
+| Common-mode feedback loop phase margin, gm cells on the most loaded node | at least 60 | 66.877 | deg | ff | 66.877 | 88.04 | met on the schematic |
 | Calibration integrator amplifier phase margin in its feedback network | at least 60 | 64.446 | deg | tt | 64.446 | 99.934 | met on the schematic |
 | Bias reference settled within 2% after the supply settles, fast and slow ramps | at most 500 | 403.48 | ns | ss | 348.76 | 403.48 | met on the schematic |
 | Calibrated bandwidth, model against transistors | at most 3 |  | % |  |  |  | not measured |
@@ -40,15 +40,15 @@ The table is `spec/table.md` of the sign-off run in a clean-clone `.ci/run` of c
 | Worst setup slack of the hardened logic, slow and fast corners, 5% derate | at least 0 | 0.6698 | ns | tt | 0.6698 | 0.6698 | met |
 | Worst hold slack of the hardened logic, slow and fast corners, 5% derate | at least 0 | 0.1114 | ns | tt | 0.1114 | 0.1114 | met |
 | Routing and antenna violations of the hardened logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Calibrated -3 dB bandwidth within 3% | at least 291, at most 309 | 287.36 | MHz | ss | 287.36 | 311.03 | missed on the schematic (stretch) |
-| HD3 at 200 mVpp-diff output and 50 MHz, after calibration | at most -40 | -35.115 | dBc | ss | -37.387 | -35.115 | missed on the schematic (stretch) |
+| Calibrated -3 dB bandwidth within 3% | at least 291, at most 309 | 315.9 | MHz | ff | 290.81 | 315.9 | missed on the schematic (stretch) |
+| HD3 at 200 mVpp-diff output and 50 MHz, after calibration | at most -40 | -35.04 | dBc | ss | -37.217 | -35.04 | missed on the schematic (stretch) |
 | DC gain of the gm cell in a biquad, codes 0, nominal and 63 | at least 46 | 45.555 | dB | ff | 45.555 | 58.371 | missed on the schematic |
-| Tail voltage of the input cell at code 63 with the DAC's own code-63 current, its gates at 1.05 V | at least 0.3 | 0.31954 | V | ss | 0.31954 | 0.33654 | met on the schematic |
-| Common mode of every filter node off 1.05 V at the end of each held code and 150 ns after an input common-mode step | at least -20, at most 20 | -6.892 | mV | ff | -6.892 | -1.488 | met on the schematic |
-| Common mode of every filter node off 1.05 V, as filter_cm_settling, mismatch run | at least -20, at most 20 | -22.339 | mV | tt sample 5 | -22.339 | 12.937 | missed on the schematic |
-| Worst common mode of the output, midpoint and both node-1 pairs off 1.05 V over the tone window | at most 20 | 9.382 | mV | ff | 5.571 | 9.382 | met on the schematic |
-| Worst common mode of the signal nodes off 1.05 V over the tone window, mismatch run | at most 20 | 20.105 | mV | tt sample 8 | 6.381 | 20.105 | missed on the schematic |
-| Calibrated -3 dB bandwidth of the whole circuit, mismatch run | at least 282, at most 318 | 307.1 | MHz | tt sample 5 | 296.6 | 307.1 | met on the schematic |
+| Tail voltage of the input cell at code 63 with the DAC's own code-63 current, its gates at 1.05 V | at least 0.3 | 0.31955 | V | ss | 0.31955 | 0.33654 | met on the schematic |
+| Common mode of every filter node off 1.05 V at the end of each held code and 150 ns after an input common-mode step | at least -20, at most 20 | -6.903 | mV | ff | -6.903 | -1.489 | met on the schematic |
+| Common mode of every filter node off 1.05 V, as filter_cm_settling, mismatch run | at least -20, at most 20 | -21.582 | mV | tt sample 5 | -21.582 | 10.902 | missed on the schematic |
+| Worst common mode of the output, midpoint and both node-1 pairs off 1.05 V over the tone window | at most 20 | 11.14 | mV | ff | 7.071 | 11.14 | met on the schematic |
+| Worst common mode of the signal nodes off 1.05 V over the tone window, mismatch run | at most 20 | 20.799 | mV | tt sample 8 | 6.979 | 20.799 | missed on the schematic |
+| Calibrated -3 dB bandwidth of the whole circuit, mismatch run | at least 282, at most 318 | 307.96 | MHz | tt sample 3 | 301.87 | 307.96 | met on the schematic |
 | Main cells' gm against eight times the replica's through both mirror chains, worst code, mismatch run | at least -1.5, at most 1.5 | -1.8146 | % | tt sample 4 | -1.8146 | 1.6054 | missed on the schematic |
 | Residual gm error of the calibration loop after the search, mismatch run | at least -2, at most 2 | 0.75377 | % | tt sample 6 | -0.17158 | 0.75377 | met on the schematic |
 | StrongARM input offset sigma, mismatch run | at most 3 | 2.9528 | mV | tt, sigma of 20 samples | 2.9528 | 2.9528 | met on the schematic |
@@ -68,13 +68,15 @@ The table is `spec/table.md` of the sign-off run in a clean-clone `.ci/run` of c
 | Gap-latched controls move only after the phi2 top plates have opened | at least 20 | 38.7 | ps | ff | 38.7 | 253.76 | met on the schematic |
 | Half A's polarity latched before its charge-phase bottom switch closes | at least 100 | 181.35 | ps | tt | 181.35 | 217.64 | met on the schematic |
 
+The drawn biquad's own configuration, `signoff/biquad.toml`, ended SIGNOFF PASS in the same run: zero DRC errors in KLayout's deck and Magic's, LVS matched, 4,285 fF of extracted wiring in 44,676 um2, and the group-delay variation of two drawn biquads in cascade at the nominal code 6.32% at tt, 8.65% at ss and 2.64% at ff (at most 10%). Its planted layout fault (`pair_quarter_swapped`) was caught by LVS, and in `signoff/nowlip.toml` both planted faults (`dac_msb_short`, `comparator_polarity`) were caught.
+
 The `whole` bench of the same run, per corner (the common mode is the worst signal node's over the tone window):
 
 | Corner | Code | f-3dB (MHz) | Group-delay variation (%) | HD3 (dBc) | Tone gain (dB) | Power (mW) | CM error (mV) | Run time (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 33 | 301.9 | 6.46 | -36.6 | -0.15 | 22.9 | 5.6 | 678 |
-| ss, 1.7 V, -20 C, high passives | 55 | 287.4 | 8.18 | -35.1 | -0.16 | 21.1 | 5.7 | 728 |
-| ff, 1.9 V, 85 C, low passives | 14 | 311.0 | 4.17 | -37.4 | -0.16 | 24.0 | 9.4 | 659 |
+| tt, 1.8 V, 27 C | 33 | 306.2 | 5.70 | -36.6 | -0.15 | 22.9 | 7.1 | 757 |
+| ss, 1.7 V, -20 C, high passives | 55 | 290.8 | 7.87 | -35.0 | -0.16 | 21.1 | 7.1 | 747 |
+| ff, 1.9 V, 85 C, low passives | 14 | 315.9 | 2.84 | -37.2 | -0.15 | 24.0 | 11.1 | 630 |
 
 Calibration ends 75 reference cycles after `rst_n` at every corner, and the figures are read 300 ns after `done`. Run times are each transient's analysis time in that run, taken while other simulations shared the machine.
 
@@ -91,6 +93,8 @@ make signoff                  # every check of signoff/nowlip.toml
 make tables                   # gm/ID tables in tables/
 make crossings                # whole at the crossings of the supply, temperature, passive and load ranges
 make layout                   # one biquad in build/gds/biquad.gds
+make extract                  # its netlist as sign-off extracts it, fingers merged, in build/extracted
+make layout-plot              # doc/plots/biquad_layout.png, with KLayout's Python ($PYTHON_EXE)
 ```
 
 `make sim` takes any corner of `signoff/nowlip.limits.toml` (tt, ss, ff) and optional temperature and supply overrides, and prints the figures of the `whole` bench. It runs about 12 to 14 minutes on one core at tt (690 to 860 s in runs by hand while other simulations shared the machine). Every Python step runs in a virtual environment that make builds under `build/venv` from `requirements.txt` on first use, so a new clone needs only `make`. `make crossings` runs its 16 cases side by side, one core each, on a copy of the last commit, and writes `doc/crossings.rst`.
@@ -103,7 +107,8 @@ make layout                   # one biquad in build/gds/biquad.gds
 | Verilator 5 | the logic in d_cosim (`vlnggen`) and its self-checking bench |
 | Icarus Verilog 13 | the reset test |
 | OpenROAD flow scripts, sky130hd | hardening the logic (`scripts/flow.py`) |
-| `signoff` | sign-off of every row; only a last line of SIGNOFF PASS is signed off |
+| `signoff` | sign-off of every row, with KLayout's and Magic's DRC, Magic's extraction and netgen's LVS of the drawn biquad; only a last line of SIGNOFF PASS is signed off |
+| gdstk; KLayout's Python | drawing the biquad (`layout/`); rendering its picture |
 | Python 3.11 with numpy, scipy, matplotlib, pytest | measurement code, tests and plots (`requirements.txt`, installed by make into `build/venv`) |
 
 SKY130 (`$PDK_ROOT/sky130A`) provides the device models, the standard cells at transistor level and the Liberty files.
@@ -130,8 +135,8 @@ The analog top `circuits/nowlip.spice` takes the logic's outputs (`code0` to `co
 |---|---|
 | Schematic (hand-written SPICE) | every block; one common-mode loop a node, a 300 Ω tail line, a cascoded calibration integrator |
 | Logic | RTL, self-checking bench, reset test, hardened with the stock flow |
-| Layout, DRC, LVS, extraction | first cut of one biquad (`make layout`, 276.2 by 162.0 um), DRC-clean in KLayout and Magic and LVS-matched in checks run by hand; not yet under sign-off, and node 1 carries 272 fF of wiring a side |
+| Layout, DRC, LVS, extraction | one biquad drawn (`make layout`, 275.8 by 162.0 um, sign-off area 44,676 um2) and signed off in `signoff/biquad.toml`: zero DRC errors in KLayout's deck and Magic's, LVS matched, capacitance extracted; both biquads of `whole` run from that extraction (`make extract`) |
 | Model | not built yet |
-| Crossings | all 16 cases of `whole` run on commit `c808489`; 12 miss a row (the crossings document; causes in the design-failure log) |
+| Crossings | all 16 cases of `whole` run on commit `c808489`, with the biquad on its schematic, not again on the drawn one; 12 miss a row (the crossings document; causes in the design-failure log) |
 
 Open rows and parts are listed in `signoff/pending`. The datasheet is `doc/datasheet.rst`, the calibration loop's timing and Cs account `doc/calibration.rst`, the design review `doc/design_review.rst` and the design failures `doc/failures.rst`.
