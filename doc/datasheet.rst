@@ -65,7 +65,7 @@ bring the extracted biquad back to 508.6 MHz and Q = 0.579 at the nominal
 code at tt (``biquad`` bench of ``signoff/biquad.toml``, run by hand on
 the circuits of commit ``111e719``). Node 1 is then about 85% device and wiring capacitance
 and node 2 about 20%, so Q moves with the MIM corners, to 0.558 at ss and
-0.607 at ff (``biquad`` bench of the sign-off run of commit ``3b188aa``).
+0.607 at ff (``biquad`` bench of the sign-off run of commit ``c1f744b``).
 
 Layout
 ------
@@ -128,7 +128,7 @@ Pins
 Characteristics
 ---------------
 
-Figures from the sign-off run of commit ``3b188aa`` (``signoff run`` in a
+Figures from the sign-off run of commit ``c1f744b`` (``signoff run`` in a
 clean-clone CI run on 8 cores of this machine). Both biquads come from the
 drawn biquad's extracted netlist; the other blocks are schematics with
 estimated wire loads. Typical is tt, 1.8 V, 27 C; the extremes are ss,
@@ -210,7 +210,7 @@ been run on the drawn biquad.
 Known limits of this revision
 -----------------------------
 
-Figures from the sign-off run of commit ``3b188aa`` unless a line names
+Figures from the sign-off run of commit ``c1f744b`` unless a line names
 another run.
 
 - The calibrated bandwidth meets 282 to 318 MHz at the three corners and

@@ -817,7 +817,7 @@ Common-mode swing after a code step at ff on the drawn biquad
    decoupling MIMs in ``lpf_bias`` (57 and 42.5 um plates) settles the step
    within 7 mV at ff and 4 mV at tt and ss (``cm_startup`` with
    ``signoff sim``, run by hand, and the same in the sign-off run of commit
-   ``3b188aa``). A 300 ohm tail resistor of half or one
+   ``c1f744b``). A 300 ohm tail resistor of half or one
    and a half times its length did not help.
 
 Rows still missed

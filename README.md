@@ -17,7 +17,7 @@ The signal path is two identical biquads, each a two-integrator loop of four tel
 
 ## Results
 
-The table is `spec/table.md` of the sign-off run of `signoff/nowlip.toml` in a clean-clone `.ci/run` of the circuits, benches and sign-off configuration of commit `3b188aa` (8 cores of this machine, 3721 s for the rows, 3880 s for the whole CI run). Both biquads are the drawn one, simulated from its extracted netlist; every other block is a schematic with estimated wire loads, which is why sign-off marks the rows "on the schematic". Rows still open are listed, with their reasons and best figures, in `signoff/pending`.
+The table is `spec/table.md` of the sign-off run of `signoff/nowlip.toml` in a clean-clone `.ci/run` of commit `c1f744b` (8 cores of this machine, 4187 s for the rows, 4333 s for the whole CI run, with up to four other one-thread simulations sharing the machine for most of it). Both biquads are the drawn one, simulated from its extracted netlist; every other block is a schematic with estimated wire loads, which is why sign-off marks the rows "on the schematic". Rows still open are listed, with their reasons and best figures, in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -74,9 +74,9 @@ The `whole` bench of the same run, per corner (the common mode is the worst sign
 
 | Corner | Code | f-3dB (MHz) | Group-delay variation (%) | HD3 (dBc) | Tone gain (dB) | Power (mW) | CM error (mV) | Run time (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 33 | 306.2 | 5.70 | -36.6 | -0.15 | 22.9 | 7.1 | 757 |
-| ss, 1.7 V, -20 C, high passives | 55 | 290.8 | 7.87 | -35.0 | -0.16 | 21.1 | 7.1 | 747 |
-| ff, 1.9 V, 85 C, low passives | 14 | 315.9 | 2.84 | -37.2 | -0.15 | 24.0 | 11.1 | 630 |
+| tt, 1.8 V, 27 C | 33 | 306.2 | 5.70 | -36.6 | -0.15 | 22.9 | 7.1 | 860 |
+| ss, 1.7 V, -20 C, high passives | 55 | 290.8 | 7.87 | -35.0 | -0.16 | 21.1 | 7.1 | 845 |
+| ff, 1.9 V, 85 C, low passives | 14 | 315.9 | 2.84 | -37.2 | -0.15 | 24.0 | 11.1 | 800 |
 
 Calibration ends 75 reference cycles after `rst_n` at every corner, and the figures are read 300 ns after `done`. Run times are each transient's analysis time in that run, taken while other simulations shared the machine.
 
