@@ -20,7 +20,7 @@ TESTS ?= tests
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(LIMITS) | head -n 3)
 AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD) --at vddd=$(VDD))
 
-.PHONY: all venv cosim tables sim corner crossings test signoff logic-bench reset-test layout layout-plot extract model longruns clean
+.PHONY: all venv cosim tables sim corner crossings test signoff logic-bench reset-test layout layout-plot extract model longruns datasheet clean
 
 all: venv cosim
 
@@ -55,7 +55,7 @@ crossings: venv cosim
 
 corner:
 	@if ! grep -qx "$(CORNER)" <<< "$$(printf '%s\n' $(CORNERS))"; then \
-	  echo "make sim: unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2; fi
+	  echo "make: unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2; fi
 
 # RTL benches, run by sign-off as command benches
 $(BUILD)/logic/tb: rtl/tune_sar.sv tests/logic/tb_tune_sar.sv
@@ -93,8 +93,25 @@ extract: layout
 	$(WITH_VENV) signoff extract -D extracted= signoff/biquad.toml biquad
 	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/biquad.spice $(BUILD)/extracted/biquad_nf.spice
 
-model longruns:
-	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 1
+# The model fitted to block runs at one corner, against the transistors there; the fitted model
+# is kept in build/model/CORNER.json for make longruns
+model: corner venv cosim extract
+	$(WITH_VENV) signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out $(BUILD)/signoff/model-$(CORNER)
+	mkdir -p $(BUILD)/model
+	cp $(BUILD)/signoff/model-$(CORNER)/spec/model/$(CORNER)/model.json $(BUILD)/model/$(CORNER).json
+
+# The datasheet's curves, from the sign-off run in build/signoff/nowlip (make signoff) and the
+# linearity and drift benches at tt
+datasheet: venv cosim extract
+	test -f $(BUILD)/signoff/nowlip/spec/values.csv || { echo "make datasheet: run make signoff first" >&2; exit 1; }
+	$(WITH_VENV) signoff sim $(CONFIG) linearity --corner tt --samples 0 --out $(BUILD)/signoff/linearity
+	$(WITH_VENV) signoff sim $(CONFIG) drift --corner tt --at temp=-20,27,85 --samples 0 --out $(BUILD)/signoff/drift
+	$(PYTHON) scripts/plots.py $(BUILD)/signoff/nowlip/spec $(BUILD)/signoff/linearity/spec/linearity/tt
+
+# Records too long for CI, on the model fitted at each corner (doc/longruns.rst)
+longruns: venv
+	@for corner in $(CORNERS); do test -f $(BUILD)/model/$$corner.json || $(MAKE) --no-print-directory model CORNER=$$corner || exit 1; done
+	$(PYTHON) scripts/longruns.py $(addprefix $(BUILD)/model/,$(addsuffix .json,$(CORNERS)))
 
 clean:
 	rm -rf $(BUILD)

@@ -820,6 +820,56 @@ Common-mode swing after a code step at ff on the drawn biquad
    ``c1f744b``). A 300 ohm tail resistor of half or one
    and a half times its length did not help.
 
+Model
+-----
+
+The ``model`` bench was first run by hand at each corner with ``signoff
+sim`` on the circuits of commit ``c1f744b``. Each entry gives the model's code
+and its error against the transistors' calibrated bandwidth.
+
+Replica gm from the lone core
+   The first fit took the replica's gm from the tracking bench's circuit,
+   whose replica core has its drains held at 0.7 V and its loads' gate at
+   0.95 V. The model landed at code 29 at tt against the transistors' 34,
+   4.0% low. In the loop the replica has its own NMOS cascodes and fed-forward
+   loads and its outputs sit on the integrator's virtual ground, and there
+   its gm at code 34 is 0.725 mS against the lone core's 0.761 mS. The bench
+   now swaps in the whole ``gm_replica`` with its outputs held at 1.05 V, and
+   takes the filter cell's gm from a cell of its own with ``lpf_bias`` and
+   its common-mode amplifier, not from the lone main pairs (which show 4.6%
+   to 7% more gm). The model then landed on code 34 at tt.
+
+Fixed excess delay in the biquad fit
+   With one excess delay for all codes, a fit at codes 12 and 56 put code 34
+   1.7% high at tt, while a fit at code 34 alone matched within 0.03%. The
+   transistors' bandwidth follows the cell's gm from code 12 to 56 (both
+   rise by a factor of 1.57), but a fixed delay makes the upper codes peak.
+   The cells' excess delay comes from inner nodes whose charging
+   transconductance grows with the tail current, so the model now writes it
+   as Cx/gm. A fit band reaching twice the -3 dB frequency also traded
+   passband error for stopband error, and the fit now stops at the higher
+   code's -3 dB frequency. Together they put code 34 within 0.1% at tt and
+   code 15 within 0.1% at ff.
+
+Settling at ss and droop sampled at fixed times
+   The model then carried the droop and remainder terms of the account of
+   Cs as the calibration loop bench reads them, with the remainder (+2.90%)
+   from the landing at tt. It landed at code 60 at ss against 55 (+3.5%) and
+   at 14 at ff against 15 (-1.5%). Two things moved at ss. The droop, which
+   the calloop bench samples at 69.4 and 79.4 ns, read -1.41% because the
+   phase edges move with the corner, and Cs's switches and taps settle less
+   at the high-capacitance, cold corner, so Cs delivers 6.5% less than
+   Cs*fclk*(1 + droop) there against 1.3% less at tt. The bench now samples
+   the droop just before each top plate opens, and probes Cs's side of X in
+   the search's first trial (code 32 at every corner) for Cs's and the
+   replica's in-loop conductances. With those alone the balance fell two
+   codes short at tt, four at ss and one over at ff, because the integrator
+   and its reset add to the plates what the currents at X do not show. That
+   share is now a constant from the landing at tt (+1.97%), and the errors
+   are 0.11% at tt, 0.60% at ss and 2.67% at ff. At ff the model lands two
+   codes high, which says that the integrator's share is about 3% smaller
+   there. It is open as the largest error of the model.
+
 Rows still missed
 -----------------
 

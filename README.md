@@ -95,9 +95,12 @@ make crossings                # whole at the crossings of the supply, temperatur
 make layout                   # one biquad in build/gds/biquad.gds
 make extract                  # its netlist as sign-off extracts it, fingers merged, in build/extracted
 make layout-plot              # doc/plots/biquad_layout.png, with KLayout's Python ($PYTHON_EXE)
+make model CORNER=tt          # the model fitted to block runs, against the transistors (build/model/tt.json)
+make longruns                 # PRBS eye, group delay over codes and calibration histograms on the model
+make datasheet                # the datasheet's curves, after make signoff
 ```
 
-`make sim` takes any corner of `signoff/nowlip.limits.toml` (tt, ss, ff) and optional temperature and supply overrides, and prints the figures of the `whole` bench. It runs about 12 to 14 minutes on one core at tt (690 to 860 s in runs by hand while other simulations shared the machine). Every Python step runs in a virtual environment that make builds under `build/venv` from `requirements.txt` on first use, so a new clone needs only `make`. `make crossings` runs its 16 cases side by side, one core each, on a copy of the last commit, and writes `doc/crossings.rst`.
+`make sim` takes any corner of `signoff/nowlip.limits.toml` (tt, ss, ff) and optional temperature and supply overrides, and prints the figures of the `whole` bench. It runs about 12 to 14 minutes on one core at tt (690 to 860 s in runs by hand while other simulations shared the machine). Every Python step runs in a virtual environment that make builds under `build/venv` from `requirements.txt` on first use, so a new clone needs only `make`. `make model` runs the `model` bench at one corner, about 7 to 8 minutes on one core (444 to 475 s in runs by hand while the CI run shared the machine), and keeps the fitted model; `make longruns` first makes any corner's model that is missing and then takes a few seconds. `doc/model.rst` describes the model and `doc/longruns.rst` holds the long records. `make crossings` runs its 16 cases side by side, one core each, on a copy of the last commit, and writes `doc/crossings.rst`.
 
 ## Tools
 
