@@ -125,6 +125,41 @@ Pins
      - supply
      - analog and logic supplies, 1.7 to 1.9 V, and ground
 
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - Analog and logic supplies (``vdd``, ``vddd``)
+     - 1.7 to 1.9 V
+   * - Junction temperature
+     - -20 to 85 C
+   * - Input common mode
+     - 1.05 V +-50 mV
+   * - Load a side
+     - one gm-cell input pair and 30 +-10 fF
+   * - Reference clock
+     - 100 MHz, vddd levels
+   * - Signal swing for the HD3 figure
+     - 200 mVpp differential at the output
+
+Power-up and reset
+------------------
+
+``rst_n`` must be held low for at least 500 ns once both supplies have
+settled, which covers the bias reference's start-up (403 ns at ss, the
+worst of the fast and slow supply ramps in the sign-off run). While it is
+low the filter runs at code 32 and the loop is powered with its phases
+stopped. Calibration starts when ``rst_n``
+rises and ``done`` rises 75 reference cycles (750 ns) later at every corner.
+The filter's tails then settle within about 300 ns, so the output meets its
+figures about 1.05 us after ``rst_n`` rises. A later ``rst_n`` pulse of
+500 ns calibrates again, in the same 75 cycles and to the same code at tt
+(rows ``recalibration_time`` and ``recalibration_code``).
+
 Characteristics
 ---------------
 
@@ -198,6 +233,63 @@ estimated wire loads. Typical is tt, 1.8 V, 27 C; the extremes are ss,
      - MHz / -
      - 532 / 0.577
 
+Figures of the filter come from the extracted biquads. Those marked
+"model" below come from the model (``doc/model.rst``), fitted at each corner
+to block runs on transistors, and those marked ".noise" are estimates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - ss
+     - tt
+     - ff
+     - Unit
+     - Source
+   * - Biquad f0 and Q at the calibrated code, ideal loop of the fitted C1, C2
+     - 503.5 / 0.538
+     - 504.6 / 0.553
+     - 496.9 / 0.568
+     - MHz / -
+     - model
+   * - Output noise, 1 MHz to 3 GHz
+     - 225
+     - 263
+     - 308
+     - uV rms
+     - .noise of one cell, through the model
+   * - Signal to noise at 200 mVpp-diff
+     - 49.9
+     - 48.6
+     - 47.2
+     - dB
+     - as above
+   * - Calibrated bandwidth, model against the transistors
+     - 0.60
+     - 0.11
+     - 2.67
+     - %
+     - model and transistors
+
+The model's figures come from ``model`` at each corner with ``signoff sim``,
+run by hand on the circuits of commit ``c1f744b``. ngspice's devices are
+silent in transient and it has no periodic noise analysis, so the noise is
+the cell's ``.noise`` density at its operating point (3.9 to 5.2 nV/rtHz
+input-referred over 50 to 500 MHz) summed through the model's node gains. The
+calibration loop is off after calibration, so its clocked noise does not
+reach the output.
+
+Bandwidth drift with temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The code is held after calibration, so the bandwidth follows the cells' bias
+if the die's temperature moves. With the code of a calibration at tt, 27 C
+(33) held, the filter's -3 dB frequency is 308.5 MHz at -20 C, 306.0 MHz at
+27 C and 299.0 MHz at 85 C (``drift`` bench with ``signoff sim`` at tt, run by
+hand on the circuits of commit ``c1f744b``), which is +0.8% and -2.3%. The
+group-delay variation is 5.93%, 5.73% and 5.06% there. A new ``rst_n`` pulse
+recalibrates.
+
 With 8 mismatch samples at tt the calibrated bandwidth lies between 301.9
 and 308.0 MHz, and the worst common mode of the signal nodes over the tone
 window between 7.0 and 20.8 mV (one sample over 20 mV). The figures are
@@ -236,15 +328,46 @@ another run.
   point found at that crossing; the transient from the supply ramp does not
   enter it.
 
+All rows
+--------
+
+Every row of the sign-off run of commit ``c1f744b``, as sign-off printed it.
+Sign-off marks a row "on the schematic" whenever any block of its bench is
+a schematic; in every row that simulates the filter both biquads are the
+extracted layout. The model's row is ``model_agreement``.
+
+.. include:: rows.rst
+
 Plots
 -----
 
-The plots were made by ``scripts/plots.py`` from the ``whole`` bench at tt
-in a ``signoff sim`` run by hand on the circuits and layout of commit
-``111e719``, which gave the sign-off run's figures (code 33, 306.2 MHz,
--36.6 dBc). The filter passes the tone from about 500 ns, swells while the
-search tries the high codes near 950 ns, and has settled before the window
-that opens 300 ns after ``done``.
+The filter at its calibrated code at the three corners, from the ``whole``
+bench of the sign-off run of commit ``c1f744b``:
+
+.. image:: plots/response_corners.png
+
+HD3 at 50 MHz against output swing at tt, code 33, from the ``linearity``
+bench (``signoff sim`` run by hand on the circuits of commit ``c1f744b``).
+The filter meets -35 dBc up to about 210 mVpp-diff:
+
+.. image:: plots/hd3_amplitude.png
+
+The DAC's DNL in the 20 mismatch samples of the sign-off run's ``dac`` bench:
+
+.. image:: plots/dac_dnl.png
+
+The calibrated bandwidth over 1,000 mismatch draws a corner, from the model
+(``make longruns``, ``doc/longruns.rst``):
+
+.. image:: plots/longruns_calibration.png
+
+
+The response and the calibration transient at tt are the same run's
+``whole`` bench (code 33, 306.2 MHz, -36.6 dBc). The filter passes the tone
+from about 500 ns, swells while the search tries the high codes near 950 ns,
+and has settled before the window that opens 300 ns after ``done``. Every plot
+but the layout's and the histogram is made by ``scripts/plots.py``
+(``make datasheet``).
 
 .. image:: plots/response_tt.png
 

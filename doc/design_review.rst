@@ -89,8 +89,10 @@ First review
      - About 0.6% of bandwidth
      - Kept. Cs is sized 6% above gm_rep/fclk, which centres the whole
        filter's calibrated bandwidth over the three corners (290.8 to
-       296.9 MHz), and the model is to carry the rest.
-     - Row ``bandwidth``; row ``model_agreement`` (model not built yet).
+       296.9 MHz), and the model carries the rest: its replica chord gm is
+       a law of its own at the 50 mV drive, fitted over all 64 codes.
+     - Row ``bandwidth``; row ``model_agreement`` (``model`` bench,
+       ``chord_pct`` printed at every corner).
 
 Second review
 -------------
@@ -462,12 +464,16 @@ see. The findings and what was done about each:
        remainder of one landing, and chord compression runs from about 1%
        (85 C) to 2.7% (ff, -20 C) against one +1.44% term.
      - High
-     - Open. The remainder comes from one run at tt, not from corner
-       results, but it is not split into block terms yet, and the chord
-       term is taken at tt only. The calibrated bandwidth at the corners and
-       crossings shows what is left.
-     - ``calloop``; rows ``bandwidth`` and ``bandwidth_mismatch``;
-       ``make crossings``.
+     - Split in the model, not in Cs. The model bench takes the chord term
+       at every code and corner, and splits the remainder into Cs's
+       switches and settling (from probes on Cs's side of X in the search's
+       first trial, -1.3% at tt, -6.5% at ss, +3.9% at ff) and the
+       integrator's share, still one constant from the landing at tt
+       (+1.97%). The integrator's share is about 3% smaller at ff, where the
+       model is 2.67% off the transistors. Cs itself is unchanged.
+     - ``model`` bench (``droop_pct``, ``remainder_pct``, ``chord_pct``),
+       row ``model_agreement``; ``calloop``; rows ``bandwidth`` and
+       ``bandwidth_mismatch``; ``make crossings``.
    * - The integrator's output cascode needs its drain above about 0.47 V,
        which the plates reach on a 3 sigma replica offset at tt, and ``vry``
        from a resistor moves from 0.63 V at tt to 0.87 V at ff.
@@ -512,8 +518,10 @@ see. The findings and what was done about each:
      - Medium
      - Reason for none in the circuit. The excess phase (91 mrad at
        532 MHz) is a term of the node capacitors' sizing in the biquad, and
-       the model is to carry it as a named term.
-     - ``biquad`` f0 and Q; the model.
+       the model carries it as the cell's excess delay Cx/gm, fitted to the
+       extracted filter's AC at two codes.
+     - ``biquad`` f0 and Q; ``model`` bench (``tau_ps`` and ``cx_ff``
+       printed at every corner, row ``model_agreement``).
 
 Review of the drawn core
 ------------------------
