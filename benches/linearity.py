@@ -54,9 +54,11 @@ def main():
         bench.simulate(folder, f"tone_{swing}", deck(env, vdd, code, swing))
         time, (outp, outn, inp, inn, *nodes) = read_wrdata(folder / f"tone_{swing}.txt", 4 + 2 * len(bench.SIGNAL_NODES))
         start = time[-1] - PERIODS / TONE
-        for plus, minus in zip(nodes[::2], nodes[1::2]):
-            worst_cm = max(worst_cm, measure.common_mode_error(time, plus, minus, whole.VCM, start, time[-1]))
+        common = max(measure.common_mode_error(time, plus, minus, whole.VCM, start, time[-1])
+                     for plus, minus in zip(nodes[::2], nodes[1::2]))
+        worst_cm = max(worst_cm, common)
         output = outp - outn
+        print(f"cm_error_{swing}_mv = {1e3 * common:.3f}")
         print(f"hd3_{swing}_dbc = {measure.hd3_dbc(time, output, TONE, PERIODS):.3f}")
         print(f"swing_{swing}_mvpp = {1e3 * (output[time >= start].max() - output[time >= start].min()):.2f}")
     print(f"code = {code}")

@@ -348,7 +348,10 @@ bench of the sign-off run of commit ``c1f744b``:
 
 HD3 at 50 MHz against output swing at tt, code 33, from the ``linearity``
 bench (``signoff sim`` run by hand on the circuits of commit ``c1f744b``).
-The filter meets -35 dBc up to about 210 mVpp-diff:
+The filter meets -35 dBc up to about 210 mVpp-diff. The common mode of every
+node pair stays within 6.2 mV of 1.05 V over the tone window up to 200 mVpp
+and reaches 21.8 mV on node 1 at the largest swing (436 mVpp), beyond the
+20 mV of the common-mode rows:
 
 .. image:: plots/hd3_amplitude.png
 
