@@ -836,12 +836,12 @@ Replica gm from the lone core
    its gm at code 34 is 0.725 mS against the lone core's 0.761 mS. The bench
    now swaps in the whole ``gm_replica`` with its outputs held at 1.05 V, and
    takes the filter cell's gm from a cell of its own with ``lpf_bias`` and
-   its common-mode amplifier, not from the lone main pairs (which show 4.6%
-   to 7% more gm). The model then landed on code 34 at tt.
+   its common-mode amplifier, not from the lone main pairs (which show 4%
+   to 8% more gm). The model then landed on code 34 at tt.
 
 Fixed excess delay in the biquad fit
    With one excess delay for all codes, a fit at codes 12 and 56 put code 34
-   1.7% high at tt, while a fit at code 34 alone matched within 0.03%. The
+   1.7% high at tt, while a fit at code 34 alone matched within 0.1%. The
    transistors' bandwidth follows the cell's gm from code 12 to 56 (both
    rise by a factor of 1.57), but a fixed delay makes the upper codes peak.
    The cells' excess delay comes from inner nodes whose charging
@@ -863,7 +863,7 @@ Settling at ss and droop sampled at fixed times
    the droop just before each top plate opens, and probes Cs's side of X in
    the search's first trial (code 32 at every corner) for Cs's and the
    replica's in-loop conductances. With those alone the balance fell two
-   codes short at tt, four at ss and one over at ff, because the integrator
+   codes short at tt, three at ss and one over at ff, because the integrator
    and its reset add to the plates what the currents at X do not show. That
    share is now a constant from the landing at tt (+1.97%), and the errors
    are 0.11% at tt, 0.60% at ss and 2.67% at ff. At ff the model lands two

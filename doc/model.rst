@@ -28,7 +28,7 @@ one on node 2.
 The excess delay Cx / gm belongs to an inner node of the cell whose charging
 transconductance grows with the tail current, so it shrinks as the code rises.
 A fixed delay fitted at two codes put the bandwidth between them 1.7% high
-(see the design-failure log); with Cx the same fit holds to 0.2% at tt.
+(see the design-failure log); with Cx, and the fit stopped at the -3 dB frequency, it holds to 0.1% at tt and ff.
 
 gm, the DAC and the replica
 ---------------------------
