@@ -65,7 +65,7 @@ bring the extracted biquad back to 508.6 MHz and Q = 0.579 at the nominal
 code at tt (``biquad`` bench of ``signoff/biquad.toml``, run by hand on
 the circuits of commit ``111e719``). Node 1 is then about 85% device and wiring capacitance
 and node 2 about 20%, so Q moves with the MIM corners, to 0.558 at ss and
-0.607 at ff (``biquad`` bench of the sign-off run of commit ``c1f744b``).
+0.607 at ff (``biquad`` bench of the sign-off run of commit ``40f316b``).
 
 Layout
 ------
@@ -163,7 +163,7 @@ figures about 1.05 us after ``rst_n`` rises. A later ``rst_n`` pulse of
 Characteristics
 ---------------
 
-Figures from the sign-off run of commit ``c1f744b`` (``signoff run`` in a
+Figures from the sign-off run of commit ``40f316b`` (``signoff run`` in a
 clean-clone CI run on 8 cores of this machine). Both biquads come from the
 drawn biquad's extracted netlist; the other blocks are schematics with
 estimated wire loads. Typical is tt, 1.8 V, 27 C; the extremes are ss,
@@ -271,8 +271,8 @@ to block runs on transistors, and those marked ".noise" are estimates.
      - %
      - model and transistors
 
-The model's figures come from ``model`` at each corner with ``signoff sim``,
-run by hand on the circuits of commit ``c1f744b``. ngspice's devices are
+The model's figures come from the ``model`` bench of the sign-off run of
+commit ``40f316b``. ngspice's devices are
 silent in transient and it has no periodic noise analysis, so the noise is
 the cell's ``.noise`` density at its operating point (3.9 to 5.2 nV/rtHz
 input-referred over 50 to 500 MHz) summed through the model's node gains. The
@@ -302,7 +302,7 @@ been run on the drawn biquad.
 Known limits of this revision
 -----------------------------
 
-Figures from the sign-off run of commit ``c1f744b`` unless a line names
+Figures from the sign-off run of commit ``40f316b`` unless a line names
 another run.
 
 - The calibrated bandwidth meets 282 to 318 MHz at the three corners and
@@ -331,7 +331,7 @@ another run.
 All rows
 --------
 
-Every row of the sign-off run of commit ``c1f744b``, as sign-off printed it.
+Every row of the sign-off run of commit ``40f316b``, as sign-off printed it.
 Sign-off marks a row "on the schematic" whenever any block of its bench is
 a schematic; in every row that simulates the filter both biquads are the
 extracted layout. The model's row is ``model_agreement``.

@@ -150,8 +150,9 @@ signal path.
 Results
 -------
 
-``model`` at each corner with ``signoff sim`` (no mismatch), run by hand on the
-circuits of commit ``c1f744b``:
+The ``model`` bench of the sign-off run of commit ``40f316b`` (no mismatch).
+Runs by hand with ``signoff sim`` on the circuits of commit ``c1f744b`` gave
+the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -193,12 +194,11 @@ circuits of commit ``c1f744b``:
      - 225
      - 308
    * - Run time (s)
-     - 475
-     - 464
-     - 444
+     - 366
+     - 342
+     - 350
 
-The run times were taken while the CI run and two other model runs shared the
-machine. The ff figure is within the row by 0.3%: the model lands two codes
+The run times were taken with the rest of the CI run sharing the machine. The ff figure is within the row by 0.3%: the model lands two codes
 above the transistors there, because the integrator's share taken at tt is
 about 3% too large at ff. The transistors' figure at ff (320.0 MHz) is that of
 this bench's circuit, whose taps come from a source, and is above the

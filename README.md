@@ -17,7 +17,7 @@ The signal path is two identical biquads, each a two-integrator loop of four tel
 
 ## Results
 
-The table is `spec/table.md` of the sign-off run of `signoff/nowlip.toml` in a clean-clone `.ci/run` of commit `c1f744b` (8 cores of this machine, 4187 s for the rows, 4333 s for the whole CI run, with up to four other one-thread simulations sharing the machine for most of it). Both biquads are the drawn one, simulated from its extracted netlist; every other block is a schematic with estimated wire loads, which is why sign-off marks the rows "on the schematic". Rows still open are listed, with their reasons and best figures, in `signoff/pending`.
+The table is `spec/table.md` of the sign-off run of `signoff/nowlip.toml` in a clean-clone `.ci/run` of commit `40f316b` (8 cores of this machine, 2928 s for the rows, 3662 s for the whole CI run). Both biquads are the drawn one, simulated from its extracted netlist; every other block is a schematic with estimated wire loads, which is why sign-off marks the rows "on the schematic". Rows still open are listed, with their reasons and best figures, in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -34,7 +34,7 @@ The table is `spec/table.md` of the sign-off run of `signoff/nowlip.toml` in a c
 | Common-mode feedback loop phase margin, gm cells on the most loaded node | at least 60 | 66.877 | deg | ff | 66.877 | 88.04 | met on the schematic |
 | Calibration integrator amplifier phase margin in its feedback network | at least 60 | 64.446 | deg | tt | 64.446 | 99.934 | met on the schematic |
 | Bias reference settled within 2% after the supply settles, fast and slow ramps | at most 500 | 403.48 | ns | ss | 348.76 | 403.48 | met on the schematic |
-| Calibrated bandwidth, model against transistors | at most 3 |  | % |  |  |  | not measured |
+| Calibrated bandwidth, model against transistors | at most 3 | 2.6722 | % | ff | 0.1114 | 2.6722 | met on the schematic |
 | Self-checking bench of the calibration logic around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs that are unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the hardened logic, slow and fast corners, 5% derate | at least 0 | 0.6698 | ns | tt | 0.6698 | 0.6698 | met |
@@ -42,6 +42,7 @@ The table is `spec/table.md` of the sign-off run of `signoff/nowlip.toml` in a c
 | Routing and antenna violations of the hardened logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Calibrated -3 dB bandwidth within 3% | at least 291, at most 309 | 315.9 | MHz | ff | 290.81 | 315.9 | missed on the schematic (stretch) |
 | HD3 at 200 mVpp-diff output and 50 MHz, after calibration | at most -40 | -35.04 | dBc | ss | -37.217 | -35.04 | missed on the schematic (stretch) |
+| Filter cell's gm against eight replicas' at the same leg current, in the model's block runs, at the model's code | at least -1.5, at most 1.5 | 0.786 | % | ss | -0.3213 | 0.786 | met on the schematic |
 | DC gain of the gm cell in a biquad, codes 0, nominal and 63 | at least 46 | 45.555 | dB | ff | 45.555 | 58.371 | missed on the schematic |
 | Tail voltage of the input cell at code 63 with the DAC's own code-63 current, its gates at 1.05 V | at least 0.3 | 0.31955 | V | ss | 0.31955 | 0.33654 | met on the schematic |
 | Common mode of every filter node off 1.05 V at the end of each held code and 150 ns after an input common-mode step | at least -20, at most 20 | -6.903 | mV | ff | -6.903 | -1.489 | met on the schematic |
@@ -68,15 +69,17 @@ The table is `spec/table.md` of the sign-off run of `signoff/nowlip.toml` in a c
 | Gap-latched controls move only after the phi2 top plates have opened | at least 20 | 38.7 | ps | ff | 38.7 | 253.76 | met on the schematic |
 | Half A's polarity latched before its charge-phase bottom switch closes | at least 100 | 181.35 | ps | tt | 181.35 | 217.64 | met on the schematic |
 
-The drawn biquad's own configuration, `signoff/biquad.toml`, ended SIGNOFF PASS in the same run: zero DRC errors in KLayout's deck and Magic's, LVS matched, 4,285 fF of extracted wiring in 44,676 um2, and the group-delay variation of two drawn biquads in cascade at the nominal code 6.32% at tt, 8.65% at ss and 2.64% at ff (at most 10%). Its planted layout fault (`pair_quarter_swapped`) was caught by LVS, and in `signoff/nowlip.toml` both planted faults (`dac_msb_short`, `comparator_polarity`) were caught.
+The drawn biquad's own configuration, `signoff/biquad.toml`, ended SIGNOFF PASS in the same run: zero DRC errors in KLayout's deck and Magic's, LVS matched, 4,285 fF of extracted wiring in 44,676 um2, and the group-delay variation of two drawn biquads in cascade at the nominal code 6.32% at tt, 8.65% at ss and 2.64% at ff (at most 10%). Its planted layout fault (`pair_quarter_swapped`) was caught by LVS, and in `signoff/nowlip.toml` all three planted faults (`dac_msb_short`, `comparator_polarity`, `replica_one_seventh`) were caught.
+
+The `model` bench of the same run fitted the model at each corner and put its calibrated bandwidth 0.11% (tt), 0.60% (ss) and 2.67% (ff) off the transistors' (`doc/model.rst`). The model's long records (PRBS eye, group delay over codes, calibration histograms) are in `doc/longruns.rst`.
 
 The `whole` bench of the same run, per corner (the common mode is the worst signal node's over the tone window):
 
 | Corner | Code | f-3dB (MHz) | Group-delay variation (%) | HD3 (dBc) | Tone gain (dB) | Power (mW) | CM error (mV) | Run time (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 33 | 306.2 | 5.70 | -36.6 | -0.15 | 22.9 | 7.1 | 860 |
-| ss, 1.7 V, -20 C, high passives | 55 | 290.8 | 7.87 | -35.0 | -0.16 | 21.1 | 7.1 | 845 |
-| ff, 1.9 V, 85 C, low passives | 14 | 315.9 | 2.84 | -37.2 | -0.15 | 24.0 | 11.1 | 800 |
+| tt, 1.8 V, 27 C | 33 | 306.2 | 5.70 | -36.6 | -0.15 | 22.9 | 7.1 | 689 |
+| ss, 1.7 V, -20 C, high passives | 55 | 290.8 | 7.87 | -35.0 | -0.16 | 21.1 | 7.1 | 714 |
+| ff, 1.9 V, 85 C, low passives | 14 | 315.9 | 2.84 | -37.2 | -0.15 | 24.0 | 11.1 | 653 |
 
 Calibration ends 75 reference cycles after `rst_n` at every corner, and the figures are read 300 ns after `done`. Run times are each transient's analysis time in that run, taken while other simulations shared the machine.
 
@@ -100,7 +103,7 @@ make longruns                 # PRBS eye, group delay over codes and calibration
 make datasheet                # the datasheet's curves, after make signoff
 ```
 
-`make sim` takes any corner of `signoff/nowlip.limits.toml` (tt, ss, ff) and optional temperature and supply overrides, and prints the figures of the `whole` bench. It runs about 12 to 14 minutes on one core at tt (690 to 860 s in runs by hand while other simulations shared the machine). Every Python step runs in a virtual environment that make builds under `build/venv` from `requirements.txt` on first use, so a new clone needs only `make`. `make model` runs the `model` bench at one corner, about 7 to 8 minutes on one core (444 to 475 s in runs by hand while the CI run shared the machine), and keeps the fitted model; `make longruns` first makes any corner's model that is missing and then takes a few seconds. `doc/model.rst` describes the model and `doc/longruns.rst` holds the long records. `make crossings` runs its 16 cases side by side, one core each, on a copy of the last commit, and writes `doc/crossings.rst`.
+`make sim` takes any corner of `signoff/nowlip.limits.toml` (tt, ss, ff) and optional temperature and supply overrides, and prints the figures of the `whole` bench. It runs about 12 to 14 minutes on one core at tt (690 to 860 s in runs by hand while other simulations shared the machine). Every Python step runs in a virtual environment that make builds under `build/venv` from `requirements.txt` on first use, so a new clone needs only `make`. `make model` runs the `model` bench at one corner, about 6 minutes on one core (342 to 366 s in the sign-off run named above), and keeps the fitted model; `make longruns` first makes any corner's model that is missing and then takes a few seconds. `doc/model.rst` describes the model and `doc/longruns.rst` holds the long records. `make crossings` runs its 16 cases side by side, one core each, on a copy of the last commit, and writes `doc/crossings.rst`.
 
 ## Tools
 
