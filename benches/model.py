@@ -43,12 +43,13 @@ FAILURE_WORDS = ("Error", "error:", "aborted", "Timestep too small")
 NOISE_BAND = (50e6, 500e6)
 # the filter's AC: 40 points a decade place the -3 dB point within 0.1% by log interpolation
 AC_POINTS, AC_START, AC_STOP = 40, 1e6, 3e9
-SIGNAL_NODES = {
-    "out": ("outp", "outn"),
-    "mid": ("xlpf.midp", "xlpf.midn"),
-    "bq1_n1": ("xlpf.xbq1.n1p", "xlpf.xbq1.n1n"),
-    "bq2_n1": ("xlpf.xbq2.n1p", "xlpf.xbq2.n1n"),
-}
+# whole's signal nodes, with the filter instantiated at the top level
+SIGNAL_NODES = {name: tuple(side.removeprefix("xdut.") for side in pair) for name, pair in whole.SIGNAL_NODES.items()}
+# the code swept with the inputs at +0.5 mV and then at -0.5 mV, into the plots dc1 and dc2
+SMALL_SIGNAL_SWEEPS = """dc Vcode 0 63 1
+alter Vhp dc = -0.5m
+alter Vhn dc = 0.5m
+dc Vcode 0 63 1"""
 FILTER_NODES = " ".join(f"v({side})" for pair in SIGNAL_NODES.values() for side in pair)
 
 
@@ -121,10 +122,7 @@ XCS3 cs 0 sky130_fd_pr__cap_mim_m3_1 W=29.25 L=29.25 MF=1
 XCS4 cs 0 sky130_fd_pr__cap_mim_m3_1 W=29.25 L=29.25 MF=1
 .control
 set num_threads=1
-dc Vcode 0 63 1
-alter Vhp dc = -0.5m
-alter Vhn dc = 0.5m
-dc Vcode 0 63 1
+{SMALL_SIGNAL_SWEEPS}
 alter Vhp dc = 25m
 alter Vhn dc = -25m
 dc Vcode 0 63 1
@@ -167,10 +165,7 @@ Von vcm on 0
 .options klu
 .control
 set num_threads=1
-dc Vcode 0 63 1
-alter Vhp dc = -0.5m
-alter Vhn dc = 0.5m
-dc Vcode 0 63 1
+{SMALL_SIGNAL_SWEEPS}
 let gmcell = (dc1.i(Von) - dc1.i(Vop) - i(Von) + i(Vop)) / 2m
 wrdata cell.txt gmcell
 .endc

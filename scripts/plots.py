@@ -30,17 +30,23 @@ def response(folder, out, label):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     top.semilogx(frequency / 1e6, 20 * np.log10(np.abs(gain)))
     top.axvline(bandwidth / 1e6, linestyle="--", linewidth=0.8)
+    bottom.semilogx(frequency / 1e6, delay * 1e9)
+    finish_response(figure, top, bottom, f"Filter at the calibrated code, {label}", out)
+
+
+def finish_response(figure, top, bottom, title, out):
+    """Axes, title and file of a gain and group-delay pair."""
     top.set_ylabel("gain (dB)")
     top.set_ylim(-40, 3)
     top.grid(True, which="both", linewidth=0.3)
-    top.set_title(f"Filter at the calibrated code, {label}")
-    bottom.semilogx(frequency / 1e6, delay * 1e9)
+    top.set_title(title)
     bottom.set_ylabel("group delay (ns)")
     bottom.set_xlabel("frequency (MHz)")
     bottom.set_xlim(10, 2000)
     bottom.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(out, dpi=90, metadata={"Description": NOTE})
+    plt.close(figure)
 
 
 def calibration(folder, out, label):
@@ -69,18 +75,8 @@ def corner_responses(spec, out):
         label = f"{corner}, {measure.f3db(frequency, gain) / 1e6:.1f} MHz"
         top.semilogx(frequency / 1e6, 20 * np.log10(np.abs(gain)), label=label)
         bottom.semilogx(frequency / 1e6, measure.group_delay(frequency, gain) * 1e9, label=corner)
-    top.set_ylabel("gain (dB)")
-    top.set_ylim(-40, 3)
-    top.grid(True, which="both", linewidth=0.3)
     top.legend(fontsize=8)
-    top.set_title("Whole circuit at the calibrated code, extracted biquads")
-    bottom.set_ylabel("group delay (ns)")
-    bottom.set_xlabel("frequency (MHz)")
-    bottom.set_xlim(10, 2000)
-    bottom.grid(True, which="both", linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(out, dpi=90, metadata={"Description": NOTE})
-    plt.close(figure)
+    finish_response(figure, top, bottom, "Whole circuit at the calibrated code, extracted biquads", out)
 
 
 def dac_dnl(spec, out):
