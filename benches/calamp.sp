@@ -1,4 +1,4 @@
-* calamp: integrator boost loop with the replica and Cs attached, Tian probe (pm_deg, ugf_mhz by post.py loopgain), swing_v
+* calamp: integrator boost loop with the replica and Cs attached, Tian probe and swing over one integration (post.py calamp)
 * include
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -104,16 +104,6 @@ alterparam vac=0
 alterparam iac=0
 reset
 tran 20p 101n
-let vd = v(outp)-v(outn)
-let vdmax = -10
-let vdmin = 10
-meas tran vdmax max vd from=20.5n to=100.5n
-meas tran vdmin min vd from=20.5n to=100.5n
-if vdmax > -10
-  if vdmin < 10
-    let swing_v = max(abs(vdmax),abs(vdmin))
-    echo "swing_v = $&swing_v"
-  end
-end
+wrdata swing.txt v(outp) v(outn)
 .endc
 .end

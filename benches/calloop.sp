@@ -1,4 +1,4 @@
-Calibration loop on transistors: 6-bit search result code and residual gm error gm_error_pct
+Calibration loop on transistors: 6-bit search result code, then the tables of post.py calloop
 * include
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -100,11 +100,6 @@ Cwire_xn xn 0 20f
 .control
 set num_threads=1
 
-* The loop is meant to settle at Cs*fclk/account, by the account of Cs in the
-* calibration loop's documentation. Chord compression (+1.44%), tap droop (+0.64%)
-* and the switches, X and integrator (+2.90%) put the replica's gm above Cs*fclk.
-let account = 0.9519
-
 * successive approximation, one transient a bit
 let code = 0
 let bit = 32
@@ -129,70 +124,44 @@ end
 
 * tap voltage over two + and two - cycles at the found code
 * The plates sample the taps at the end of each charge phase, where the
-* replica sees their mean.
+* replica sees their mean. Only a search whose every transient ran to its
+* end writes the tables, so post.py calloop fails on a cut-short run.
 alterparam code = $&code
 reset
 tran 20p 81n
-let vtap = v(vrp) - v(vrn)
-let vtap_avg = 0
-let vtap_a = 0
-let vtap_b = 0
-meas tran vtap_avg avg vtap from=50n to=80n
-meas tran vtap_a find vtap at=69.4n
-meas tran vtap_b find vtap at=79.4n
-set measured = 1
-if vtap_avg = 0 | vtap_a = 0 | vtap_b = 0
-  set measured = 0
+if valid > 0
+  echo "code = $&code"
+  wrdata calloop_taps.txt v(vrp) v(vrn)
 end
-let vtap = abs(vtap_avg)
-let vend = (abs(vtap_a) + abs(vtap_b))/2
-* scalars are kept in variables, because every analysis starts a new plot
-set vtap = "$&vtap"
-set vend = "$&vend"
 
 * chord gm of the replica at the 50 mV drive against the centred taps
 * The polarity latches settle either way in an operating point, so the drive
 * is measured rather than assumed.
 reset
 op
-let ichord = i(Vmp) - i(Vmn)
-let vchord = v(rinp) - v(rinn)
-set ichord = "$&ichord"
-set vchord = "$&vchord"
+if valid > 0
+  wrdata chord_drive.txt i(Vmp) i(Vmn) v(rinp) v(rinn)
+end
 alterparam vrd = 0
 reset
 op
-let chord = ($ichord - i(Vmp) + i(Vmn))/($vchord - v(rinp) + v(rinn))
-set chord = "$&chord"
+if valid > 0
+  wrdata chord_zero.txt i(Vmp) i(Vmn) v(rinp) v(rinn)
+end
 
 * small-signal gm at the replica's own leg, taps centred
 reset
 ac lin 1 1e6 1e6
-let gmown = abs(i(Vmp)-i(Vmn))/abs(v(rinp)-v(rinn))
-set gmown = "$&gmown"
+if valid > 0
+  wrdata gm_own.txt i(Vmp) i(Vmn) v(rinp) v(rinn) i(Vcs)
+end
 
 * small-signal gm of the same replica at the main-leg current
 alterparam leg = 1
 reset
 ac lin 1 1e6 1e6
-let gmrep = abs(i(Vmp)-i(Vmn))/abs(v(rinp)-v(rinn))
-let cs_f = 1e8*imag(i(Vcs))/(2*pi*1e6)
-let gsc = abs(cs_f)
-if valid > 0 & $measured > 0
-  echo "code = $&code"
-  let gtarget = gsc/account
-  let gm_error_pct = 100*(gtarget-gmrep)/gtarget
-  let gm_rep_ms = 1e3*gmrep
-  let gsc_ms = 1e3*gsc
-  let chord_pct = 100*($chord/$gmown - 1)
-  let tap_droop_pct = 100*($vend/$vtap - 1)
-  let half_lsb_pct = 100*(gmrep/$gmown - 1)
-  echo "gm_error_pct = $&gm_error_pct"
-  echo "gm_rep_ms = $&gm_rep_ms"
-  echo "cs_fclk_ms = $&gsc_ms"
-  echo "chord_pct = $&chord_pct"
-  echo "tap_droop_pct = $&tap_droop_pct"
-  echo "half_lsb_pct = $&half_lsb_pct"
+if valid > 0
+  wrdata gm_main.txt i(Vmp) i(Vmn) v(rinp) v(rinn) i(Vcs)
 end
 .endc
 .end

@@ -12,7 +12,7 @@ import numpy as np  # noqa: E402
 
 from nowlip import measure  # noqa: E402
 from nowlip.measure import MeasureError  # noqa: E402
-from nowlip.spicedata import read_operating_point, read_wrdata  # noqa: E402
+from nowlip.spicedata import read_ac_point, read_operating_point, read_wrdata  # noqa: E402
 
 CODES = ("code0", "nominal", "code63")
 OFFSET_NODES = ("output", "midpoint", "first node 1", "second node 1")
@@ -31,6 +31,20 @@ def loopgain(folder):
     print(f"pm_deg = {margin:.3f}")
     print(f"ugf_mhz = {crossing / 1e6:.4f}")
     print(f"dc_loop_gain_db = {20 * np.log10(abs(loop[0])):.2f}")
+
+
+# the integration window opens and closes in the gaps after the rising edges at 20 and 100 ns
+WINDOW = (20.5e-9, 100.5e-9)
+
+
+def calamp(folder):
+    """The boost loop's Tian probe runs, and swing.txt, the integrator's plates over one integration."""
+    loopgain(folder)
+    time, (positive, negative) = read_wrdata(folder / "swing.txt", 2)
+    inside = (time >= WINDOW[0]) & (time <= WINDOW[1])
+    if time[0] > WINDOW[0] or time[-1] < WINDOW[1] or np.count_nonzero(inside) < 3:
+        raise MeasureError("swing.txt does not cover the integration window")
+    print(f"swing_v = {np.max(np.abs(positive - negative)[inside]):.5f}")
 
 
 def biquad(folder):
@@ -285,9 +299,48 @@ def phase_gen(folder):
     print(f"commutation_overlap_ps = {np.sum(np.diff(time)[both[:-1] & both[1:]]) * 1e12:.2f}")
 
 
-FIGURES = {"loopgain": loopgain, "cmloops": cmloops, "cm_startup": cm_startup, "biquad": biquad, "dac": dac, "startup": startup,
+# The loop settles at Cs*fclk/account, by the account of Cs in the calibration loop's
+# documentation: chord compression (+1.44%), tap droop (+0.64%) and the switches, X and
+# integrator (+2.90%) put the replica's gm above Cs*fclk.
+ACCOUNT = 0.9519
+REFERENCE_HZ = 100e6
+# the plates sample the taps at the end of the charge phases near 69.4 and 79.4 ns
+TAP_SAMPLES = (69.4e-9, 79.4e-9)
+TAP_WINDOW = (50e-9, 80e-9)
+
+
+def calloop(folder):
+    """calloop_taps.txt holds both taps at the found code; chord_drive and chord_zero the replica's two operating
+    points; gm_own and gm_main its AC at its own leg and at the main leg's current, with Cs's current."""
+    time, (positive, negative) = read_wrdata(folder / "calloop_taps.txt", 2)
+    tap = np.abs(positive - negative)
+    mean = measure.average(time, tap, *TAP_WINDOW)
+    sampled = float(np.mean(np.interp(TAP_SAMPLES, time, tap)))
+    if mean <= 0:
+        raise MeasureError("the taps carry no difference")
+    drive = read_operating_point(folder / "chord_drive.txt", 4)
+    zero = read_operating_point(folder / "chord_zero.txt", 4)
+    swing = (drive[2] - drive[3]) - (zero[2] - zero[3])
+    if swing == 0:
+        raise MeasureError("the two operating points have the same drive")
+    chord = ((drive[0] - drive[1]) - (zero[0] - zero[1])) / swing
+    own = read_ac_point(folder / "gm_own.txt", 5)
+    main = read_ac_point(folder / "gm_main.txt", 5)
+    gm_own = abs(own[0] - own[1]) / abs(own[2] - own[3])
+    gm_main = abs(main[0] - main[1]) / abs(main[2] - main[3])
+    conductance = abs(REFERENCE_HZ * main[4].imag / (2 * np.pi * 1e6))
+    target = conductance / ACCOUNT
+    print(f"gm_error_pct = {100 * (target - gm_main) / target:.4f}")
+    print(f"gm_rep_ms = {1e3 * gm_main:.5f}")
+    print(f"cs_fclk_ms = {1e3 * conductance:.5f}")
+    print(f"chord_pct = {100 * (chord / gm_own - 1):.4f}")
+    print(f"tap_droop_pct = {100 * (sampled / mean - 1):.4f}")
+    print(f"half_lsb_pct = {100 * (gm_main / gm_own - 1):.4f}")
+
+
+FIGURES = {"loopgain": loopgain, "calamp": calamp, "cmloops": cmloops, "cm_startup": cm_startup, "biquad": biquad, "dac": dac, "startup": startup,
            "tracking": tracking, "vcm_loops": vcm_loops, "vcm": vcm, "vcm_startup": vcm_startup, "phase_gen": phase_gen,
-           "strongarm": strongarm, "offset": offset, "pair": pair}
+           "strongarm": strongarm, "offset": offset, "pair": pair, "calloop": calloop}
 
 
 def main():

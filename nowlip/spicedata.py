@@ -42,3 +42,11 @@ def read_operating_point(path, count):
     if data.shape != (1, 2 * count):
         raise MeasureError(f"{path.name} holds {data.shape[0]} rows of {data.shape[1]} columns, not one row of {2 * count}")
     return data[0, 1::2]
+
+
+def read_ac_point(path, count):
+    """The count complex values of a wrdata file written after an AC run at one frequency: one row of scale, real and imaginary triples."""
+    path, data = _table(path)
+    if data.shape != (1, 3 * count):
+        raise MeasureError(f"{path.name} holds {data.shape[0]} rows of {data.shape[1]} columns, not one row of {3 * count}")
+    return data[0, 1::3] + 1j * data[0, 2::3]

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from nowlip.measure import MeasureError
-from nowlip.spicedata import read_operating_point, read_wrdata
+from nowlip.spicedata import read_ac_point, read_operating_point, read_wrdata
 
 
 def write(path, rows):
@@ -60,3 +60,18 @@ def test_operating_point_of_two_rows_fails(tmp_path):
 def test_operating_point_with_a_missing_value_fails(tmp_path):
     with pytest.raises(MeasureError):
         read_operating_point(write(tmp_path / "op.txt", [[1, 2, 1]]), 2)
+
+
+def test_ac_point_values_in_order(tmp_path):
+    path = write(tmp_path / "ac.txt", [[1e6, 2e-4, -1e-5, 1e6, 0.5, 0.25]])
+    assert np.allclose(read_ac_point(path, 2), [2e-4 - 1e-5j, 0.5 + 0.25j])
+
+
+def test_ac_point_of_two_frequencies_fails(tmp_path):
+    with pytest.raises(MeasureError, match="not one row"):
+        read_ac_point(write(tmp_path / "ac.txt", [[1e6, 1, 0], [2e6, 1, 0]]), 1)
+
+
+def test_ac_point_read_as_real_fails(tmp_path):
+    with pytest.raises(MeasureError, match="not one row of 6"):
+        read_ac_point(write(tmp_path / "ac.txt", [[1e6, 1, 1e6, 2]]), 2)
