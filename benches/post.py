@@ -148,6 +148,27 @@ def cm_startup(folder):
             print(f"cm_recovery_ns_{node}_{step} = {1e9 * back:.1f}")
 
 
+# Cases of escape.sp: each window is the last 200 ns before the next case takes hold, and
+# the first follows the supply ramp.
+ESCAPE_CODES = (0, 63)
+ESCAPE_CASES = (("startup", 4.0e-6), ("output_low", 8.0e-6), ("output_high", 12.0e-6), ("all_low", 16.0e-6),
+                ("all_high", 20.0e-6))
+ESCAPE_WINDOW = 0.2e-6
+
+
+def escape(folder):
+    """escape_codeN.txt holds both sides of the four filter nodes and vcm for code N."""
+    worst = []
+    for code in ESCAPE_CODES:
+        time, columns = read_wrdata(folder / f"escape_code{code}.txt", 9)
+        for case, stop in ESCAPE_CASES:
+            errors = [measure.common_mode_error(time, columns[2 * index], columns[2 * index + 1], 1.05,
+                                                stop - ESCAPE_WINDOW, stop) for index in range(len(CM_NODES))]
+            print(f"cm_error_mv_code{code}_{case} = {1e3 * max(errors):.3f}")
+            worst.append(max(errors))
+    print(f"cm_error_mv = {1e3 * max(worst):.3f}")
+
+
 def tracking(folder):
     """tracking.txt holds the eight main cells' gm, the replica's gm, the mean main tail, the replica's tail and its DAC leg, against the code."""
     codes, columns = read_wrdata(folder / "tracking.txt", 12)
@@ -340,7 +361,7 @@ def calloop(folder):
 
 FIGURES = {"loopgain": loopgain, "calamp": calamp, "cmloops": cmloops, "cm_startup": cm_startup, "biquad": biquad, "dac": dac, "startup": startup,
            "tracking": tracking, "vcm_loops": vcm_loops, "vcm": vcm, "vcm_startup": vcm_startup, "phase_gen": phase_gen,
-           "strongarm": strongarm, "offset": offset, "pair": pair, "calloop": calloop}
+           "strongarm": strongarm, "offset": offset, "pair": pair, "calloop": calloop, "escape": escape}
 
 
 def main():

@@ -2,6 +2,8 @@
 """whole: supply ramp, reset, calibration and a 50 MHz tone through NOWLIP, then AC at the found code.
 
 With the argument recal it runs no tone, pulses rst_n low for 500 ns after done and calibrates again.
+With slowramp the supplies ramp in 10 us, and a second run with the 100 ns ramp gives the code
+that the slow ramp must reach.
 """
 
 import os
@@ -27,7 +29,9 @@ COSIM = ROOT / "build/cosim/tune_sar_cosim.so"
 
 PERIOD = 10e-9
 RAMP = 100e-9
-RESET_AT = RAMP + 500e-9 + 3.3e-9
+SLOW_RAMP = 10e-6
+RESET_AFTER_RAMP = 500e-9 + 3.3e-9
+RESET_AT = RAMP + RESET_AFTER_RAMP
 CYCLE_BUDGET = 96
 TONE = 50e6
 TONE_PERIODS = 4
@@ -102,39 +106,41 @@ cload_outp outp vss {load_farads()}
 cload_outn outn vss {load_farads()}"""
 
 
-def reset_wave(vddd, again):
+def reset_wave(vddd, again, released=RESET_AT):
     """rst_n from the source: released once, or released, pulsed low for 500 ns after the first calibration and released again."""
-    points = [(0, 0), (RESET_AT, 0), (RESET_AT + EDGE, vddd)]
+    points = [(0, 0), (released, 0), (released + EDGE, vddd)]
     if again:
         back = SECOND_RESET_AT + SECOND_RESET_LOW
         points += [(SECOND_RESET_AT, vddd), (SECOND_RESET_AT + EDGE, 0), (back, 0), (back + EDGE, vddd)]
     return " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
 
 
-def transient_deck(env, vdd, vddd, stop, again=False):
-    tone = 0 if again else TONE_PEAK_PER_SIDE
+def transient_deck(env, vdd, vddd, stop, again=False, ramp=RAMP, tone=True):
+    peak = TONE_PEAK_PER_SIDE if tone and not again else 0
+    clock_start = ramp + 5e-9
+    released = ramp + RESET_AFTER_RAMP
     bits = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
     analog = " ".join(LOGIC_OUTPUTS)
-    title = "two calibrations with a reset pulse between them" if again else "reset, calibration and a 50 MHz tone"
+    title = "two calibrations with a reset pulse between them" if again else "reset, calibration and a 50 MHz tone" if peak else "reset and calibration"
     return f"""* whole: {title} at {env['corner']}
 {includes(env)}
 
 * supplies
-vsupply vdd_source 0 pwl(0 0 {RAMP} {vdd})
+vsupply vdd_source 0 pwl(0 0 {ramp} {vdd})
 rsupply vdd_source vdd 0.5
-vsupplyd vddd_source 0 pwl(0 0 {RAMP} {vddd})
+vsupplyd vddd_source 0 pwl(0 0 {ramp} {vddd})
 rsupplyd vddd_source vddd 0.5
 vground vss 0 0
 
 * reference clock and reset
-vclock clock_source 0 pulse(0 {vddd} {RAMP + 5e-9} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
+vclock clock_source 0 pulse(0 {vddd} {clock_start} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
 rclock clock_source clk_ref {CLOCK_OHMS}
-vreset reset_source 0 pwl({reset_wave(vddd, again)})
+vreset reset_source 0 pwl({reset_wave(vddd, again, released)})
 rreset reset_source rst_n {CLOCK_OHMS}
 
 * input tone
-vinp inp_source 0 dc {VCM} sin({VCM} {tone} {TONE} 0 0 0)
-vinn inn_source 0 dc {VCM} sin({VCM} {-tone} {TONE} 0 0 0)
+vinp inp_source 0 dc {VCM} sin({VCM} {peak} {TONE} 0 0 0)
+vinn inn_source 0 dc {VCM} sin({VCM} {-peak} {TONE} 0 0 0)
 rinp inp_source inp {SOURCE_OHMS}
 rinn inn_source inn {SOURCE_OHMS}
 
@@ -234,28 +240,16 @@ def recalibration(folder, env, vdd, vddd):
     print(f"recal_code_change = {abs(second_code - first_code)}")
 
 
-def main():
-    started = time.monotonic()
-    if sys.argv[1:] not in ([], ["recal"]):
-        sys.exit("usage: whole.py [recal]")
-    env = environment()
-    folder = Path(env["dir"])
-    vdd = float(env["vdd"])
-    vddd = logic_supply(vdd)
-    if not COSIM.is_file():
-        sys.exit(f"whole: {COSIM.relative_to(ROOT)} is missing; run make cosim")
-    if sys.argv[1:] == ["recal"]:
-        recalibration(folder, env, vdd, vddd)
-        print(f"run_s = {time.monotonic() - started:.1f}")
-        return
-
-    stop = RESET_AT + CYCLE_BUDGET * PERIOD + SETTLE_AFTER_DONE + TONE_PERIODS / TONE
-    simulate(folder, "transient", transient_deck(env, vdd, vddd, stop))
+def tone_run(folder, env, vdd, vddd, ramp):
+    """Calibration from the supply ramp, the tone 300 ns after done and the AC run at the found code."""
+    released = ramp + RESET_AFTER_RAMP
+    stop = released + CYCLE_BUDGET * PERIOD + SETTLE_AFTER_DONE + TONE_PERIODS / TONE
+    simulate(folder, "transient", transient_deck(env, vdd, vddd, stop, ramp=ramp))
     time_axis, (clock, reset, done, _, inp, inn, outp, outn, supply, supplyd, *bits) = read_wrdata(folder / "transient.txt", 16)
 
     half = vddd / 2
     cycles = measure.calibration_cycles(time_axis, reset, done, clock, half)
-    finished = measure.crossing(time_axis, done, half, after=RESET_AT)
+    finished = measure.crossing(time_axis, done, half, after=released)
     window_stop = time_axis[-1]
     if window_stop - TONE_PERIODS / TONE < finished + 20e-9:
         raise MeasureError("the run ends before the tone window clears the end of calibration")
@@ -298,10 +292,45 @@ def main():
         print(f"cm_error_{name}_mv = {1e3 * error:.3f}")
     print(f"cm_error_mv = {1e3 * max(cm_errors.values()):.3f}")
     print(f"op_offset_mv = {1e3 * op_offsets[worst_side]:.3f}")
-    print(f"run_s = {time.monotonic() - started:.1f}")
     if op_offsets[worst_side] > HELD_VOLTS:
         raise MeasureError(f"the AC run's operating point has {worst_side} {1e3 * op_offsets[worst_side]:.1f} mV from the state "
                            f"that the transient holds, so its response is not the calibrated filter's")
+    return code
+
+
+def fast_ramp_code(folder, env, vdd, vddd):
+    """The code that a calibration finds after the 100 ns ramp, from a run that stops at done."""
+    stop = RESET_AT + CYCLE_BUDGET * PERIOD + 20e-9
+    simulate(folder, "fast_ramp", transient_deck(env, vdd, vddd, stop, tone=False))
+    time_axis, columns = read_wrdata(folder / "transient.txt", 16)
+    clock, reset, done, bits = columns[0], columns[1], columns[2], columns[10:]
+    half = vddd / 2
+    measure.calibration_cycles(time_axis, reset, done, clock, half)
+    return code_at(time_axis, bits, time_axis[-1], half)
+
+
+def main():
+    started = time.monotonic()
+    modes = {(): "tone", ("recal",): "recal", ("slowramp",): "slowramp"}
+    mode = modes.get(tuple(sys.argv[1:]))
+    if mode is None:
+        sys.exit("usage: whole.py [recal|slowramp]")
+    env = environment()
+    folder = Path(env["dir"])
+    vdd = float(env["vdd"])
+    vddd = logic_supply(vdd)
+    if not COSIM.is_file():
+        sys.exit(f"whole: {COSIM.relative_to(ROOT)} is missing; run make cosim")
+    if mode == "recal":
+        recalibration(folder, env, vdd, vddd)
+    elif mode == "slowramp":
+        code = tone_run(folder, env, vdd, vddd, SLOW_RAMP)
+        reference = fast_ramp_code(folder, env, vdd, vddd)
+        print(f"code_fast_ramp = {reference}")
+        print(f"code_change = {abs(code - reference)}")
+    else:
+        tone_run(folder, env, vdd, vddd, RAMP)
+    print(f"run_s = {time.monotonic() - started:.1f}")
 
 
 if __name__ == "__main__":

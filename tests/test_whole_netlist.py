@@ -1,4 +1,4 @@
-"""whole refuses a cells' netlist that does not hold the extracted biquad."""
+"""whole: the cells' netlist it takes and the timing of its transient decks."""
 
 import sys
 from pathlib import Path
@@ -36,3 +36,38 @@ def test_a_schematic_biquad_fails_with_the_reason(tmp_path):
 def test_a_missing_netlist_fails_with_the_reason(tmp_path):
     with pytest.raises(SystemExit, match="cannot read the cells' netlist"):
         whole.extracted_biquad(tmp_path / "absent.spice")
+
+
+ENV = {"header": "header.spice", "netlist": "cells.spice", "corner": "ss"}
+
+
+def deck_times(deck):
+    """The supply ramp's end, the clock's first edge and rst_n's release in a transient deck."""
+    lines = {line.split()[0]: line for line in deck.splitlines() if line.strip() and not line.startswith("*")}
+    ramp = float(lines["vsupply"].split("pwl(")[1].rstrip(")").split()[2])
+    clock = float(lines["vclock"].split("pulse(")[1].split()[2])
+    reset = [float(value) for value in lines["vreset"].split("pwl(")[1].rstrip(")").split()]
+    released = next(time for time, level in zip(reset[2::2], reset[3::2]) if level > 0)
+    return ramp, clock, released
+
+
+@pytest.mark.parametrize("ramp", [whole.RAMP, whole.SLOW_RAMP])
+def test_reset_is_released_500_ns_after_either_ramp(monkeypatch, ramp):
+    monkeypatch.setattr(whole, "extracted_biquad", lambda netlist: None)
+    supply, clock, released = deck_times(whole.transient_deck(ENV, 1.7, 1.7, 2e-6, ramp=ramp))
+    assert supply == pytest.approx(ramp)
+    assert ramp < clock < ramp + whole.PERIOD
+    assert released - ramp == pytest.approx(500e-9, abs=10e-9)
+
+
+def test_a_calibration_run_carries_no_tone(monkeypatch):
+    monkeypatch.setattr(whole, "extracted_biquad", lambda netlist: None)
+    deck = whole.transient_deck(ENV, 1.7, 1.7, 2e-6, tone=False)
+    assert f"sin({whole.VCM} 0 " in deck
+    assert f"sin({whole.VCM} {whole.TONE_PEAK_PER_SIDE} " in whole.transient_deck(ENV, 1.7, 1.7, 2e-6)
+
+
+def test_an_unknown_mode_fails(monkeypatch):
+    monkeypatch.setattr(sys, "argv", ["whole.py", "fastramp"])
+    with pytest.raises(SystemExit, match="usage"):
+        whole.main()
