@@ -61,17 +61,18 @@ XGFB g2p g2n n1n n1p vcmc1 vbn vbcn vbcp vbp vdd 0 gm_cell
 XGINT g1p g1n n2p n2n vcmc2 vbn vbcn vbcp vbp vdd 0 gm_cell
 XCM1 g1p g1n vcm vcmc1 vbn vdd 0 cm_amp
 XCM2 g2p g2n vcm vcmc2 vbn vdd 0 cm_amp
-* The MIMs are the biquad's. The wire stands for the drawn biquad's wiring: 118 fF and
-* 120 fF a side are estimates, what the refit of C1 and C2 on the extracted netlist leaves
-* to the wiring once the MIMs are subtracted, not sums of extracted capacitors.
-XC1P n1p 0 sky130_fd_pr__cap_mim_m3_1 W=8.74 L=8.74 MF=1
-XC1N n1n 0 sky130_fd_pr__cap_mim_m3_1 W=8.74 L=8.74 MF=1
-Cwire_n1p n1p 0 118f
-Cwire_n1n n1n 0 118f
-XC2P n2p 0 sky130_fd_pr__cap_mim_m3_1 W=36.09 L=36.09 MF=1
-XC2N n2n 0 sky130_fd_pr__cap_mim_m3_1 W=36.09 L=36.09 MF=1
-Cwire_n2p n2p 0 120f
-Cwire_n2n n2n 0 120f
+* The MIMs are the biquad's. The wire stands for the drawn biquad's wiring: 127 fF a side
+* on both nodes is an estimate, what the refit of C1 and C2 on the extracted netlist leaves
+* to the wiring once the MIMs and the cells' tail sense copies are subtracted, not a sum
+* of extracted capacitors.
+XC1P n1p 0 sky130_fd_pr__cap_mim_m3_1 W=7.725 L=7.725 MF=1
+XC1N n1n 0 sky130_fd_pr__cap_mim_m3_1 W=7.725 L=7.725 MF=1
+Cwire_n1p n1p 0 127f
+Cwire_n1n n1n 0 127f
+XC2P n2p 0 sky130_fd_pr__cap_mim_m3_1 W=35.87 L=35.87 MF=1
+XC2N n2n 0 sky130_fd_pr__cap_mim_m3_1 W=35.87 L=35.87 MF=1
+Cwire_n2p n2p 0 127f
+Cwire_n2n n2n 0 127f
 
 * next stage
 XNEXT g2p g2n nxp nxn vcm vbn vbcn vbcp vbp vdd 0 biquad

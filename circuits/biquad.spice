@@ -22,23 +22,21 @@ XCM2 outp outn vcm vcmc2 vbn vdd vss cm_amp
 * sum of the parts.
 * The 64 um pair has 22 fF less at each input (175 fF). Both totals are scaled by 0.98,
 * because HD3 at ss needs the calibrated overdrive that a little more Gm gives, and 0.98
-* keeps the whole circuit at 22.9 mW at tt. Node 1 needs 1.050 pF and holds 0.774 pF of
+* keeps the whole circuit under 24 mW at tt. Node 1 needs 1.050 pF and holds 0.774 pF of
 * devices and excess, node 2 needs 3.291 pF and holds 0.544 pF.
 * The rest is the drawn wiring and the MIM. The MIMs are sized on the extracted biquad
 * (two in cascade, bench biquad of signoff/biquad.toml at tt): they bring its f0 and Q at
 * the nominal code back to the 510.1 MHz and 0.578 that the schematic with 10 fF of wire
-* estimate gave (508.6 MHz and 0.579 after the refit). That leaves about 118 fF of node 1
-* and 120 fF of node 2 to the wiring as the filter sees it (the extracted netlist's
-* capacitors sum to 172.5/172.2 fF on n1p/n1n and 123.6/129.2 fF on outp/outn, couplings
-* to nets that move with the node included),
-* and MIMs of 158.1 fF and 2.627 pF.
+* estimate gave, with each cell's tail sense copy on its inputs (510.7 MHz and 0.578 after
+* the refit). The extracted netlist's capacitors sum to 179.5/183.2 fF on n1p/n1n and
+* 126.1/134.3 fF on outp/outn, couplings to nets that move with the node included.
 
 * node 1
-XC1P n1p vss sky130_fd_pr__cap_mim_m3_1 W=8.74 L=8.74 MF=1
-XC1N n1n vss sky130_fd_pr__cap_mim_m3_1 W=8.74 L=8.74 MF=1
+XC1P n1p vss sky130_fd_pr__cap_mim_m3_1 W=7.725 L=7.725 MF=1
+XC1N n1n vss sky130_fd_pr__cap_mim_m3_1 W=7.725 L=7.725 MF=1
 
 * node 2
-XC2P outp vss sky130_fd_pr__cap_mim_m3_1 W=36.09 L=36.09 MF=1
-XC2N outn vss sky130_fd_pr__cap_mim_m3_1 W=36.09 L=36.09 MF=1
+XC2P outp vss sky130_fd_pr__cap_mim_m3_1 W=35.87 L=35.87 MF=1
+XC2N outn vss sky130_fd_pr__cap_mim_m3_1 W=35.87 L=35.87 MF=1
 
 .ends biquad

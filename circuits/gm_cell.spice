@@ -1,14 +1,17 @@
-* gm_cell: telescopic transconductor, loads fed forward from the tail, trimmed by its node's common-mode loop
+* gm_cell: telescopic transconductor, loads that follow the cell's own tail, trimmed by its node's common-mode loop
 
 * Each filter node has one common-mode loop: the cm_amp on that node and the trim sinks of
 * every cell that drives it, all on the node's vcmc line. The PMOS loads do not take part.
-* They are biased from vbp, which lpf_bias derives from the DAC's current, so each side's
-* load carries about 0.6 of the tail at every code. The pair takes 0.5 and the trim sink the
-* remaining 0.1, and the loop only moves that trim. The trims mirror a diode share (XMRD)
-* that every cell puts on its vcmc line, so the mirror ratio is 6 whether a line serves one
-* cell (node 2) or three (node 1). The tail stays saturated at every code and corner, so a
-* cell's output common mode does not follow its input common mode and the two nodes of a
-* biquad cannot close a positive common-mode loop through the cells.
+* Each side's load carries about 0.6 of the tail at every code. The pair takes 0.5 and the
+* trim sink the remaining 0.1, and the loop only moves that trim. The trims mirror a diode
+* share (XMRD) that every cell puts on its vcmc line, so the mirror ratio is 6 whether a line
+* serves one cell (node 2) or three (node 1).
+* A quarter of each load is biased from vbp, which lpf_bias derives from the DAC's current.
+* The other three quarters follow this cell's own tail through a sense copy of the pair, so
+* when the inputs fall far enough to take the tail out of saturation, the loads lose their
+* current with it. The cell then pushes only 0.15 of its tail a side into its outputs
+* against 0.1 of trim, which the node's loop absorbs, so a feedback cell starved by a low
+* node 2 cannot drive node 1 to the rail.
 
 .subckt gm_cell inp inn outp outn vcmc vbn vbcn vbcp vbp vdd vss
 
@@ -37,11 +40,26 @@ XMR1 dn vcmc vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=6 nf=2 ad=0.87 as=1.74 
 XMR2 dp vcmc vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=6 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
 XMRD vcmc vcmc vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PMOS loads, 8 times the lpf_bias reference
+* PMOS loads, a quarter from vbp and three quarters from the tail sense
 * Standard threshold for output resistance: gm/gds is about 50 here against 12 for the low
 * threshold device at the same drain voltage. The width keeps VDSAT near 0.18 V at 1.1 mA.
-XML1 sn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=576 nf=72 ad=83.52 as=85.84 pd=20.88 ps=37.46
-XML2 sp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=576 nf=72 ad=83.52 as=85.84 pd=20.88 ps=37.46
+XMLA1 sn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=144 nf=18 ad=20.88 as=23.2 pd=5.22 ps=21.8
+XMLA2 sp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=144 nf=18 ad=20.88 as=23.2 pd=5.22 ps=21.8
+XMLB1 sn vbq vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=432 nf=54 ad=62.64 as=64.96 pd=15.66 ps=32.24
+XMLB2 sp vbq vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=432 nf=54 ad=62.64 as=64.96 pd=15.66 ps=32.24
+
+* tail sense
+* Four tail units feed a copy of the pair at its current density, one device on each input,
+* so the copy's source follows the tail's and its current falls as the tail's does. Its
+* 1/18 of the tail runs into a cascoded copy of a load at the loads' density, 8.1 times
+* smaller than the 54 fingers a side, which gives 0.45 of the tail a side. Half the sense
+* current gave code steps twice the common-mode excursion, because the diode's pole
+* with the loads' gates doubles.
+XMTS ts vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=16 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
+XMS1 vbq inp ts tail sky130_fd_pr__nfet_01v8_lvt L=0.4 W=3.56 nf=1 ad=1.03 as=1.03 pd=7.7 ps=7.7
+XMS2 vbq inn ts tail sky130_fd_pr__nfet_01v8_lvt L=0.4 W=3.56 nf=1 ad=1.03 as=1.03 pd=7.7 ps=7.7
+XMLD sq vbq vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=53.32 nf=8 ad=7.73 as=9.66 pd=2.32 ps=16.23
+XMKD vbq vbcp sq vdd sky130_fd_pr__pfet_01v8 L=0.35 W=23.7 nf=4 ad=3.44 as=5.15 pd=1.16 ps=13.59
 
 * PMOS cascodes
 * VDSAT 0.22 V at 1.1 mA, and a small drain on the output node.

@@ -27,19 +27,19 @@ XMREF itail itail vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=48 nf=12 ad=6.96 a
 
 * tail line
 * The tails' gates hang on vbn behind 300 ohm, and the load reference takes its gate from
-* the diode itself. The diode node then carries a zero at the resistor's RC with the tails'
-* 30 pF (9 ns), and that zero cancels the pole of the loads' line vbp, whose 28 pF of load
-* gates sit on the reference's 1/gm (about 0.3 kohm at the nominal code). The loads then
-* follow the tails within about 2% through a code step, and the tails settle with a time
-* constant near 30 ns.
+* the diode itself, which carries a zero at the resistor's RC with the tails' 30 pF (9 ns).
+* vbp drives a quarter of each cell's loads, 7 pF of gates on the reference's 1/gm (about
+* 0.3 kohm at the nominal code), so on a code step that quarter leads the tails by a few
+* nanoseconds. The other three quarters follow each cell's tail sense on vbn, behind the
+* pole of the cell's sense diode. The tails settle with a time constant near 30 ns.
 XRF itail vbn vss sky130_fd_pr__res_high_po_5p73 L=4
 
 * load reference
 * Twenty-four units give twice itail, and XMFC, with its gate on vcm, holds their drain near
 * the tails' voltage. The PMOS pair is a cascoded copy of the load and its cascode at the
-* same 8 um finger, its gate taken from the cascode drain. XMFL at 40 fingers against the
-* load's 72, with a third of the tail, sets the load to 0.6 of the tail at every code. The
-* reference runs at four times the old current so that vbp keeps pace with vbn.
+* same 8 um finger, its gate taken from the cascode drain. XMFL at 40 fingers, with a third
+* of the tail, sets every load finger on vbp to the density at which a load's 72 fingers
+* would carry 0.6 of the tail, so the 18 on vbp carry 0.15 a side at every code.
 XMFS fc itail vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=96 nf=24 ad=13.92 as=15.08 pd=6.96 ps=15.54
 XMFC vbp vcm fc vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=96 nf=24 ad=13.92 as=15.08 pd=6.96 ps=15.54
 XMFL sr vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=320 nf=40 ad=46.4 as=48.72 pd=11.6 ps=28.18

@@ -117,7 +117,11 @@ XMK4 vpga vlk vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 p
 * inputs rise together at start-up. Without it vb lagged va by 250 mV, the amplifier drove
 * vpg low and vref overshot by 250 mV.
 XCVA va vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-XMKT vtk vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+* The tail is longer than the other devices on vnb, whose current follows the core's. At
+* L = 1 um a slow supply ramp at ss left the core in its high state: the tail sank more than
+* the L = 8 um loads could source, both drains sat on vtk and held vpg low until vdd reached
+* 1.7 V.
+XMKT vtk vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1.5 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
 * CK stands in for the gate area that left vpg with MR4 and MR5 and keeps the core near
 * 65 degrees. At a ninth of its area the mirror pole at vlk left 57 degrees.
 XCK vpg vdd sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1

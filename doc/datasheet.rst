@@ -16,15 +16,18 @@ unit, and the DAC's current ``itail`` enters a 12-unit diode, so one code
 sets the gm of all eight cells (1.0 mA a tail at the nominal code, 0.49 to
 1.69 times that over the codes).
 
-Each cell's PMOS loads carry 0.6 of its tail by feed-forward from the same
-DAC current, and a sink at each pair drain takes the rest. The sinks of all
-cells that drive one node share that node's control line, and one
-common-mode amplifier a node drives it with a proportional and an integral
-path. A biquad therefore has two common-mode loops, one on node 1 (three
-cells) and one on node 2 (one cell and the next stage's input). The
-tails' gates follow the DAC's diode through 300 ohm, and the loads'
-reference takes its gate from the diode itself, so the loads and the tails
-move together on a code step.
+Each cell's PMOS loads carry 0.6 of its tail, and a sink at each pair
+drain takes the rest. A quarter of the load current is fed forward from the
+DAC's current. The other three quarters follow the cell's own tail through
+a copy of its pair on four tail units, so a cell whose inputs fall too low
+for its tail loses its load current with it and cannot push the node it
+drives to the rail. The sinks of all cells that drive one node share that
+node's control line, and one common-mode amplifier a node drives it with a
+proportional and an integral path. A biquad therefore has two common-mode
+loops, one on node 1 (three cells) and one on node 2 (one cell and the
+next stage's input), and the filter has one operating point. The tails'
+gates follow the DAC's diode through 300 ohm, and the loads follow the
+tails through a code step.
 
 While ``rst_n`` is low the calibration loop is powered with its clock phases
 stopped. A one-eighth replica of the gm cell, driven with 50 mV from the
@@ -74,13 +77,17 @@ One biquad is drawn (``make layout``) in 275.8 by 162.0 um. The four gm
 cells sit in two rows mirrored about a routing channel that carries the
 ports, vdd and vss. Each cell's input pair is common-centroid in a deep
 n-well of its own, because its body is its own tail, with the tail at the
-channel side and the PMOS loads and cascodes at the outer edge. The two
+channel side and the PMOS loads and cascodes at the outer edge. The cell's
+tail sense sits at one end of the pair's well, its four tail units just
+outside the well and its cascoded diode at the ends of the PMOS cascode
+row. The quarter of each load side on ``vbp`` is one of its four groups,
+the two sides' groups diagonal about the load array's centre. The two
 common-mode amplifiers sit at the ends, with the C2 halves side by side
 above one and the C1 halves above the other, each pair at the same height.
 
-Sign-off's extraction (capacitance only, ``make extract``) gives 4,285 fF
-of wiring in the whole block: 172.5 fF on n1p, 172.2 fF on n1n, 123.6 fF on
-outp and 129.2 fF on outn (node 2), against the 10 fF a node that the
+Sign-off's extraction (capacitance only, ``make extract``) gives 4,519 fF
+of wiring in the whole block: 179.5 fF on n1p, 183.2 fF on n1n, 126.1 fF on
+outp and 134.3 fF on outn (node 2), against the 10 fF a node that the
 schematic once estimated. Each figure is the sum of the extracted netlist's
 capacitors on that net, couplings to nets that move with the node included.
 Every figure below that involves the filter comes from this extracted
@@ -323,10 +330,6 @@ another run.
 - The main-to-replica gm ratio spreads from -1.81% to +1.61% in 20
   samples (1.5% wanted), and the tap difference is 47.8 mV at ss (49 to
   51 mV).
-- At ss with low passives the schematic filter had a second DC state, with
-  the second biquad's output near 0.15 V, which the AC run's operating
-  point found at that crossing; the transient from the supply ramp does not
-  enter it.
 
 All rows
 --------

@@ -237,9 +237,10 @@ signal path's common-mode control was redesigned from these findings.
        a period near 0.95 us; with mismatch at tt two of four ``whole``
        samples swung 0.3 to 1.5 V and one had no output.
      - Every ss figure untrue
-     - The PMOS loads carry 0.6 of the tail by feed-forward from the DAC's
-       current, and one common-mode amplifier a node trims the rest through
-       sinks at the pair drains, with the range to source and sink it.
+     - The PMOS loads carry 0.6 of the tail, a quarter fed forward from the
+       DAC's current and the rest following each cell's own tail, and one
+       common-mode amplifier a node trims the rest through sinks at the
+       pair drains, with the range to source and sink it.
      - ``cm_startup`` at every corner and with 10 samples (rows
        ``filter_cm_settling``, ``filter_cm_settling_mismatch``); ``whole``
        prints ``cm_error_mv`` (rows ``whole_cm``, ``whole_cm_mismatch``).
@@ -504,8 +505,10 @@ see. The findings and what was done about each:
      - Medium
      - Open. ``vcm_startup`` holds at tt, ss and ff with the bench's ramp,
        and ``vcm`` at 85 C and 1.7 V is within 14 mV at tt, ss and ff (runs
-       by hand). A 1 ms ramp is not run.
-     - Rows ``vcm_settling`` and ``vcm_accuracy``.
+       by hand). A 10 us ramp at ss held the core high until the supply
+       settled, which the amplifier's longer tail removes (design-failure
+       log). A 1 ms ramp is not run.
+     - Rows ``vcm_settling``, ``vcm_accuracy`` and ``slowramp_code``.
    * - The half-LSB signal on Cint is about 9.5 mV, and a sigma from 20
        samples read at 2.95 mV allows 4.4 mV at 95% confidence.
      - Low
@@ -583,3 +586,26 @@ with its own device runs.
        same current to six digits, and the biquad pair bench run per finger gave
        f0 and Q within 0.2% of the merged run.
      - Test ``test_merged_device_carries_the_fingers_current_in_ngspice``.
+
+Review of the drawn filter
+--------------------------
+
+A fresh reviewer read the netlists, benches, sign-off configuration and
+records of the filter with its drawn biquad, and ran nothing. The table
+holds its finding on the second DC state. Its findings on the code's move
+with the supply, Q against the MIM corners, HD3 read at the source, the
+tuning range at the hot crossings and the placement are not entered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 32 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Slow supply ramp at ss: the biquads relax between node 2 at 0.15 V
+       and node 1 at 1.6 V, driven by a starved cell's fed-forward loads.
+     - High
+     - Loads follow each cell's own tail.
+     - Rows ``escape``, ``slowramp_cm``; fault ``loads_on_shared_line``.

@@ -194,6 +194,32 @@ Narrow pair oscillated in common mode at ff
    loop with the other node held, so only the ``cm_startup`` transient at
    ff judges the loop through the cells.
 
+Common-mode relaxation after a slow supply ramp
+   With every load fed forward from ``vbp``, a 10 us supply ramp at ss left
+   both biquads in a common-mode relaxation oscillation: node 2 near 0.15 V
+   with node 1 near 1.6 V, then the reverse, with a period of 1 to 2 us
+   (the filter with its bias, ``vcm_ref`` and DAC at code 32, runs by
+   hand). Released from a held state at tt, the second biquad flipped
+   between the same two states, and ``escape`` on those circuits reads
+   940 mV at tt. With node 2 low the feedback cell's tail left saturation
+   while its loads kept pushing their share into node 1, which the node's
+   trims could not take, so node 1's integrator wound up to its end. When
+   node 2 came back the wound-up trims pulled node 1 low, which starved the
+   integrator cell and sent node 2 high, and the other node's integrator
+   wound up in turn. The integrators take about 1 us to slew back, which
+   set the period, and the operating point at ss converged only through
+   ngspice's transient fallback. Three quarters of each load now follow the
+   cell's own tail through a sense copy of the pair, so a starved cell
+   pushes only 0.15 of its tail a side against 0.1 of trim. The operating
+   point at ss, codes 0, 15, 32 and 63, and at ss with low passives,
+   code 13, then converges at 1.05 V directly (schematic, runs by hand),
+   and ``escape`` reads 3.0, 3.6 and 6.7 mV at tt, ss and ff (runs by hand).
+   The first sense copy ran on two tail units, and its diode's pole with
+   the loads' gates doubled the excursion of a code step in
+   ``cm_startup`` (594 mV peaks, back within 20 mV after up to 616 ns,
+   against 232 mV and 196 ns before, schematic). Three units gave 301 mV
+   and 341 ns, and four give 206 mV and 218 ns on the extracted biquad.
+
 Tuning and bias
 ---------------
 
@@ -420,6 +446,23 @@ Core resized for matching lost its margin
    amplifier current or larger loads with a faster mirror pole rather than a
    larger pair.
 
+Core held high through a slow supply ramp
+   With a 10 us supply ramp at ss the bandgap core stayed in its
+   high-current state until the supply settled: ``vref`` followed vdd about
+   90 mV below it and ``vpg`` sat near 0.2 V, and 500 ns after the ramp
+   ``vcm`` was at 1.18 V with the taps 5 mV reversed, settling about 1.2 us
+   later (``vcm_ref`` with the bias block and DAC, runs by hand). The
+   amplifier's tail follows the core current through ``vnb``, and in the
+   high state it sank more than the L = 8 um loads could source, so both
+   drains sat on the tail node and the output held ``vpg`` low. The
+   calibration that starts 500 ns after the ramp then landed on code 7 at
+   ss, where a 100 ns ramp gives 55 (``slowramp``, run by hand, with the
+   filter's present loads). With the tail at L = 1.5 um the core lets go,
+   and ``vcm`` and the taps are settled 300 ns after a 10 us ramp at ss.
+   Loads of W = 2.5 to 6 um also released the core, but left ``vcm`` 6.5 to
+   41 mV off its final value 500 ns after a 100 ns ramp at ss, against
+   2.5 mV with the longer tail (runs by hand).
+
 Calibration loop
 ----------------
 
@@ -627,20 +670,12 @@ Misses at the crossings (open)
    which is the HD3 miss.
 
    The second operating point at ss with low passives (``whole``'s AC run,
-   code 13) has the first biquad and the midpoint near 1.05 V, but the
-   second biquad's output at 0.146 V and its node 1 at 1.576 V. With its
-   input at 0.15 V the feedback cell's tail leaves saturation and stops
-   sinking, while its loads still carry their feed-forward share of the
-   DAC's current into node 1, which the node's common-mode amplifier can
-   only trim. Node 1 then rises, the integrator cell pulls the output
-   lower, and the two nodes hold each other there, as we read the node
-   voltages of that operating point. This is the positive
-   common-mode loop through an unsaturated tail that the plan warns of.
-   The transient from the supply ramp does not enter it, but a filter with
-   two DC states needs a start-up guarantee, for example a load
-   feed-forward that follows each cell's own tail rather than the DAC, or
-   a common-mode amplifier with the range to absorb a whole share. It is
-   open.
+   code 13) had the first biquad and the midpoint near 1.05 V, but the
+   second biquad's output at 0.146 V and its node 1 at 1.576 V: the
+   feedback cell's tail out of saturation while its fed-forward loads
+   pushed into node 1. It was a snapshot of the relaxation described under
+   the signal path, which the loads that follow each cell's tail remove.
+   The crossings have not been run again on the present circuits.
 
 Layout
 ------

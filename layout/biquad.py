@@ -172,7 +172,8 @@ def gm_cell(route=True):
     pair_length = fet_length(4, 0.4)
     pair_span = 4 * pair_length + 3 * DEVICE_GAP
     pair_rows = (19.0, 25.0)
-    deep = (snap(center - pair_span / 2 - 3.0), 14.5, snap(center + pair_span / 2 + 3.0), pair_rows[1] + 7.1)
+    # The well is wide enough for the tail sense copy at its left end.
+    deep = (snap(center - pair_span / 2 - 4.6), 14.5, snap(center + pair_span / 2 + 4.6), pair_rows[1] + 7.1)
     rect(block.cell, "dnwell", *deep)
     outer = prim.grow(deep, 0.4)
     inner = prim.grow(deep, -1.03)
@@ -193,6 +194,17 @@ def gm_cell(route=True):
         # Dummy poly only: a dummy transistor would be an extra device in LVS.
         for dummy_x in (center - pair_span / 2 - 0.2 - 0.4, center + pair_span / 2 + 0.2):
             rect(block.cell, "poly", dummy_x, y - 0.13, dummy_x + 0.4, y + 4.13)
+
+    # tail sense copy of the pair, one device a row beside the pair, in its well
+    sense_x = center - pair_span / 2 - 2.6
+    sense_levels = {"ts": 0, "vbq": 1}
+    block.fet(nfet, 3.56, 0.4, 1, sense_x, pair_rows[0], "inp", "ts", "vbq", sense_levels, "top")
+    block.fet(nfet, 3.56, 0.4, 1, sense_x, pair_rows[1], "inn", "ts", "vbq", sense_levels, "top")
+
+    # its four tail units, left of the well with a substrate tie of their own
+    sense_tail_x = center - 24.0
+    block.tap("ptap", "vss", fet_length(4, 1.5), sense_tail_x, pair_rows[0])
+    block.fet(nfet, 4, 1.5, 4, sense_tail_x, pair_rows[0] + 1.0, "vbn", "vss", "ts", {"vss": 0, "ts": 2}, "top")
 
     # NMOS cascodes with the trim sinks
     # The outputs get spare levels around them to keep coupling off the filter nodes.
@@ -228,7 +240,7 @@ def gm_cell(route=True):
     block.tap("ntap", "vdd", load_span, center - load_span / 2, well_bottom + 0.6)
     k_length = fet_length(16, 0.35)
     k_span = 4 * k_length + 3 * DEVICE_GAP
-    k_levels = {"sn": 0, "outn": 4, "outp": 8, "sp": 12}
+    k_levels = {"sn": 0, "vdd": 2, "outn": 4, "sq": 6, "outp": 8, "vbq": 10, "sp": 12}
     x = center - k_span / 2
     y = well_bottom + 2.0
     for name in ("k1", "k2", "k2", "k1"):
@@ -237,11 +249,22 @@ def gm_cell(route=True):
         else:
             block.fet(pfet, 8, 0.35, 16, x, y, "vbcp", "sp", "outp", k_levels)
         x += k_length + DEVICE_GAP
+
+    # cascoded sense diode, the diode left of the cascodes and its cascode right of them
+    block.fet(pfet, 6.665, 0.5, 8, center - k_span / 2 - DEVICE_GAP - fet_length(8, 0.5), y, "vbq", "vdd", "sq", k_levels)
+    block.fet(pfet, 5.925, 0.35, 4, center + k_span / 2 + DEVICE_GAP, y, "vbcp", "sq", "vbq", k_levels)
+
+    # Loads: one quarter a side on vbp, the rest on vbq. The vbp quarters sit diagonally
+    # about the array's centre and take their gates at the bottom, clear of the vbq bars.
     load_levels = {"vdd": 0, "sn": 1, "sp": 2}
-    for row_y, order in ((y + 9.6, ("l1", "l2", "l2", "l1")), (y + 19.2, ("l2", "l1", "l1", "l2"))):
+    for row_y, order, fed in ((y + 9.6, ("l1", "l2", "l2", "l1"), 1), (y + 19.2, ("l2", "l1", "l1", "l2"), 2)):
         x = center - load_span / 2
-        for name in order:
-            block.fet(pfet, 8, 0.5, 18, x, row_y, "vbp", "vdd", "sn" if name == "l1" else "sp", load_levels)
+        for index, name in enumerate(order):
+            drain = "sn" if name == "l1" else "sp"
+            if index == fed:
+                block.fet(pfet, 8, 0.5, 18, x, row_y, "vbp", "vdd", drain, load_levels, "bottom")
+            else:
+                block.fet(pfet, 8, 0.5, 18, x, row_y, "vbq", "vdd", drain, load_levels)
             x += load_length + DEVICE_GAP
     top_tap = y + 19.2 + 8.0 + 1.4
     block.tap("ntap", "vdd", load_span, center - load_span / 2, top_tap)
@@ -257,6 +280,13 @@ def gm_cell(route=True):
     for offset in (-28.0, -14.0, 14.0, 28.0):
         block.spine("vss", center + offset - 1.0, 0.0)
         block.spine("vdd", center + offset + 1.0, 0.0)
+    # the tail sense's nets, left of the pair; vbn's second spine reaches the sense tail
+    block.spine("vbq", center - 11.0)
+    block.spine("ts", center - 12.0)
+    block.spine("sq", center - 25.5)
+    # sq has a single bar; the spine is drawn past it for met3's minimum area
+    block.spine_extra["sq"] = [snap(y + level(k_levels["sq"]) + 0.6)]
+    block.spine("vbn", center - 20.3, 0.0)
     block.finish()
     return block
 

@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 import gdstk
+import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 PORTS = {"inp", "inn", "outp", "outn", "vcm", "vbn", "vbcn", "vbcp", "vbp", "vdd", "vss"}
@@ -27,8 +28,9 @@ def test_the_biquad_holds_four_cells_two_amplifiers_and_four_plates(tmp_path):
     assert names.count("gm_cell") == 4
     assert names.count("cm_amp") == 2
     capm = [polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == (89, 44)]
-    sides = sorted(round(polygon.bounding_box()[1][0] - polygon.bounding_box()[0][0], 2) for polygon in capm)
-    assert sides == sorted(schematic_sides())
+    # The drawing grid is 5 nm, so the plates are compared to the nanometre.
+    sides = sorted(round(polygon.bounding_box()[1][0] - polygon.bounding_box()[0][0], 3) for polygon in capm)
+    assert sides == pytest.approx(sorted(schematic_sides()), abs=1e-6)
 
 
 def schematic_sides():

@@ -13,7 +13,7 @@ NOWLIP is a fourth-order linear-phase gm-C low-pass filter on SKY130 for the ADC
  clk_ref ─► phase_gen (φ1, φ2, gap latches) ──────────────────────────────────┘
 ```
 
-The signal path is two identical biquads, each a two-integrator loop of four telescopic gm cells (nfet_01v8_lvt pairs) on cap_mim_m3_1. The cells' PMOS loads carry 0.6 of the tail by feed-forward, and one common-mode amplifier a node trims the rest, so each biquad has exactly two common-mode loops. A 6-bit PMOS current-steering DAC sets every tail from 0.49 to 1.69 times nominal. The calibration loop is powered while `rst_n` is low. After `rst_n` rises, the search in `rtl/tune_sar.sv` decides one bit every 12 reference cycles and raises `done` 75 cycles later, when the loop is powered down. The filter's tails follow the DAC through 300 Ω and settle within about 300 ns of the last code step, so the `whole` bench reads its figures 300 ns after `done`.
+The signal path is two identical biquads, each a two-integrator loop of four telescopic gm cells (nfet_01v8_lvt pairs) on cap_mim_m3_1. The cells' PMOS loads carry 0.6 of the tail, a quarter fed forward from the DAC and three quarters following each cell's own tail, and one common-mode amplifier a node trims the rest, so each biquad has exactly two common-mode loops and the filter one operating point. A 6-bit PMOS current-steering DAC sets every tail from 0.49 to 1.69 times nominal. The calibration loop is powered while `rst_n` is low. After `rst_n` rises, the search in `rtl/tune_sar.sv` decides one bit every 12 reference cycles and raises `done` 75 cycles later, when the loop is powered down. The filter's tails follow the DAC through 300 Ω and settle within about 300 ns of the last code step, so the `whole` bench reads its figures 300 ns after `done`.
 
 ## Results
 
