@@ -72,9 +72,10 @@ Coutp outp 0 30f
 Coutn outn 0 30f
 
 * forced states
-* vforce steps through the cases' levels. hold2 closes the output switches in the first two
+* vforce steps through the cases' levels, from 0 V with the supplies so that the operating
+* point at the start is the unpowered one. hold2 closes the output switches in the first two
 * cases, holdall every switch in the last two.
-Vforce force 0 pwl(0 0.15 {tb-10n} 0.15 {tb} 1.6 {tc-10n} 1.6 {tc} 0 {td-10n} 0 {td} {vdd})
+Vforce force 0 pwl(0 0 {tramp} 0.15 {tb-10n} 0.15 {tb} 1.6 {tc-10n} 1.6 {tc} 0 {td-10n} 0 {td} {vdd})
 Vhold2 hold2 0 pwl(0 0 {ta} 0 {ta+1n} 1 {ta+thold} 1 {ta+thold+1n} 0 {tb} 0 {tb+1n} 1 {tb+thold} 1 {tb+thold+1n} 0)
 Vholdall holdall 0 pwl(0 0 {tc} 0 {tc+1n} 1 {tc+thold} 1 {tc+thold+1n} 0 {td} 0 {td+1n} 1 {td+thold} 1 {td+thold+1n} 0)
 .model hold sw vt=0.5 vh=0.1 ron=10 roff=1e12

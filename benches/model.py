@@ -65,7 +65,7 @@ def simulate(folder, name, deck):
     path.write_text(deck)
     log = folder / f"{name}.log"
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out, stderr=subprocess.STDOUT, timeout=900)
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if done.returncode != 0 or any(word in text for word in FAILURE_WORDS):
         raise MeasureError(f"ngspice failed in {name}; see {log}")

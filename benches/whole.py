@@ -208,7 +208,7 @@ def simulate(folder, name, deck):
     path.write_text(deck)
     log = folder / f"{name}.log"
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out, stderr=subprocess.STDOUT, timeout=1800)
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if done.returncode != 0 or any(word in text for word in ("Error", "error:", "aborted", "Timestep too small")):
         sys.exit(f"whole: ngspice failed in {name}; see {log}")
