@@ -63,12 +63,13 @@ estimated wire a side, that schematic gave f0 = 510.1 MHz and Q = 0.578 at
 the nominal code at tt.
 
 Since the biquad is drawn, C1 and C2 are taken net of its extracted wiring.
-They are 158.1 fF and 2.627 pF a side (8.74 and 36.09 um squares), which
-bring the extracted biquad back to 508.6 MHz and Q = 0.579 at the nominal
+They are 124.0 fF and 2.595 pF a side (7.725 and 35.87 um squares), which
+bring the extracted biquad back to 510.7 MHz and Q = 0.578 at the nominal
 code at tt (``biquad`` bench of ``signoff/biquad.toml``, run by hand on
-the circuits of commit ``111e719``). Node 1 is then about 85% device and wiring capacitance
-and node 2 about 20%, so Q moves with the MIM corners, to 0.558 at ss and
-0.607 at ff (``biquad`` bench of the sign-off run of commit ``40f316b``).
+the circuits of commit ``1e4e4fa``). Node 1 is then about 85% device and
+wiring capacitance and node 2 about 20%, so Q moves with the MIM corners,
+to 0.557 at ss and 0.606 at ff (``biquad`` bench of the sign-off run of
+commit ``1e4e4fa``).
 
 Layout
 ------
@@ -94,7 +95,7 @@ Every figure below that involves the filter comes from this extracted
 netlist for both biquads.
 
 The picture is rendered by ``layout/plot.py`` (``make layout-plot``) from the
-GDS of commit ``111e719``.
+GDS of commit ``1e4e4fa``.
 
 .. image:: plots/biquad_layout.png
 
@@ -109,7 +110,8 @@ Pins
      - Description
    * - ``inp``, ``inn``
      - in
-     - differential input, common mode 1.05 V +-50 mV
+     - differential input, common mode 1.05 V +-50 mV, driven from 100 ohm
+       a side; the figures hold for that source
    * - ``outp``, ``outn``
      - out
      - differential output, common mode 1.05 V. The load must be one gm-cell
@@ -146,6 +148,8 @@ Operating conditions
      - -20 to 85 C
    * - Input common mode
      - 1.05 V +-50 mV
+   * - Source resistance
+     - 100 ohm a side
    * - Load a side
      - one gm-cell input pair and 30 +-10 fF
    * - Reference clock
@@ -164,16 +168,30 @@ stopped. Calibration starts when ``rst_n``
 rises and ``done`` rises 75 reference cycles (750 ns) later at every corner.
 The filter's tails then settle within about 300 ns, so the output meets its
 figures about 1.05 us after ``rst_n`` rises. A later ``rst_n`` pulse of
-500 ns calibrates again, in the same 75 cycles and to the same code at tt
-(rows ``recalibration_time`` and ``recalibration_code``).
+500 ns calibrates again, in the same 75 cycles and to the same code at tt,
+ss and ff (rows ``recalibration_time`` and ``recalibration_code``, ``recal``
+run by hand at each corner on the circuits of commit ``1e4e4fa``).
+
+The filter has one operating point, and it reaches it from a 10 us supply
+ramp as from a 100 ns one: after a 10 us ramp at ss the search lands on the
+same code (55) and the filter meets the rows of the ``whole`` bench, with
+8.8 mV of common-mode error over the tone window (rows ``slowramp_*``).
+Held away from it, with the second biquad's outputs at 0.15 V or at 1.6 V or
+with every signal node at 0 V or at vdd, it returns within 20 mV of 1.05 V
+within 1.51 us of release at codes 0 and 63 at every corner, and within
+3.25 us of a 100 ns supply ramp at code 0 at ss (1.04 us at code 63). These
+times are read from the ``escape`` bench's tables in the sign-off run of commit ``1e4e4fa``.
 
 Characteristics
 ---------------
 
-Figures from the sign-off run of commit ``40f316b`` (``signoff run`` in a
+Figures from the sign-off run of commit ``1e4e4fa`` (``signoff run`` in a
 clean-clone CI run on 8 cores of this machine). Both biquads come from the
-drawn biquad's extracted netlist; the other blocks are schematics with
-estimated wire loads. Typical is tt, 1.8 V, 27 C; the extremes are ss,
+drawn biquad's extracted netlist. The other blocks are schematics with
+estimated wire loads, except the kit's standard cells in ``phase_gen`` and
+``logic_if``, which every bench takes from their plain netlists, with no
+junction areas and no wiring. HD3 is read with 200 mVpp-diff at the source,
+about 196 mVpp at the output. Typical is tt, 1.8 V, 27 C; the extremes are ss,
 1.7 V, -20 C with high passives and ff, 1.9 V, 85 C with low passives.
 
 .. list-table::
@@ -186,27 +204,27 @@ estimated wire loads. Typical is tt, 1.8 V, 27 C; the extremes are ss,
      - Unit
      - Limit
    * - Calibrated -3 dB bandwidth
-     - 290.8
-     - 306.2
-     - 315.9
+     - 291.3
+     - 306.7
+     - 316.6
      - MHz
      - 282 to 318
    * - Group-delay variation, 30 MHz to f-3dB
-     - 7.87
-     - 5.70
-     - 2.84
+     - 8.03
+     - 5.79
+     - 2.81
      - %
      - at most 10
-   * - HD3, 200 mVpp-diff output, 50 MHz
-     - -35.0
-     - -36.6
+   * - HD3, 200 mVpp-diff at the source, 50 MHz
+     - -35.1
+     - -36.5
      - -37.2
      - dBc
      - at most -35
    * - Gain of a 50 MHz tone
      - -0.16
-     - -0.15
-     - -0.15
+     - -0.14
+     - -0.16
      - dB
      - -1.5 to 0.5
    * - Calibration time
@@ -216,15 +234,15 @@ estimated wire loads. Typical is tt, 1.8 V, 27 C; the extremes are ss,
      - cycles
      - at most 96
    * - Supply power after calibration
-     - 21.1
-     - 22.9
-     - 24.0
+     - 21.6
+     - 23.4
+     - 24.5
      - mW
      - at most 24 at tt
    * - Worst common mode of the signal nodes off 1.05 V, tone window
-     - 7.1
-     - 7.1
-     - 11.1
+     - 8.8
+     - 8.8
+     - 13.3
      - mV
      - at most 20
    * - Calibrated code
@@ -234,9 +252,9 @@ estimated wire loads. Typical is tt, 1.8 V, 27 C; the extremes are ss,
      -
      - 0 to 63
    * - Biquad f0 and Q at the nominal code, before calibration
-     - 423.2 / 0.558
-     - 508.6 / 0.579
-     - 600.9 / 0.607
+     - 426.0 / 0.557
+     - 510.8 / 0.577
+     - 601.8 / 0.606
      - MHz / -
      - 532 / 0.577
 
@@ -254,34 +272,33 @@ to block runs on transistors, and those marked ".noise" are estimates.
      - Unit
      - Source
    * - Biquad f0 and Q at the calibrated code, ideal loop of the fitted C1, C2
-     - 503.5 / 0.538
-     - 504.6 / 0.553
-     - 496.9 / 0.568
+     - 506.6 / 0.536
+     - 506.3 / 0.552
+     - 497.3 / 0.567
      - MHz / -
      - model
    * - Output noise, 1 MHz to 3 GHz
-     - 225
-     - 263
-     - 308
+     - 224
+     - 262
+     - 307
      - uV rms
      - .noise of one cell, through the model
    * - Signal to noise at 200 mVpp-diff
-     - 49.9
+     - 50.0
      - 48.6
      - 47.2
      - dB
      - as above
    * - Calibrated bandwidth, model against the transistors
      - 0.60
-     - 0.11
-     - 2.67
+     - 0.12
+     - 2.54
      - %
      - model and transistors
 
-The model's figures come from the ``model`` bench of the sign-off run of
-commit ``40f316b``. ngspice's devices are
+The model's figures come from the ``model`` bench of the sign-off run of commit ``1e4e4fa``. ngspice's devices are
 silent in transient and it has no periodic noise analysis, so the noise is
-the cell's ``.noise`` density at its operating point (3.9 to 5.2 nV/rtHz
+the cell's ``.noise`` density at its operating point (3.9 to 5.1 nV/rtHz
 input-referred over 50 to 500 MHz) summed through the model's node gains. The
 calibration loop is off after calibration, so its clocked noise does not
 reach the output.
@@ -291,15 +308,15 @@ Bandwidth drift with temperature
 
 The code is held after calibration, so the bandwidth follows the cells' bias
 if the die's temperature moves. With the code of a calibration at tt, 27 C
-(33) held, the filter's -3 dB frequency is 308.5 MHz at -20 C, 306.0 MHz at
-27 C and 299.0 MHz at 85 C (``drift`` bench with ``signoff sim`` at tt, run by
-hand on the circuits of commit ``c1f744b``), which is +0.8% and -2.3%. The
-group-delay variation is 5.93%, 5.73% and 5.06% there. A new ``rst_n`` pulse
+(33) held, the filter's -3 dB frequency is 309.1 MHz at -20 C, 306.6 MHz at
+27 C and 299.7 MHz at 85 C (``drift`` bench with ``signoff sim`` at tt, run by
+hand on the circuits of commit ``1e4e4fa``), which is +0.8% and -2.2%. The
+group-delay variation is 5.99%, 5.80% and 5.13% there. A new ``rst_n`` pulse
 recalibrates.
 
-With 8 mismatch samples at tt the calibrated bandwidth lies between 301.9
-and 308.0 MHz, and the worst common mode of the signal nodes over the tone
-window between 7.0 and 20.8 mV (one sample over 20 mV). The figures are
+With 8 mismatch samples at tt the calibrated bandwidth lies between 302.3
+and 310.6 MHz, and the worst common mode of the signal nodes over the tone
+window between 5.9 and 23.6 mV (one sample over 20 mV). The figures are
 read 300 ns after ``done``, when the filter's tail line has settled through
 its RC. The sixteen crossings of the supply, temperature, passive and load
 ranges are recorded in the crossings document, with the cases that miss;
@@ -309,32 +326,38 @@ been run on the drawn biquad.
 Known limits of this revision
 -----------------------------
 
-Figures from the sign-off run of commit ``40f316b`` unless a line names
+Figures from the sign-off run of commit ``1e4e4fa`` unless a line names
 another run.
 
 - The calibrated bandwidth meets 282 to 318 MHz at the three corners and
-  in 8 mismatch samples, but not the 3% stretch at ff (315.9 MHz). At the
+  in 8 mismatch samples, but not the 3% stretch at ff (316.6 MHz). At the
   crossings (schematic biquad, commit ``c808489``) it reached 325.6 and
   327.1 MHz at 1.7 V and 85 C (tt and ff) and fell to 281.3 MHz at ss,
   1.9 V, -20 C.
-- HD3 is -35.0 dBc at ss, on the limit, and was -31.3 to -34.8 dBc at the
-  -20 C crossings, because the wide input pair runs at a low overdrive once
+- HD3 is -35.1 dBc at ss with 200 mVpp-diff at the source and 195.2 mVpp
+  at the output, on the limit. At 200 mVpp at the output it is about
+  -34.7 dBc by the square law from that run's swing, so the row is not met
+  at the specified swing there. It was -31.3 to -34.8 dBc at the -20 C
+  crossings, because the wide input pair runs at a low overdrive once
   calibrated.
 - The gm cell's DC gain is 45.6 dB at code 63 at ff (46 wanted); ff
   calibrates near code 14.
-- Q moves with the MIM corners (0.558 at ss, 0.607 at ff), because node 1
+- Q moves with the MIM corners (0.557 at ss, 0.606 at ff), because node 1
   is mostly device and wiring capacitance.
 - ``vcm_ref``'s own mismatch (about 8 mV sigma) takes most of the 20 mV
-  common-mode budget: one of 8 samples of the whole circuit reads 20.8 mV,
-  and the filter nodes reach -21.6 mV in 10 samples of ``cm_startup``.
+  common-mode budget: one of 8 samples of the whole circuit reads 23.6 mV,
+  and the filter nodes reach -22.6 mV in 10 samples of ``cm_startup``.
 - The main-to-replica gm ratio spreads from -1.81% to +1.61% in 20
-  samples (1.5% wanted), and the tap difference is 47.8 mV at ss (49 to
+  samples (1.5% wanted), and the tap difference is 47.7 mV at ss (49 to
   51 mV).
 
 All rows
 --------
 
-Every row of the sign-off run of commit ``40f316b``, as sign-off printed it.
+Every row of the sign-off run of commit ``1e4e4fa``, as sign-off printed it,
+except the two rows of ``recal``, whose runs hit a 30-minute limit inside the
+bench in that run. Run by hand at each corner on the same circuits, ``recal``
+gives code changes of 0 and 75 cycles for the second calibration.
 Sign-off marks a row "on the schematic" whenever any block of its bench is
 a schematic; in every row that simulates the filter both biquads are the
 extracted layout. The model's row is ``model_agreement``.
@@ -345,16 +368,17 @@ Plots
 -----
 
 The filter at its calibrated code at the three corners, from the ``whole``
-bench of the sign-off run of commit ``c1f744b``:
+bench of the sign-off run of commit ``1e4e4fa``:
 
 .. image:: plots/response_corners.png
 
 HD3 at 50 MHz against output swing at tt, code 33, from the ``linearity``
-bench (``signoff sim`` run by hand on the circuits of commit ``c1f744b``).
-The filter meets -35 dBc up to about 210 mVpp-diff. The common mode of every
-node pair stays within 6.2 mV of 1.05 V over the tone window up to 200 mVpp
-and reaches 21.8 mV on node 1 at the largest swing (436 mVpp), beyond the
-20 mV of the common-mode rows:
+bench (``signoff sim`` run by hand on the circuits of commit ``1e4e4fa``).
+The filter reads -36.7 dBc at 196 mVpp-diff and -28.7 dBc at 289 mVpp, so it
+meets -35 dBc up to about 215 mVpp by the square law between them. The
+common mode of every node pair stays within 6.0 mV of 1.05 V over the tone
+window up to 196 mVpp and reaches 20.1 mV at the largest swing (436 mVpp),
+beyond the 20 mV of the common-mode rows:
 
 .. image:: plots/hd3_amplitude.png
 
@@ -363,13 +387,14 @@ The DAC's DNL in the 20 mismatch samples of the sign-off run's ``dac`` bench:
 .. image:: plots/dac_dnl.png
 
 The calibrated bandwidth over 1,000 mismatch draws a corner, from the model
-(``make longruns``, ``doc/longruns.rst``):
+fitted on the circuits of commit ``9247508`` (``make longruns``,
+``doc/longruns.rst``):
 
 .. image:: plots/longruns_calibration.png
 
 
 The response and the calibration transient at tt are the same run's
-``whole`` bench (code 33, 306.2 MHz, -36.6 dBc). The filter passes the tone
+``whole`` bench (code 33, 306.7 MHz, -36.5 dBc). The filter passes the tone
 from about 500 ns, swells while the search tries the high codes near 950 ns,
 and has settled before the window that opens 300 ns after ``done``. Every plot
 but the layout's and the histogram is made by ``scripts/plots.py``

@@ -213,7 +213,8 @@ Common-mode relaxation after a slow supply ramp
    pushes only 0.15 of its tail a side against 0.1 of trim. The operating
    point at ss, codes 0, 15, 32 and 63, and at ss with low passives,
    code 13, then converges at 1.05 V directly (schematic, runs by hand),
-   and ``escape`` reads 3.0, 3.6 and 6.7 mV at tt, ss and ff (runs by hand).
+   and ``escape`` reads 5.1, 5.3 and 9.2 mV at tt, ss and ff (sign-off run of
+   commit ``1e4e4fa``, with ``vcm_ref``'s change below).
    The first sense copy ran on two tail units, and its diode's pole with
    the loads' gates doubled the excursion of a code step in
    ``cm_startup`` (594 mV peaks, back within 20 mV after up to 616 ns,
@@ -631,6 +632,16 @@ Filter still settling at done
    after ``done`` caught the filter still moving. The window opened 1 us
    after ``done`` until the tail line was shortened, and now opens 300 ns
    after it.
+
+recal cut by the bench's own limit
+   ``whole.py`` gave each ngspice run 1800 s of its own. In the clean-clone
+   CI run of commit ``1e4e4fa`` on 8 cores, recal's two calibrations took
+   longer at all three corners while the machine was full, and both recal
+   rows went unmeasured; ``whole`` itself took 1237 to 1339 s a corner
+   there, against 653 to 714 s in the run of commit ``40f316b``. The
+   benches now leave the time to sign-off's limits: 45 minutes for
+   ``whole``, 60 for ``recal`` and 20 for ``model``, whose own runs had
+   900 s. Run by hand, ``recal`` took 1594 to 1702 s a corner.
 
 Misses at the crossings (open)
    All sixteen crossings of ``make crossings`` ran on commit ``c808489``

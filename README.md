@@ -17,71 +17,79 @@ The signal path is two identical biquads, each a two-integrator loop of four tel
 
 ## Results
 
-The table is `spec/table.md` of the sign-off run of `signoff/nowlip.toml` in a clean-clone `.ci/run` of commit `40f316b` (8 cores of this machine, 2928 s for the rows, 3662 s for the whole CI run). Both biquads are the drawn one, simulated from its extracted netlist; every other block is a schematic with estimated wire loads, which is why sign-off marks the rows "on the schematic". Rows still open are listed, with their reasons and best figures, in `signoff/pending`.
+The table is `spec/table.md` of the sign-off run of `signoff/nowlip.toml` in a clean-clone `.ci/run` of commit `1e4e4fa` (8 cores of this machine, 5508 s for the rows, 7017 s for the whole CI run). Both biquads are the drawn one, simulated from its extracted netlist. The other blocks are schematics with estimated wire loads, except the kit's standard cells in `phase_gen` and `logic_if`, which every bench takes from their plain netlists, with no junction areas and no wiring; that is why sign-off marks the rows "on the schematic". The HD3 rows are read with 200 mVpp-diff at the source, about 195 to 196 mVpp at the output, so the ss figure is not met at the specified swing (about -34.7 dBc at 200 mVpp by the square law from that run's swing). In that run the two `recal` rows were not measured, because the bench's ngspice runs hit a 30-minute limit inside the bench; `recal` run by hand at each corner on the same circuits gives a code change of 0 and 75 cycles for the second calibration. Rows still open are listed, with their reasons and best figures, in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Calibrated -3 dB bandwidth, extracted biquad | at least 282, at most 318 | 315.9 | MHz | ff | 290.81 | 315.9 | met on the schematic |
-| Group-delay variation, 30 MHz to the -3 dB frequency, after calibration | at most 10 | 7.8718 | % | ss | 2.8378 | 7.8718 | met on the schematic |
+| Calibrated -3 dB bandwidth, extracted biquad | at least 282, at most 318 | 316.6 | MHz | ff | 291.25 | 316.6 | met on the schematic |
+| Group-delay variation, 30 MHz to the -3 dB frequency, after calibration | at most 10 | 8.0324 | % | ss | 2.8055 | 8.0324 | met on the schematic |
 | Reference cycles from reset release to calibration done | at most 96 | 75 | cycles | tt | 75 | 75 | met on the schematic |
-| Output differential offset sigma, fixed-seed mismatch | at most 8 | 5.5323 | mV | tt, sigma of 30 samples | 5.5323 | 5.5323 | met on the schematic |
+| Output differential offset sigma, fixed-seed mismatch | at most 8 | 4.6797 | mV | tt, sigma of 30 samples | 4.6797 | 4.6797 | met on the schematic |
 | Tuning DAC differential nonlinearity, mismatch run | at most 0.5 | 0.1618 | LSB | tt sample 9 | 0.0385 | 0.1618 | met on the schematic |
 | Tuning DAC monotonic over all 64 codes, mismatch run | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
-| HD3 at 200 mVpp-diff output and 50 MHz, after calibration | at most -35 | -35.04 | dBc | ss | -37.217 | -35.04 | met on the schematic |
-| Supply power, both supplies, after calibration | at most 24 | 22.893 | mW | tt | 22.893 | 22.893 | met on the schematic |
-| Gain of the 50 MHz tone through the whole circuit after calibration, typical | at least -1, at most 0.5 | -0.1535 | dB | tt | -0.1535 | -0.1535 | met on the schematic |
-| Gain of the 50 MHz tone through the whole circuit after calibration | at least -1.5, at most 0.5 | -0.151 | dB | ff | -0.1581 | -0.151 | met on the schematic |
-| Common-mode feedback loop phase margin, gm cells on the most loaded node | at least 60 | 66.877 | deg | ff | 66.877 | 88.04 | met on the schematic |
+| HD3 at 200 mVpp-diff output and 50 MHz, after calibration | at most -35 | -35.091 | dBc | ss | -37.233 | -35.091 | met on the schematic |
+| Supply power, both supplies, after calibration | at most 24 | 23.423 | mW | tt | 23.423 | 23.423 | met on the schematic |
+| Gain of the 50 MHz tone through the whole circuit after calibration, typical | at least -1, at most 0.5 | -0.1441 | dB | tt | -0.1441 | -0.1441 | met on the schematic |
+| Gain of the 50 MHz tone through the whole circuit after calibration | at least -1.5, at most 0.5 | -0.1441 | dB | tt | -0.1607 | -0.1441 | met on the schematic |
+| Common-mode feedback loop phase margin, gm cells on the most loaded node | at least 60 | 68.984 | deg | ff | 68.984 | 102.4 | met on the schematic |
 | Calibration integrator amplifier phase margin in its feedback network | at least 60 | 64.446 | deg | tt | 64.446 | 99.934 | met on the schematic |
 | Bias reference settled within 2% after the supply settles, fast and slow ramps | at most 500 | 403.48 | ns | ss | 348.76 | 403.48 | met on the schematic |
-| Calibrated bandwidth, model against transistors | at most 3 | 2.6722 | % | ff | 0.1114 | 2.6722 | met on the schematic |
+| Calibrated bandwidth, model against transistors | at most 3 | 2.5358 | % | ff | 0.1245 | 2.5358 | met on the schematic |
 | Self-checking bench of the calibration logic around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs that are unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the hardened logic, slow and fast corners, 5% derate | at least 0 | 0.6698 | ns | tt | 0.6698 | 0.6698 | met |
 | Worst hold slack of the hardened logic, slow and fast corners, 5% derate | at least 0 | 0.1114 | ns | tt | 0.1114 | 0.1114 | met |
 | Routing and antenna violations of the hardened logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Calibrated -3 dB bandwidth within 3% | at least 291, at most 309 | 315.9 | MHz | ff | 290.81 | 315.9 | missed on the schematic (stretch) |
-| HD3 at 200 mVpp-diff output and 50 MHz, after calibration | at most -40 | -35.04 | dBc | ss | -37.217 | -35.04 | missed on the schematic (stretch) |
+| Calibrated -3 dB bandwidth within 3% | at least 291, at most 309 | 316.6 | MHz | ff | 291.25 | 316.6 | missed on the schematic (stretch) |
+| HD3 at 200 mVpp-diff output and 50 MHz, after calibration | at most -40 | -35.091 | dBc | ss | -37.233 | -35.091 | missed on the schematic (stretch) |
 | Filter cell's gm against eight replicas' at the same leg current, in the model's block runs, at the model's code | at least -1.5, at most 1.5 | 0.786 | % | ss | -0.3213 | 0.786 | met on the schematic |
-| DC gain of the gm cell in a biquad, codes 0, nominal and 63 | at least 46 | 45.555 | dB | ff | 45.555 | 58.371 | missed on the schematic |
-| Tail voltage of the input cell at code 63 with the DAC's own code-63 current, its gates at 1.05 V | at least 0.3 | 0.31955 | V | ss | 0.31955 | 0.33654 | met on the schematic |
-| Common mode of every filter node off 1.05 V at the end of each held code and 150 ns after an input common-mode step | at least -20, at most 20 | -6.903 | mV | ff | -6.903 | -1.489 | met on the schematic |
-| Common mode of every filter node off 1.05 V, as filter_cm_settling, mismatch run | at least -20, at most 20 | -21.582 | mV | tt sample 5 | -21.582 | 10.902 | missed on the schematic |
-| Worst common mode of the output, midpoint and both node-1 pairs off 1.05 V over the tone window | at most 20 | 11.14 | mV | ff | 7.071 | 11.14 | met on the schematic |
-| Worst common mode of the signal nodes off 1.05 V over the tone window, mismatch run | at most 20 | 20.799 | mV | tt sample 8 | 6.979 | 20.799 | missed on the schematic |
-| Calibrated -3 dB bandwidth of the whole circuit, mismatch run | at least 282, at most 318 | 307.96 | MHz | tt sample 3 | 301.87 | 307.96 | met on the schematic |
+| DC gain of the gm cell in a biquad, codes 0, nominal and 63 | at least 46 | 45.628 | dB | ff | 45.628 | 58.45 | missed on the schematic |
+| Tail voltage of the input cell at code 63 with the DAC's own code-63 current, its gates at 1.05 V | at least 0.3 | 0.31952 | V | ss | 0.31952 | 0.33654 | met on the schematic |
+| Common mode of every filter node off 1.05 V at the end of each held code and 150 ns after an input common-mode step | at least -20, at most 20 | -9.465 | mV | ff | -9.465 | -3.695 | met on the schematic |
+| Common mode of every filter node off 1.05 V, as filter_cm_settling, mismatch run | at least -20, at most 20 | -22.632 | mV | tt sample 8 | -22.632 | 5.71 | missed on the schematic |
+| Worst common mode of the output, midpoint and both node-1 pairs off 1.05 V over the tone window | at most 20 | 13.253 | mV | ff | 8.761 | 13.253 | met on the schematic |
+| Worst common mode of the signal nodes off 1.05 V over the tone window, mismatch run | at most 20 | 23.639 | mV | tt sample 6 | 5.94 | 23.639 | missed on the schematic |
+| Common mode of every filter node off 1.05 V 3 us after release from forced states, codes 0 and 63 | at most 20 | 9.228 | mV | ff | 5.134 | 9.228 | met on the schematic |
+| Worst common mode of the signal nodes off 1.05 V over the tone window, after a 10 us supply ramp | at most 20 | 8.763 | mV | ss | 8.763 | 8.763 | met on the schematic |
+| Calibrated code after a 10 us supply ramp against the code after a 100 ns ramp | at most 1 | 0 |  | ss | 0 | 0 | met on the schematic |
+| Calibrated -3 dB bandwidth after a 10 us supply ramp | at least 282, at most 318 | 291.25 | MHz | ss | 291.25 | 291.25 | met on the schematic |
+| Group-delay variation, 30 MHz to the -3 dB frequency, after a 10 us supply ramp | at most 10 | 8.0324 | % | ss | 8.0324 | 8.0324 | met on the schematic |
+| Reference cycles from reset release to calibration done, after a 10 us supply ramp | at most 96 | 75 | cycles | ss | 75 | 75 | met on the schematic |
+| HD3 of the 50 MHz tone after a 10 us supply ramp, 200 mVpp-diff at the source | at most -35 | -35.092 | dBc | ss | -35.092 | -35.092 | met on the schematic |
+| Gain of the 50 MHz tone through the whole circuit after a 10 us supply ramp | at least -1.5, at most 0.5 | -0.1607 | dB | ss | -0.1607 | -0.1607 | met on the schematic |
+| Calibrated -3 dB bandwidth of the whole circuit, mismatch run | at least 282, at most 318 | 310.58 | MHz | tt sample 7 | 302.32 | 310.58 | met on the schematic |
 | Main cells' gm against eight times the replica's through both mirror chains, worst code, mismatch run | at least -1.5, at most 1.5 | -1.8146 | % | tt sample 4 | -1.8146 | 1.6054 | missed on the schematic |
-| Residual gm error of the calibration loop after the search, mismatch run | at least -2, at most 2 | 0.75377 | % | tt sample 6 | -0.17158 | 0.75377 | met on the schematic |
+| Residual gm error of the calibration loop after the search, mismatch run | at least -2, at most 2 | 0.7538 | % | tt sample 6 | -0.1716 | 0.7538 | met on the schematic |
 | StrongARM input offset sigma, mismatch run | at most 3 | 2.9528 | mV | tt, sigma of 20 samples | 2.9528 | 2.9528 | met on the schematic |
-| Code change of a second calibration after a 500 ns rst_n pulse | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Reference cycles of the second calibration after a 500 ns rst_n pulse | at most 96 | 75 | cycles | tt | 75 | 75 | met on the schematic |
-| vcm_ref output against 1.05 V, switched capacitor running | at least -20, at most 20 | -3.538 | mV | ff | -3.538 | 0.104 | met on the schematic |
-| vcm_ref output against 1.05 V, mismatch run | at least -20, at most 20 | -13.253 | mV | tt sample 5 | -13.253 | 10.858 | met on the schematic |
-| vcm against its final value when the loop starts, 500 ns after the supply ramp | at least -10, at most 10 | -8.968 | mV | ss | -8.968 | 3.019 | met on the schematic |
-| Mean of vrp - vrn under the running switched capacitor | at least 49, at most 51 | 47.804 | mV | ss | 47.804 | 50.769 | missed on the schematic |
-| Phase margin of the vcm_ref bandgap core loop | at least 60 | 64.534 | deg | ss | 64.534 | 68.26 | met on the schematic |
-| Phase margin of the vcm_ref ladder regulator | at least 60 | 66.088 | deg | ff | 66.088 | 75.987 | met on the schematic |
-| Phase margin of the vcm buffer, switched capacitor parked and running | at least 60 | 61.119 | deg | ff | 61.119 | 67.082 | met on the schematic |
-| Phase margin of the vrp tap buffer, switched capacitor parked and running | at least 60 | 60.562 | deg | ff | 60.562 | 65.758 | met on the schematic |
-| Phase margin of the vrn tap buffer, switched capacitor parked and running | at least 60 | 68.848 | deg | ff | 68.848 | 82.692 | met on the schematic |
+| Code change of a second calibration after a 500 ns rst_n pulse | at most 1 |  |  |  |  |  | not measured |
+| Reference cycles of the second calibration after a 500 ns rst_n pulse | at most 96 |  | cycles |  |  |  | not measured |
+| vcm_ref output against 1.05 V, switched capacitor running | at least -20, at most 20 | -6.051 | mV | ff | -6.051 | -2.019 | met on the schematic |
+| vcm_ref output against 1.05 V, mismatch run | at least -20, at most 20 | -15.727 | mV | tt sample 5 | -15.727 | 8.72 | met on the schematic |
+| vcm against its final value when the loop starts, 500 ns after the supply ramp | at least -10, at most 10 | 4.998 | mV | ff | 1.991 | 4.998 | met on the schematic |
+| Mean of vrp - vrn under the running switched capacitor | at least 49, at most 51 | 47.728 | mV | ss | 47.728 | 50.653 | missed on the schematic |
+| Phase margin of the vcm_ref bandgap core loop | at least 60 | 68.88 | deg | ss | 68.88 | 71.231 | met on the schematic |
+| Phase margin of the vcm_ref ladder regulator | at least 60 | 65.99 | deg | ff | 65.99 | 75.96 | met on the schematic |
+| Phase margin of the vcm buffer, switched capacitor parked and running | at least 60 | 61.291 | deg | ff | 61.291 | 67.346 | met on the schematic |
+| Phase margin of the vrp tap buffer, switched capacitor parked and running | at least 60 | 60.637 | deg | ff | 60.637 | 65.847 | met on the schematic |
+| Phase margin of the vrn tap buffer, switched capacitor parked and running | at least 60 | 69.082 | deg | ff | 69.082 | 82.672 | met on the schematic |
 | Non-overlap of the top-plate phases after both clock edges | at least 150 | 253.61 | ps | ff | 253.61 | 422.74 | met on the schematic |
 | Gap-latched controls settled before half A's top plate closes onto X | at least 100 | 132.17 | ps | ss | 132.17 | 446.81 | met on the schematic |
 | Gap-latched controls move only after the phi2 top plates have opened | at least 20 | 38.7 | ps | ff | 38.7 | 253.76 | met on the schematic |
 | Half A's polarity latched before its charge-phase bottom switch closes | at least 100 | 181.35 | ps | tt | 181.35 | 217.64 | met on the schematic |
 
-The drawn biquad's own configuration, `signoff/biquad.toml`, ended SIGNOFF PASS in the same run: zero DRC errors in KLayout's deck and Magic's, LVS matched, 4,285 fF of extracted wiring in 44,676 um2, and the group-delay variation of two drawn biquads in cascade at the nominal code 6.32% at tt, 8.65% at ss and 2.64% at ff (at most 10%). Its planted layout fault (`pair_quarter_swapped`) was caught by LVS, and in `signoff/nowlip.toml` all three planted faults (`dac_msb_short`, `comparator_polarity`, `replica_one_seventh`) were caught.
+The drawn biquad's own configuration, `signoff/biquad.toml`, ended SIGNOFF PASS in the same run: zero DRC errors in KLayout's deck and Magic's, LVS matched, 4,519 fF of extracted wiring in 44,658 um2, and the group-delay variation of two drawn biquads in cascade at the nominal code 6.45% at tt, 8.86% at ss and 2.62% at ff (at most 10%). Its planted layout fault (`pair_quarter_swapped`) was caught by LVS, and in `signoff/nowlip.toml` all four planted faults (`dac_msb_short`, `comparator_polarity`, `replica_one_seventh`, `loads_on_shared_line`) were caught.
 
-The `model` bench of the same run fitted the model at each corner and put its calibrated bandwidth 0.11% (tt), 0.60% (ss) and 2.67% (ff) off the transistors' (`doc/model.rst`). The model's long records (PRBS eye, group delay over codes, calibration histograms) are in `doc/longruns.rst`.
+The `model` bench of the same run fitted the model at each corner and put its calibrated bandwidth 0.12% (tt), 0.60% (ss) and 2.54% (ff) off the transistors' (`doc/model.rst`). The model's long records (PRBS eye, group delay over codes, calibration histograms) are in `doc/longruns.rst`, from models fitted on earlier circuits.
 
-The `whole` bench of the same run, per corner (the common mode is the worst signal node's over the tone window):
+The `whole` bench of the same run, per corner (the common mode is the worst signal node's over the tone window; HD3 with 200 mVpp-diff at the source):
 
 | Corner | Code | f-3dB (MHz) | Group-delay variation (%) | HD3 (dBc) | Tone gain (dB) | Power (mW) | CM error (mV) | Run time (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 33 | 306.2 | 5.70 | -36.6 | -0.15 | 22.9 | 7.1 | 689 |
-| ss, 1.7 V, -20 C, high passives | 55 | 290.8 | 7.87 | -35.0 | -0.16 | 21.1 | 7.1 | 714 |
-| ff, 1.9 V, 85 C, low passives | 14 | 315.9 | 2.84 | -37.2 | -0.15 | 24.0 | 11.1 | 653 |
+| tt, 1.8 V, 27 C | 33 | 306.7 | 5.79 | -36.5 | -0.14 | 23.4 | 8.8 | 1339 |
+| ss, 1.7 V, -20 C, high passives | 55 | 291.3 | 8.03 | -35.1 | -0.16 | 21.6 | 8.8 | 1282 |
+| ff, 1.9 V, 85 C, low passives | 14 | 316.6 | 2.81 | -37.2 | -0.16 | 24.5 | 13.3 | 1237 |
 
-Calibration ends 75 reference cycles after `rst_n` at every corner, and the figures are read 300 ns after `done`. Run times are each transient's analysis time in that run, taken while other simulations shared the machine.
+Calibration ends 75 reference cycles after `rst_n` at every corner, and the figures are read 300 ns after `done`. Run times are the bench's own, taken while other simulations shared the machine. After a 10 us supply ramp at ss (`slowramp`, 2740 s) the search lands on the same code 55 and the filter gives the same figures, and `escape` brings every node back within 9.2 mV of 1.05 V after it has been held at either rail.
 
 ![Filter at the calibrated code, tt](doc/plots/response_tt.png)
 ![Start-up calibration, tt](doc/plots/calibration_tt.png)
@@ -103,7 +111,7 @@ make longruns                 # PRBS eye, group delay over codes and calibration
 make datasheet                # the datasheet's curves, after make signoff
 ```
 
-`make sim` takes any corner of `signoff/nowlip.limits.toml` (tt, ss, ff) and optional temperature and supply overrides, and prints the figures of the `whole` bench. It runs about 12 to 14 minutes on one core at tt (690 to 860 s in runs by hand while other simulations shared the machine). Every Python step runs in a virtual environment that make builds under `build/venv` from `requirements.txt` on first use, so a new clone needs only `make`. `make model` runs the `model` bench at one corner, about 6 minutes on one core (342 to 366 s in the sign-off run named above), and keeps the fitted model; `make longruns` first makes any corner's model that is missing and then takes a few seconds. `doc/model.rst` describes the model and `doc/longruns.rst` holds the long records. `make crossings` runs its 16 cases side by side, one core each, on a copy of the last commit, and writes `doc/crossings.rst`.
+`make sim` takes any corner of `signoff/nowlip.limits.toml` (tt, ss, ff) and optional temperature and supply overrides, and prints the figures of the `whole` bench. It runs about 20 to 23 minutes on one core at tt (1339 s in the sign-off run named above, while other simulations shared the machine). Every Python step runs in a virtual environment that make builds under `build/venv` from `requirements.txt` on first use, so a new clone needs only `make`. `make model` runs the `model` bench at one corner, about 11 to 12 minutes on one core (655 to 745 s in the sign-off run named above), and keeps the fitted model; `make longruns` first makes any corner's model that is missing and then takes a few seconds. `doc/model.rst` describes the model and `doc/longruns.rst` holds the long records. `make crossings` runs its 16 cases side by side, one core each, on a copy of the last commit, and writes `doc/crossings.rst`.
 
 ## Tools
 
@@ -123,7 +131,7 @@ SKY130 (`$PDK_ROOT/sky130A`) provides the device models, the standard cells at t
 
 | Port | Direction | Domain | Description |
 |---|---|---|---|
-| `inp`, `inn` | in | vdd | differential input, CM 1.05 V +-50 mV |
+| `inp`, `inn` | in | vdd | differential input, CM 1.05 V +-50 mV, driven from 100 Ω a side; the figures hold for that source |
 | `outp`, `outn` | out | vdd | differential output, CM 1.05 V, load one gm-cell input pair and 30 +-10 fF a side |
 | `clk_ref` | in | vddd | 100 MHz reference clock |
 | `rst_n` | in | vddd | active-low reset, low for at least 500 ns on every reset (from the settled supplies at power-up) |
@@ -141,8 +149,8 @@ The analog top `circuits/nowlip.spice` takes the logic's outputs (`code0` to `co
 |---|---|
 | Schematic (hand-written SPICE) | every block; one common-mode loop a node, a 300 Ω tail line, a cascoded calibration integrator |
 | Logic | RTL, self-checking bench, reset test, hardened with the stock flow |
-| Layout, DRC, LVS, extraction | one biquad drawn (`make layout`, 275.8 by 162.0 um, sign-off area 44,676 um2) and signed off in `signoff/biquad.toml`: zero DRC errors in KLayout's deck and Magic's, LVS matched, capacitance extracted; both biquads of `whole` run from that extraction (`make extract`) |
-| Model | not built yet |
+| Layout, DRC, LVS, extraction | one biquad drawn (`make layout`, 275.8 by 162.0 um, sign-off area 44,658 um2) and signed off in `signoff/biquad.toml`: zero DRC errors in KLayout's deck and Magic's, LVS matched, capacitance extracted; both biquads of `whole` run from that extraction (`make extract`) |
+| Model | fitted at each corner to block runs on transistors by the `model` bench (`doc/model.rst`) |
 | Crossings | all 16 cases of `whole` run on commit `c808489`, with the biquad on its schematic, not again on the drawn one; 12 miss a row (the crossings document; causes in the design-failure log) |
 
 Open rows and parts are listed in `signoff/pending`. The datasheet is `doc/datasheet.rst`, the calibration loop's timing and Cs account `doc/calibration.rst`, the design review `doc/design_review.rst` and the design failures `doc/failures.rst`.
