@@ -89,9 +89,14 @@ layout: venv
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/biquad.gds doc/plots/biquad_layout.png
 
+# The kit's standard cells that the circuits use, each extracted from the kit's own cell layout,
+# for whole and the benches built on it (benches/whole.py)
+KIT_CELLS := $(sort $(shell grep -oh 'sky130_fd_sc_hd__[a-z0-9_]*' circuits/*.spice))
+
 extract: layout
 	$(WITH_VENV) signoff extract -D extracted= signoff/biquad.toml biquad
 	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/biquad.spice $(BUILD)/extracted/biquad_nf.spice
+	$(WITH_VENV) signoff extract $(CONFIG) $(KIT_CELLS)
 
 # The model fitted to block runs at one corner, against the transistors there; the fitted model
 # is kept in build/model/CORNER.json for make longruns

@@ -18,14 +18,18 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from nowlip import measure  # noqa: E402
+from nowlip.kitcells import KitCellError, extracted_kit_cells  # noqa: E402
 from nowlip.measure import MeasureError  # noqa: E402
 from nowlip.spicedata import read_operating_point, read_wrdata  # noqa: E402
 
 # Both biquads come from the drawn biquad's extracted netlist in $SIGNOFF_NETLIST; the
-# parents that hold them are schematics.
+# parents that hold them are schematics. The kit's standard cells in phase_gen and logic_if
+# come from their extracted layouts (make extract), in place of the plain netlists there.
 PARENTS = ["circuits/lpf.spice", "circuits/nowlip.spice"]
 EXTRACTED_BIQUAD = "* biquad, extracted"
 COSIM = ROOT / "build/cosim/tune_sar_cosim.so"
+EXTRACTED_KIT_CELLS = ROOT / "build/extracted"
+CELLS = "cells_kit_extracted.spice"
 
 PERIOD = 10e-9
 RAMP = 100e-9
@@ -44,8 +48,14 @@ CLOCK_OHMS = 50
 LOAD_FARADS = 30e-15
 VCM = 1.05
 HELD_VOLTS = 0.020
-# 200 mVpp-diff at the output of a unity-gain filter
+# The tone starts at 200 mVpp-diff at the source. Before the window the run pauses twice, reads
+# the output's fundamental over the two periods before, and scales both sources so that the
+# fundamental is 200 mVpp-diff at the output; 20 ns after each step the filter has settled.
 TONE_PEAK_PER_SIDE = 0.05
+OUTPUT_PEAK = 0.1
+ADJUSTS = 2
+ADJUST_PERIODS = 2
+ADJUST_SETTLE = 20e-9
 LOGIC_DELAY = 300e-12
 EDGE = 50e-12
 # signal nodes whose common mode is read, each as its two sides
@@ -80,9 +90,22 @@ def extracted_biquad(netlist):
         sys.exit(f"whole: {netlist} holds no extracted biquad; run make extract and list the biquad with its layout")
 
 
+def kit_cells_extracted(env):
+    """The cells' netlist with the kit's cells from their extracted layouts, written in the run's folder."""
+    cells = Path(env["dir"]) / CELLS
+    try:
+        replaced = extracted_kit_cells(env["netlist"], EXTRACTED_KIT_CELLS, cells)
+    except (OSError, KitCellError) as error:
+        sys.exit(f"whole: {error}")
+    if not replaced:
+        sys.exit(f"whole: {env['netlist']} holds no kit cell to take from its extracted layout")
+    return cells, replaced
+
+
 def includes(env):
     extracted_biquad(env["netlist"])
-    lines = [f'.include "{env["header"]}"', f'.include "{env["netlist"]}"']
+    cells, _ = kit_cells_extracted(env)
+    lines = [f'.include "{env["header"]}"', f'.include "{cells}"']
     lines += [f'.include "{ROOT / path}"' for path in PARENTS]
     return "\n".join(lines)
 
@@ -115,7 +138,40 @@ def reset_wave(vddd, again, released=RESET_AT):
     return " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
 
 
-def transient_deck(env, vdd, vddd, stop, again=False, ramp=RAMP, tone=True):
+def tone_adjust_times(first):
+    """The times at which the run pauses to set the output's amplitude, the first one given."""
+    spacing = ADJUST_PERIODS / TONE + ADJUST_SETTLE
+    return [first + index * spacing for index in range(ADJUSTS)]
+
+
+def amplitude_control(adjust_times):
+    """Control lines: stop at each time, read the fundamental over the periods before it, scale both sources."""
+    if not adjust_times:
+        return "tran 0.5n {stop} 0 0.5n"
+    stops = "\n".join(f"stop when time = {at:.6g}" for at in adjust_times)
+    steps = []
+    for at in adjust_times:
+        steps.append(f"""let t_to = {at:.6g}
+let t_from = {at - ADJUST_PERIODS / TONE:.6g}
+let tone_out = v(outp) - v(outn)
+let tone_sin = tone_out * sin(2 * pi * {TONE:g} * time)
+let tone_cos = tone_out * cos(2 * pi * {TONE:g} * time)
+meas tran tone_is integ tone_sin from=$&t_from to=$&t_to
+meas tran tone_ic integ tone_cos from=$&t_from to=$&t_to
+let tone_peak = 2 / (t_to - t_from) * sqrt(tone_is^2 + tone_ic^2)
+let tone_amp = tone_amp * {OUTPUT_PEAK:g} / tone_peak
+let tone_ampn = -tone_amp
+echo "tone adjust at $&t_to: output fundamental $&tone_peak V peak, source $&tone_amp V peak a side"
+alter @vinp[sin] = [ {VCM} $&tone_amp {TONE:g} 0 0 0 ]
+alter @vinn[sin] = [ {VCM} $&tone_ampn {TONE:g} 0 0 0 ]
+resume""")
+    return f"""let tone_amp = {TONE_PEAK_PER_SIDE}
+{stops}
+tran 0.5n {{stop}} 0 0.5n
+""" + "\n".join(steps)
+
+
+def transient_deck(env, vdd, vddd, stop, again=False, ramp=RAMP, tone=True, adjust_times=()):
     peak = TONE_PEAK_PER_SIDE if tone and not again else 0
     clock_start = ramp + 5e-9
     released = ramp + RESET_AFTER_RAMP
@@ -162,7 +218,7 @@ alogic_out [{bits}] [{analog}] logic_out
 .options method=gear reltol=1e-3 klu
 .control
 set num_threads=1
-tran 0.5n {stop} 0 0.5n
+{amplitude_control(adjust_times if peak else ()).replace("{stop}", f"{stop:.6g}")}
 rusage time
 wrdata transient.txt v(clk_ref) v(rst_n) v(done) v(cmp) v(inp_source) v(inn_source) v(outp) v(outn) i(vsupply) i(vsupplyd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 wrdata nodes.txt {NODE_VECTORS}
@@ -243,8 +299,9 @@ def recalibration(folder, env, vdd, vddd):
 def tone_run(folder, env, vdd, vddd, ramp):
     """Calibration from the supply ramp, the tone 300 ns after done and the AC run at the found code."""
     released = ramp + RESET_AFTER_RAMP
-    stop = released + CYCLE_BUDGET * PERIOD + SETTLE_AFTER_DONE + TONE_PERIODS / TONE
-    simulate(folder, "transient", transient_deck(env, vdd, vddd, stop, ramp=ramp))
+    adjusts = tone_adjust_times(released + CYCLE_BUDGET * PERIOD + SETTLE_AFTER_DONE)
+    stop = adjusts[-1] + ADJUST_SETTLE + TONE_PERIODS / TONE
+    simulate(folder, "transient", transient_deck(env, vdd, vddd, stop, ramp=ramp, adjust_times=adjusts))
     time_axis, (clock, reset, done, _, inp, inn, outp, outn, supply, supplyd, *bits) = read_wrdata(folder / "transient.txt", 16)
 
     half = vddd / 2
@@ -258,8 +315,12 @@ def tone_run(folder, env, vdd, vddd, ramp):
     output = outp - outn
     hd3 = measure.hd3_dbc(time_axis, output, TONE, TONE_PERIODS)
     gain = measure.tone_gain_db(time_axis, source, output, TONE, TONE_PERIODS)
+    if finished > adjusts[0] - ADJUST_PERIODS / TONE:
+        raise MeasureError("done rises after the first amplitude reading starts")
+    # the output's fundamental, peak to peak, and the waveform's own peak to peak
+    swing = 2e3 * measure.harmonics(time_axis, output, TONE, TONE_PERIODS)[0]
     window = time_axis >= window_stop - TONE_PERIODS / TONE
-    swing = 1e3 * (output[window].max() - output[window].min())
+    peak_to_peak = 1e3 * (output[window].max() - output[window].min())
     power = measure.power_mw(time_axis, [(-supply, vdd), (-supplyd, vddd)], window_stop - TONE_PERIODS / TONE, window_stop)
 
     # common mode of every signal node over the tone window
@@ -287,6 +348,7 @@ def tone_run(folder, env, vdd, vddd, ramp):
     print(f"hd3_dbc = {hd3:.3f}")
     print(f"tone_gain_db = {gain:.4f}")
     print(f"swing_mvpp = {swing:.2f}")
+    print(f"peak_to_peak_mvpp = {peak_to_peak:.2f}")
     print(f"power_mw = {power:.4f}")
     for name, error in cm_errors.items():
         print(f"cm_error_{name}_mv = {1e3 * error:.3f}")
@@ -317,6 +379,8 @@ def main():
         sys.exit("usage: whole.py [recal|slowramp]")
     env = environment()
     folder = Path(env["dir"])
+    _, replaced = kit_cells_extracted(env)
+    print(f"kit_cells_extracted = {len(replaced)}")
     vdd = float(env["vdd"])
     vddd = logic_supply(vdd)
     if not COSIM.is_file():

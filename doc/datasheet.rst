@@ -188,10 +188,12 @@ Characteristics
 Figures from the sign-off run of commit ``1e4e4fa`` (``signoff run`` in a
 clean-clone CI run on 8 cores of this machine). Both biquads come from the
 drawn biquad's extracted netlist. The other blocks are schematics with
-estimated wire loads, except the kit's standard cells in ``phase_gen`` and
-``logic_if``, which every bench takes from their plain netlists, with no
-junction areas and no wiring. HD3 is read with 200 mVpp-diff at the source,
-about 196 mVpp at the output. Typical is tt, 1.8 V, 27 C; the extremes are ss,
+estimated wire loads. In that run every bench took the kit's standard cells
+in ``phase_gen`` and ``logic_if`` from their plain netlists, with no junction
+areas and no wiring, and HD3 was read with 200 mVpp-diff at the source, about
+196 mVpp at the output. The bench now takes those cells from their extracted
+layouts and sets 200 mVpp-diff at the output, which moves the ss figures (see
+the known limits). Typical is tt, 1.8 V, 27 C; the extremes are ss,
 1.7 V, -20 C with high passives and ff, 1.9 V, 85 C with low passives.
 
 .. list-table::
@@ -334,6 +336,13 @@ another run.
   crossings (schematic biquad, commit ``c808489``) it reached 325.6 and
   327.1 MHz at 1.7 V and 85 C (tt and ff) and fell to 281.3 MHz at ss,
   1.9 V, -20 C.
+- With the kit's cells in ``phase_gen`` and ``logic_if`` from their
+  extracted layouts, the search at ss ends on code 45: 269.43 MHz and HD3
+  -32.914 dBc at 199.98 mVpp-diff output, both rows missed (``whole`` run by
+  hand with ``signoff sim`` on the circuits of commit ``5caf0ae``). The
+  shorter phases of the laid-out cells leave Cs unsettled through its
+  switches and X, so the landing follows the cells' delays; tt and ff meet
+  both rows (303.71 and 311.89 MHz, -35.98 and -36.53 dBc).
 - HD3 is -35.1 dBc at ss with 200 mVpp-diff at the source and 195.2 mVpp
   at the output, on the limit. At 200 mVpp at the output it is about
   -34.7 dBc by the square law from that run's swing, so the row is not met

@@ -592,9 +592,10 @@ Review of the drawn filter
 
 A fresh reviewer read the netlists, benches, sign-off configuration and
 records of the filter with its drawn biquad, and ran nothing. The table
-holds its finding on the second DC state. Its findings on the code's move
-with the supply, Q against the MIM corners, HD3 read at the source, the
-tuning range at the hot crossings and the placement are not entered yet.
+holds its findings on the second DC state and on HD3 read at the source,
+and a row on the kit cells' extracted netlists. Its findings on the code's move with the supply, Q
+against the MIM corners, the tuning range at the hot crossings and the
+placement are not entered yet.
 
 .. list-table::
    :header-rows: 1
@@ -609,3 +610,16 @@ tuning range at the hot crossings and the placement are not entered yet.
      - High
      - Loads follow each cell's own tail.
      - Rows ``escape``, ``slowramp_cm``; fault ``loads_on_shared_line``.
+   * - ss with the kit cells as laid: the phases shorten, Cs does not settle
+       through its switches and X, and the search lands ten codes low.
+     - High
+     - Open: wider switches with a doubled integrator X path, Cs from a new
+       account.
+     - Rows ``bandwidth``, ``hd3``; ``whole`` takes the extracted kit
+       cells.
+   * - HD3 read with 200 mVpp-diff at the source, about 196 mVpp at the
+       output, so the ss figure passed below the specified swing.
+     - Medium
+     - ``whole`` sets the output's fundamental to 200 mVpp-diff before the
+       window.
+     - Rows ``hd3_swing``, ``slowramp_hd3_swing``.

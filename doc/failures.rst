@@ -992,3 +992,46 @@ the sign-off run named in the README's results.
    The nodes stay within about 9 mV of ``vcm`` in every sample, and the
    rest is the 7.8 mV sigma of ``vcm`` itself, mostly its core amplifier's
    offset multiplied by about 6.2.
+
+``bandwidth`` and ``hd3`` at ss with the kit cells as laid
+   The rows need 282 to 318 MHz and at most -35 dBc at 200 mVpp-diff output
+   at every corner. ``whole`` now takes the kit's cells in ``phase_gen`` and
+   ``logic_if`` from their extracted layouts, and with them the search at ss
+   ends about ten codes lower than with the plain netlists (figures in
+   ``signoff/pending``).
+
+   The cause was traced in fixed-code runs of the ``calloop`` circuit at ss,
+   run by hand on the circuits of commit ``5caf0ae``: its deck as sign-off
+   writes it, with the code held, one 102 ns transient of reset and eight
+   integrate cycles, and the integrator's output difference read at
+   100.5 ns, where zero is the loop's balance (about 12 mV a code near the
+   codes found; the search ends two to three codes below the zero).
+
+   - Plain cells: -169.9, -36.9 and +24.6 mV at codes 45, 55 and 60, zero
+     near code 58. Extracted cells: -33.3, +98.0 and +151.8 mV, zero near
+     code 47.5.
+   - The extracted cells shorten phi1 from 4.30 to 3.72 ns and phi2 from
+     4.44 to 4.00 ns, through the slower delay chain of the non-overlap
+     latch.
+   - In both, each plate's voltage is still ramping when its phase ends:
+     it moves over about 2.5 ns, and X steps by about 40 mV at each dump.
+     One plate switch (lvt, W = 40 um, L = 0.35 um) has 297 ohm at ss with
+     1.05 V of source voltage (237 at tt, 202 at ff), two of them in series
+     with X's own impedance against 1.728 pF. Cs delivers a charge that
+     depends on the phase width, so the landing follows the cells' delays.
+
+   Attempts, in the same runs at code 55 (plain, then extracted cells):
+
+   1. All sixteen plate switches at W = 80 um: -178.2 and -217.3 mV; at
+      W = 120 um: -146.0 and -269.6 mV.
+   2. The integrator's X path at twice the current and width (X sources,
+      common-gate devices, sinks and their cascodes): -26.9 and +67.4 mV.
+   3. Both, switches at W = 80 um: -123.0 and -117.7 mV, 0.4 code apart.
+      The loop's zero with the extracted cells then lies near code 38.3 at
+      tt, 17.7 at ff and 68.5 at ss (fixed-code runs at 28, 34, 40; 10, 16;
+      55, 62), so Cs and its account in the calibration loop's documentation
+      have to be derived again, term by term, before the change can land.
+
+   The third attempt is the next step, with Cs sized from its account, the
+   integrator's phase margin (``calamp``) and the phase generator's rows
+   on the heavier switches, and ``calloop``'s mismatch run.

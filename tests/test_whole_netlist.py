@@ -38,7 +38,7 @@ def test_a_missing_netlist_fails_with_the_reason(tmp_path):
         whole.extracted_biquad(tmp_path / "absent.spice")
 
 
-ENV = {"header": "header.spice", "netlist": "cells.spice", "corner": "ss"}
+ENV = {"header": "header.spice", "netlist": "cells.spice", "corner": "ss", "dir": "."}
 
 
 def deck_times(deck):
@@ -53,7 +53,7 @@ def deck_times(deck):
 
 @pytest.mark.parametrize("ramp", [whole.RAMP, whole.SLOW_RAMP])
 def test_reset_is_released_500_ns_after_either_ramp(monkeypatch, ramp):
-    monkeypatch.setattr(whole, "extracted_biquad", lambda netlist: None)
+    monkeypatch.setattr(whole, "includes", lambda env: "* includes")
     supply, clock, released = deck_times(whole.transient_deck(ENV, 1.7, 1.7, 2e-6, ramp=ramp))
     assert supply == pytest.approx(ramp)
     assert ramp < clock < ramp + whole.PERIOD
@@ -61,7 +61,7 @@ def test_reset_is_released_500_ns_after_either_ramp(monkeypatch, ramp):
 
 
 def test_a_calibration_run_carries_no_tone(monkeypatch):
-    monkeypatch.setattr(whole, "extracted_biquad", lambda netlist: None)
+    monkeypatch.setattr(whole, "includes", lambda env: "* includes")
     deck = whole.transient_deck(ENV, 1.7, 1.7, 2e-6, tone=False)
     assert f"sin({whole.VCM} 0 " in deck
     assert f"sin({whole.VCM} {whole.TONE_PEAK_PER_SIDE} " in whole.transient_deck(ENV, 1.7, 1.7, 2e-6)
@@ -71,3 +71,36 @@ def test_an_unknown_mode_fails(monkeypatch):
     monkeypatch.setattr(sys, "argv", ["whole.py", "fastramp"])
     with pytest.raises(SystemExit, match="usage"):
         whole.main()
+
+
+def test_the_tone_is_set_at_the_output_before_its_window(monkeypatch):
+    monkeypatch.setattr(whole, "includes", lambda env: "* includes")
+    adjusts = whole.tone_adjust_times(1.8e-6)
+    deck = whole.transient_deck(ENV, 1.7, 1.7, adjusts[-1] + 100e-9, adjust_times=adjusts)
+    control = deck[deck.index(".control"):]
+    assert control.count("resume") == whole.ADJUSTS
+    assert control.index("stop when time") < control.index("tran ")
+    assert all(f"stop when time = {at:.6g}" in control for at in adjusts)
+    assert f"tone_amp * {whole.OUTPUT_PEAK:g} / tone_peak" in control
+    assert "alter @vinn[sin] = [ 1.05 $&tone_ampn" in control
+
+
+def test_a_calibration_run_is_not_paused(monkeypatch):
+    monkeypatch.setattr(whole, "includes", lambda env: "* includes")
+    deck = whole.transient_deck(ENV, 1.7, 1.7, 2e-6, tone=False, adjust_times=whole.tone_adjust_times(1.8e-6))
+    assert "resume" not in deck and "stop when" not in deck
+
+
+def test_a_kit_cell_without_its_extraction_fails(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED + ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+    monkeypatch.setattr(whole, "EXTRACTED_KIT_CELLS", tmp_path / "absent")
+    with pytest.raises(SystemExit, match="missing; run make extract"):
+        whole.kit_cells_extracted({"netlist": str(netlist), "dir": str(tmp_path)})
+
+
+def test_a_netlist_without_kit_cells_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED)
+    with pytest.raises(SystemExit, match="holds no kit cell"):
+        whole.kit_cells_extracted({"netlist": str(netlist), "dir": str(tmp_path)})

@@ -17,7 +17,7 @@ The signal path is two identical biquads, each a two-integrator loop of four tel
 
 ## Results
 
-The table is `spec/table.md` of the sign-off run of `signoff/nowlip.toml` in a clean-clone `.ci/run` of commit `1e4e4fa` (8 cores of this machine, 5508 s for the rows, 7017 s for the whole CI run). Both biquads are the drawn one, simulated from its extracted netlist. The other blocks are schematics with estimated wire loads, except the kit's standard cells in `phase_gen` and `logic_if`, which every bench takes from their plain netlists, with no junction areas and no wiring; that is why sign-off marks the rows "on the schematic". The HD3 rows are read with 200 mVpp-diff at the source, about 195 to 196 mVpp at the output, so the ss figure is not met at the specified swing (about -34.7 dBc at 200 mVpp by the square law from that run's swing). In that run the two `recal` rows were not measured, because the bench's ngspice runs hit a 30-minute limit inside the bench; `recal` run by hand at each corner on the same circuits gives a code change of 0 and 75 cycles for the second calibration. Rows still open are listed, with their reasons and best figures, in `signoff/pending`.
+The table is `spec/table.md` of the sign-off run of `signoff/nowlip.toml` in a clean-clone `.ci/run` of commit `1e4e4fa` (8 cores of this machine, 5508 s for the rows, 7017 s for the whole CI run). Both biquads are the drawn one, simulated from its extracted netlist. The other blocks are schematics with estimated wire loads; that is why sign-off marks the rows "on the schematic". In that run every bench took the kit's standard cells in `phase_gen` and `logic_if` from their plain netlists, with no junction areas and no wiring, and the HD3 rows were read with 200 mVpp-diff at the source, about 195 to 196 mVpp at the output. In that run the two `recal` rows were not measured, because the bench's ngspice runs hit a 30-minute limit inside the bench; `recal` run by hand at each corner on the same circuits gives a code change of 0 and 75 cycles for the second calibration. Since then `whole`, `recal`, `slowramp`, `linearity` and `drift` take those cells from the netlists that sign-off extracts from the kit's own cell layouts (`make extract`), and `whole` scales its tone so that the output's fundamental is 200 mVpp-diff before the window (rows `hd3_swing`, `slowramp_hd3_swing`). With the extracted cells, `whole` run by hand (`signoff sim`, circuits of commit `5caf0ae`) ends on code 45 at ss, where the bandwidth is 269.43 MHz and HD3 -32.914 dBc at 199.98 mVpp: both rows miss there, and are listed with their cause in `signoff/pending` and the design-failure log. tt (code 32, 303.71 MHz, -35.98 dBc) and ff (code 13, 311.89 MHz, -36.53 dBc) meet them. Rows still open are listed, with their reasons and best figures, in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -104,7 +104,7 @@ make signoff                  # every check of signoff/nowlip.toml
 make tables                   # gm/ID tables in tables/
 make crossings                # whole at the crossings of the supply, temperature, passive and load ranges
 make layout                   # one biquad in build/gds/biquad.gds
-make extract                  # its netlist as sign-off extracts it, fingers merged, in build/extracted
+make extract                  # its netlist as sign-off extracts it, fingers merged, and the kit's cells from their layouts, in build/extracted
 make layout-plot              # doc/plots/biquad_layout.png, with KLayout's Python ($PYTHON_EXE)
 make model CORNER=tt          # the model fitted to block runs, against the transistors (build/model/tt.json)
 make longruns                 # PRBS eye, group delay over codes and calibration histograms on the model
