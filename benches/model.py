@@ -116,10 +116,10 @@ def blocks_deck(env):
 {header(env)}
 {circuit.replace(TRACKING_REPLICA, LOOP_REPLICA)}
 Vcs cs 0 dc 0 ac 1
-XCS1 cs 0 sky130_fd_pr__cap_mim_m3_1 W=29.25 L=29.25 MF=1
-XCS2 cs 0 sky130_fd_pr__cap_mim_m3_1 W=29.25 L=29.25 MF=1
-XCS3 cs 0 sky130_fd_pr__cap_mim_m3_1 W=29.25 L=29.25 MF=1
-XCS4 cs 0 sky130_fd_pr__cap_mim_m3_1 W=29.25 L=29.25 MF=1
+XCS1 cs 0 sky130_fd_pr__cap_mim_m3_1 W=28.07 L=28.07 MF=1
+XCS2 cs 0 sky130_fd_pr__cap_mim_m3_1 W=28.07 L=28.07 MF=1
+XCS3 cs 0 sky130_fd_pr__cap_mim_m3_1 W=28.07 L=28.07 MF=1
+XCS4 cs 0 sky130_fd_pr__cap_mim_m3_1 W=28.07 L=28.07 MF=1
 .control
 set num_threads=1
 {SMALL_SIGNAL_SWEEPS}

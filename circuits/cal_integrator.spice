@@ -23,50 +23,56 @@ XRY vry vss vss sky130_fd_pr__res_high_po_0p35 L=60
 XMB4 vbk ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMBK vbk vbk vss vss sky130_fd_pr__nfet_01v8_lvt L=3 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* X sources, 200 uA, feed the common-gate devices
-XMXP xp ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=80 nf=4 ad=11.6 as=17.4 pd=81.2 ps=122
-XMXN xn ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=80 nf=4 ad=11.6 as=17.4 pd=81.2 ps=122
+* X sources, 400 uA, feed the common-gate devices
+* Each dump moves X by the plate's charge over X's conductance, about twice the common-gate
+* device's gm with the boost. At 200 uA a side X was still moving when the shorter phases of
+* the kit cells as laid ended at ss, and the landing followed the phase widths; 400 uA a side
+* with the wider plate switches keeps the plain and the extracted cells' landings within
+* 1.3 codes at every corner (failure log, bandwidth and hd3 at ss).
+XMXP xp ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=160 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9
+XMXN xn ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=160 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9
 
-* common-gate devices, 200 uA a side
+* common-gate devices, 400 uA a side
 * The body is tied to the source to keep the gate above the follower sink.
-XMGP yp gp xp xp sky130_fd_pr__pfet_01v8 L=0.15 W=80 nf=4 ad=11.6 as=17.4 pd=81.2 ps=122
-XMGN yn gn xn xn sky130_fd_pr__pfet_01v8 L=0.15 W=80 nf=4 ad=11.6 as=17.4 pd=81.2 ps=122
+XMGP yp gp xp xp sky130_fd_pr__pfet_01v8 L=0.15 W=160 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9
+XMGN yn gn xn xn sky130_fd_pr__pfet_01v8 L=0.15 W=160 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9
 
-* boost amplifiers, 80 uA tail and a 120 uA follower a side
+* boost amplifiers, 80 uA tail and a 240 uA follower a side
 * They sense X through sp/sn, which the top level ties to xp/xn. The
 * separate pins let a testbench open the loop for a loop-gain probe.
-* The 4x4 um cap sets the crossover near 0.46 GHz with 66 deg margin.
+* The follower drives the common-gate gate, so it scales with that device. The 6x6 um cap
+* sets the crossover near 245 MHz with 63 deg margin at tt (calamp); 5x5 gave 60 deg.
 XMAP1 op sp tp vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMAP2 mp vcm tp vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMAP3 op mp vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=12 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
 XMAP4 mp mp vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=12 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
 XMAP5 tp vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=16 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2
-XCAP op vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
-XMFP vdd op gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSP gp vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=24 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
+XCAP op vss sky130_fd_pr__cap_mim_m3_1 W=6 L=6 MF=1
+XMFP vdd op gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+XMSP gp vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=48 nf=4 ad=6.96 as=10.44 pd=49.2 ps=73.7
 
 XMAN1 on sn tn vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMAN2 mn vcm tn vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMAN3 on mn vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=12 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
 XMAN4 mn mn vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=12 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
 XMAN5 tn vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=16 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2
-XCAN on vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
-XMFN vdd on gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSN gn vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=24 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
+XCAN on vss sky130_fd_pr__cap_mim_m3_1 W=6 L=6 MF=1
+XMFN vdd on gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+XMSN gn vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=48 nf=4 ad=6.96 as=10.44 pd=49.2 ps=73.7
 
-* output sinks, 140 uA fixed and 60 uA from the common-mode loop
+* output sinks, 280 uA fixed and 120 uA from the common-mode loop
 * The sinks are long for matching, and their mismatch is cancelled by the commutation.
-XMYP zp vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=56 nf=4 ad=8.12 as=12.2 pd=58.3 ps=87.4
-XMYN zn vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=56 nf=4 ad=8.12 as=12.2 pd=58.3 ps=87.4
-XMQP zp vcf vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=24 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
-XMQN zn vcf vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=24 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
+XMYP zp vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=112 nf=8 ad=16.24 as=20.3 pd=114.3 ps=142.9
+XMYN zn vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=112 nf=8 ad=16.24 as=20.3 pd=114.3 ps=142.9
+XMQP zp vcf vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=48 nf=4 ad=6.96 as=10.44 pd=49.2 ps=73.7
+XMQN zn vcf vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=48 nf=4 ad=6.96 as=10.44 pd=49.2 ps=73.7
 
 * sink cascodes
-* They hide the sinks' drain junctions (about 60 fF) from yp and yn. Every swap
+* They hide the sinks' drain junctions (about 120 fF) from yp and yn. Every swap
 * shares the charge on yp and yn with the plates, and the + - - + order cancels that
 * only to first order, so a replica offset of 6 mV moved the result by two codes.
-XMKP yp vbk zp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.8
-XMKN yn vbk zn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.8
+XMKP yp vbk zp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=80 nf=8 ad=5.8 as=7.25 pd=42.4 ps=63.6
+XMKN yn vbk zn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=80 nf=8 ad=5.8 as=7.25 pd=42.4 ps=63.6
 
 * common-mode loop, one PMOS pair a side against vry
 XMCT1 sa ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -81,7 +87,7 @@ XMCF vcf vcf vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd
 * Twice the size that keeps a packet's step, because the share of charge at each
 * swap falls with the parasitics on yp and yn over Cint. A code step still moves
 * the held plates by about 19 mV against the comparator's 3 mV.
-* A grounded pair holds the plates' common mode against the 60 fC kicks
+* A grounded pair holds the plates' common mode against the 120 fC kicks
 * that the sc_res top-plate switches send through X at each phase edge,
 * and it moves with the plates at a swap, so it adds nothing to the leak.
 XCIP outp vss sky130_fd_pr__cap_mim_m3_1 W=20.1 L=20.1 MF=1

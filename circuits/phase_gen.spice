@@ -21,8 +21,10 @@ Xb1 n1 vss vss vddd vddd p1 sky130_fd_sc_hd__buf_2
 Xb2 n2 vss vss vddd vddd p2 sky130_fd_sc_hd__buf_2
 
 * top-plate drivers
-Xt1 p1 vss vss vddd vddd phi1_b sky130_fd_sc_hd__inv_8
-Xt2 p2 vss vss vddd vddd phi2_b sky130_fd_sc_hd__inv_8
+* Each phase drives four plate switches of W = 80 um (about 1 pF of gate with its wire).
+* inv_16 keeps the top plates opening ahead of the gap latches at ss; inv_8 left 12 ps.
+Xt1 p1 vss vss vddd vddd phi1_b sky130_fd_sc_hd__inv_16
+Xt2 p2 vss vss vddd vddd phi2_b sky130_fd_sc_hd__inv_16
 
 * gap latches
 * rev, int_rst and strobe pass only in the gap after the rising edge (both phases low,
@@ -54,10 +56,11 @@ Xma1 p2d p1d ra vss vss vddd vddd pa sky130_fd_sc_hd__mux2_1
 Xma2 p1d p2d ra vss vss vddd vddd na sky130_fd_sc_hd__mux2_1
 Xmb1 p1d p2d rb vss vss vddd vddd pb sky130_fd_sc_hd__mux2_1
 Xmb2 p2d p1d rb vss vss vddd vddd nb sky130_fd_sc_hd__mux2_1
-Xia1 pa vss vss vddd vddd pa_b sky130_fd_sc_hd__inv_6
-Xia2 na vss vss vddd vddd na_b sky130_fd_sc_hd__inv_6
-Xib1 pb vss vss vddd vddd pb_b sky130_fd_sc_hd__inv_6
-Xib2 nb vss vss vddd vddd nb_b sky130_fd_sc_hd__inv_6
+* Each bottom phase drives two switches of W = 80 um.
+Xia1 pa vss vss vddd vddd pa_b sky130_fd_sc_hd__inv_12
+Xia2 na vss vss vddd vddd na_b sky130_fd_sc_hd__inv_12
+Xib1 pb vss vss vddd vddd pb_b sky130_fd_sc_hd__inv_12
+Xib2 nb vss vss vddd vddd nb_b sky130_fd_sc_hd__inv_12
 
 * replica drive reversal
 Xr1 revl vss vss vddd vddd rv_b sky130_fd_sc_hd__inv_1

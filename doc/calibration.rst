@@ -50,6 +50,20 @@ which is half an LSB. The main leg has 51.5 offset units and the replica leg
 50.5, so ``itail`` runs from 82 uA at code 0 to 282 uA at code 63 and
 ``irep`` stays half an LSB below it.
 
+In the netlist each group of units (the reference, each leg's offset units
+and each bit's units) is one kit device with ``m`` and ``mult`` set to the
+group's unit count. The kit draws a device's mismatch once and scales it
+by 1/sqrt(W*L*mult), which is the spread of the sum of that many
+independent units, and its width-dependent corner terms still see one
+1 um unit. One op run at tt and one at ss gave 32 separate units and one
+``m=32 mult=32`` device the same current to seven digits. Over 200
+mismatch seeds at tt, the ratio of a 51-unit group to a 50-unit group
+spread by 0.98% as separate units and by 1.00% as two grouped devices
+(sigma of the ratio, op runs by hand with the kit's mismatch switch on).
+The grouped netlist runs the calibration loop's circuit about twice as
+fast. Its draws differ from those of separate units, so the mismatch rows
+that hold the DAC took new samples with it.
+
 The replica's loads are biased by feed-forward. A third 9-finger copy of the
 replica's tail feeds a PMOS diode, and each load is half that diode, so the
 loads carry the tail current at every code and follow each step of the
@@ -259,9 +273,9 @@ Sizing of Cs
 
 The loop settles where the charge that the replica delivers in a cycle equals
 the charge that Cs removes. Cs is sized from the terms that move that balance
-away from the main cells' small-signal gm, each taken from a block run at tt
-without mismatch. A positive term means that the loop lands with more gm
-than Cs*fclk.
+away from Cs*fclk, each taken from a run at tt without mismatch on the present
+circuits with Cs at 6.64 pF (plates of 28.66 um), run by hand with ``signoff
+sim``. A positive term means that the loop lands with more gm than Cs*fclk.
 
 .. list-table::
    :header-rows: 1
@@ -270,55 +284,53 @@ than Cs*fclk.
      - Value
      - Run that gives it
    * - Chord compression of the replica at 50 mV
-     - +1.44%
-     - ``calloop`` at tt, ``chord_pct`` (two operating points at the found
-       code against the small-signal gm)
+     - +1.27%
+     - ``calloop``, ``chord_pct`` -1.27 at the found code 33 (two operating
+       points against the small-signal gm)
    * - Tap droop, plates sampling the end of the charge phase against the
        replica's mean drive
-     - +0.64%
-     - ``calloop`` at tt, ``tap_droop_pct``
+     - +1.29%
+     - ``calloop``, ``tap_droop_pct``
    * - Half LSB on the replica's leg
-     - +0.46% of gm at code 36, centred by the search, so 0 in the mean
-     - ``calloop`` at tt, ``half_lsb_pct``
-   * - Switch resistance, settling, parasitics on X and the integrator,
-       together
-     - +2.90% (+-0.48% from where the balance falls within the code step)
-     - ``calloop`` at tt with the earlier Cs of 7.46 pF: the landing of
-       1.0505 times Cs*fclk divided by the two terms above
-   * - Replica to main
-     - -0.27%
-     - ``tracking`` at tt, ``tracking_nominal_pct``
+     - +0.48% of gm at code 33, centred by the search, so 0 in the mean
+     - ``calloop``, ``half_lsb_pct``
+   * - Switch resistance, settling, parasitics on X and the integrator, in
+       the calibration loop's own bench
+     - +5.71% (+-0.4% from where the balance falls within the code step)
+     - ``calloop``: the landing at 1.0842 times Cs*fclk (0.71994 mS against
+       0.66401 mS) divided by the two terms above
+   * - The whole circuit against that bench: the kit cells as laid, the
+       logic's 300 ps, the top level's wiring
+     - +2.0%
+     - ``whole``: code 35 and 312.7 MHz against the filter's 306.57 MHz at
+       code 33 (``model`` bench's filter run), so the whole circuit lands
+       at 1.1059 times Cs*fclk
 
-The product is 1.0477, so the loop settles at gm = 1.0477*Cs*fclk, and Cs
-must be 0.9545*gm_target/fclk. gm_target is one eighth of the main cells' Gm
-at the filter's design point. Runs of the lone cell and the ``biquad`` bench
-at tt gave the W = 72 um cell 5.86 mS and f0 527.2 MHz at code 27, so
-f0 = 532 MHz needed Gm = 5.91 mS with that design's node capacitors. The
-present nodes hold 0.98 of those totals (the biquad's sizing comment), so
-Gm = 5.79 mS and gm_target = 0.724 mS. Cs is then 6.91 pF, four plates of
-1.728 pF, 29.25 um a side (C = 2.00 fF/um2 times the area plus 0.605 fF/um
-times the side, fitted to two of the kit's sizes). ``calloop`` holds its
-result against Cs*fclk/0.9519, the product without the replica-to-main
-term, which the bench does not contain.
+The product is 1.1059, so the whole circuit settles at gm = 1.1059*Cs*fclk,
+in units of the replica's gm at the main leg's current. gm_target is that
+gm where the filter's -3 dB is 300 MHz at tt: the filter gives 306.57 MHz at
+code 33, where the replica's gm is 0.71994 mS, and its -3 dB follows the
+cells' gm at a fixed Q, so gm_target = 0.71994*300/306.57 = 0.7045 mS. This
+takes the replica-to-main ratio and the drawn biquad's node capacitances
+from the filter itself, in place of the cell's design point. Cs is then
+0.7045 mS/(1.1059*100 MHz) = 6.37 pF, four plates of 1.593 pF, 28.07 um a
+side (C = 2.00 fF/um2 times the area plus 0.605 fF/um times the side,
+fitted to two of the kit's sizes). ``calloop`` holds its own result against
+Cs*fclk/0.9223, the product of its own three terms, since the bench has
+neither the logic nor the extracted cells.
 
-The switch, settling and integrator term is the remainder of one landing,
-not a separate block measurement, so the check that follows only partly
-confirms it. With the earlier integrator the same remainder was +0.97%, so
-most of it belongs to the cascoded integrator. At the code that the new Cs
-gives (30) the chord and droop terms read +1.60% and +0.76%, so a second
-pass would move the product by about 0.3%. The terms were measured with a
-replica pair of W = 9 um, one eighth of the W = 72 um main pair. With the
-present W = 8 um pair and Cs of 6.70 pF (node capacitors at 0.95),
-``calloop`` at tt without mismatch (run by hand on commit ``de7197d``) ended at code 31 with the replica's gm
-0.35% above its target and chord compression of +1.37%.
+The remainder terms are what is left of two landings, not separate block
+measurements. The plate switches are W = 80 um and the integrator's X path
+runs at 400 uA a side; with 40 um switches and 200 uA the calibration
+loop's remainder was +2.90%, smaller because Cs did not settle within the
+phases and delivered less charge, by an amount that followed the phase
+widths (design-failure log, landing followed the kit cells' delays at ss).
 
 Results
 -------
 
-Schematic runs with estimated wire loads. The rows with samples come from
-the sign-off run of commit ``b8dd2df`` and ran at tt only; ``calamp`` and
-the single ``calloop`` runs were made with ``signoff sim`` on commit
-``c808489``, whose circuits are those of ``b8dd2df``.
+Schematic runs with estimated wire loads, made by hand with ``signoff sim``
+on the present circuits, with other runs sharing the machine.
 
 .. list-table::
    :header-rows: 1
@@ -330,34 +342,41 @@ the single ``calloop`` runs were made with ``signoff sim`` on commit
      - ff
    * - ``tracking``, 20 samples
      - ``tracking_pct``, worst code (%)
-     - -1.81 to +1.61, 3 outside +-1.5
+     - -3.13 to +2.86, 5 outside +-1.5
      - not run
      - not run
    * - ``dac``, 20 samples
      - ``dnl_lsb``, worst
-     - 0.162
+     - 0.151
      - not run
      - not run
    * - ``calamp``
      - ``pm_deg``
-     - 64.4
-     - 66.5
-     - 99.9
+     - 62.9
+     - 65.6
+     - 72.5
    * - ``calamp``
      - ``swing_v``
-     - 0.120
-     - 0.328
-     - 0.365
+     - 0.127
+     - 0.336
+     - 0.293
    * - ``calloop``, 10 samples
      - ``gm_error_pct``
-     - -0.17 to +0.75
+     - -1.18 to +1.67 (codes 26 to 31)
      - not run
      - not run
-   * - ``calloop``, no mismatch
-     - ``code``, ``gm_error_pct``
-     - 34, -0.07
-     - not run
-     - not run
+   * - ``model``, no mismatch
+     - transistor code, f-3dB (MHz)
+     - 29, 294.3
+     - 59, 299.56
+     - 11, 302.16
+
+``calloop`` and ``model`` take the kit cells from their plain netlists and
+land two codes or so below ``whole``, which takes them from their extracted
+layouts (the sizing of Cs above).
+
+The paragraph that follows comes from runs on earlier circuits (the
+first plate switches and integrator X path) and has not been repeated.
 
 At tt, 1.7 V and 85 C the loop lands at code 46 with the replica's gm
 0.12% above its target (``chord_pct`` -0.93 and ``tap_droop_pct`` 0.09,

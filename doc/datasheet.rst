@@ -32,7 +32,7 @@ tails through a code step.
 While ``rst_n`` is low the calibration loop is powered with its clock phases
 stopped. A one-eighth replica of the gm cell, driven with 50 mV from the
 taps of ``vcm_ref``, delivers its current into a gain-boosted common-gate
-integrator, and a switched capacitor Cs of 6.91 pF clocked at 100 MHz takes
+integrator, and a switched capacitor Cs of 6.37 pF clocked at 100 MHz takes
 the same charge back when the replica's gm equals Cs times fclk. The replica
 has its own mirror leg, its loads and its cascode bias follow that leg, so
 it does not wait for the filter. The difference integrates over 8 reference
@@ -185,15 +185,13 @@ times are read from the ``escape`` bench's tables in the sign-off run of commit 
 Characteristics
 ---------------
 
-Figures from the sign-off run of commit ``1e4e4fa`` (``signoff run`` in a
-clean-clone CI run on 8 cores of this machine). Both biquads come from the
-drawn biquad's extracted netlist. The other blocks are schematics with
-estimated wire loads. In that run every bench took the kit's standard cells
-in ``phase_gen`` and ``logic_if`` from their plain netlists, with no junction
-areas and no wiring, and HD3 was read with 200 mVpp-diff at the source, about
-196 mVpp at the output. The bench now takes those cells from their extracted
-layouts and sets 200 mVpp-diff at the output, which moves the ss figures (see
-the known limits). Typical is tt, 1.8 V, 27 C; the extremes are ss,
+Figures of ``whole`` run by hand at each corner (``signoff sim`` without
+mismatch, one run a corner, the circuits of this revision), with the kit's
+standard cells in ``phase_gen`` and ``logic_if`` from their extracted layouts
+and HD3 read with the output's fundamental set to 200 mVpp-diff. Both biquads
+come from the drawn biquad's extracted netlist. The other blocks are
+schematics with estimated wire loads. The biquad's f0 and Q come from the
+sign-off run of commit ``1e4e4fa``, whose filter is the present one. Typical is tt, 1.8 V, 27 C; the extremes are ss,
 1.7 V, -20 C with high passives and ff, 1.9 V, 85 C with low passives.
 
 .. list-table::
@@ -206,27 +204,27 @@ the known limits). Typical is tt, 1.8 V, 27 C; the extremes are ss,
      - Unit
      - Limit
    * - Calibrated -3 dB bandwidth
-     - 291.3
-     - 306.7
-     - 316.6
+     - 301.5
+     - 303.7
+     - 302.1
      - MHz
      - 282 to 318
    * - Group-delay variation, 30 MHz to f-3dB
-     - 8.03
-     - 5.79
-     - 2.81
+     - 7.95
+     - 5.81
+     - 2.94
      - %
      - at most 10
-   * - HD3, 200 mVpp-diff at the source, 50 MHz
-     - -35.1
-     - -36.5
-     - -37.2
+   * - HD3, 200 mVpp-diff at the output, 50 MHz
+     - -35.6
+     - -36.0
+     - -35.8
      - dBc
      - at most -35
    * - Gain of a 50 MHz tone
-     - -0.16
-     - -0.14
-     - -0.16
+     - -0.15
+     - -0.15
+     - -0.17
      - dB
      - -1.5 to 0.5
    * - Calibration time
@@ -236,21 +234,21 @@ the known limits). Typical is tt, 1.8 V, 27 C; the extremes are ss,
      - cycles
      - at most 96
    * - Supply power after calibration
-     - 21.6
-     - 23.4
-     - 24.5
+     - 22.8
+     - 23.1
+     - 22.8
      - mW
      - at most 24 at tt
    * - Worst common mode of the signal nodes off 1.05 V, tone window
-     - 8.8
-     - 8.8
+     - 8.7
+     - 8.9
      - 13.3
      - mV
      - at most 20
    * - Calibrated code
-     - 55
-     - 33
-     - 14
+     - 60
+     - 32
+     - 11
      -
      - 0 to 63
    * - Biquad f0 and Q at the nominal code, before calibration
@@ -316,9 +314,11 @@ hand on the circuits of commit ``1e4e4fa``), which is +0.8% and -2.2%. The
 group-delay variation is 5.99%, 5.80% and 5.13% there. A new ``rst_n`` pulse
 recalibrates.
 
-With 8 mismatch samples at tt the calibrated bandwidth lies between 302.3
-and 310.6 MHz, and the worst common mode of the signal nodes over the tone
-window between 5.9 and 23.6 mV (one sample over 20 mV). The figures are
+With 8 mismatch samples at tt (``whole`` by hand on the present circuits,
+before the kit cells' parallel fingers were written as one device) the
+calibrated bandwidth lies between 290.9 and 306.0 MHz at codes 29 to 34,
+and the worst common mode of the signal nodes over the tone window between
+8.0 and 25.7 mV (one sample over 20 mV). The figures are
 read 300 ns after ``done``, when the filter's tail line has settled through
 its RC. The sixteen crossings of the supply, temperature, passive and load
 ranges are recorded in the crossings document, with the cases that miss;
@@ -328,37 +328,28 @@ been run on the drawn biquad.
 Known limits of this revision
 -----------------------------
 
-Figures from the sign-off run of commit ``1e4e4fa`` unless a line names
-another run.
+Figures from the hand runs of the characteristics above unless a line
+names another run.
 
-- The calibrated bandwidth meets 282 to 318 MHz at the three corners and
-  in 8 mismatch samples, but not the 3% stretch at ff (316.6 MHz). At the
-  crossings (schematic biquad, commit ``c808489``) it reached 325.6 and
-  327.1 MHz at 1.7 V and 85 C (tt and ff) and fell to 281.3 MHz at ss,
-  1.9 V, -20 C.
-- With the kit's cells in ``phase_gen`` and ``logic_if`` from their
-  extracted layouts, the search at ss ends on code 45: 269.43 MHz and HD3
-  -32.914 dBc at 199.98 mVpp-diff output, both rows missed (``whole`` run by
-  hand with ``signoff sim`` on the circuits of commit ``5caf0ae``). The
-  shorter phases of the laid-out cells leave Cs unsettled through its
-  switches and X, so the landing follows the cells' delays; tt and ff meet
-  both rows (303.71 and 311.89 MHz, -35.98 and -36.53 dBc).
-- HD3 is -35.1 dBc at ss with 200 mVpp-diff at the source and 195.2 mVpp
-  at the output, on the limit. At 200 mVpp at the output it is about
-  -34.7 dBc by the square law from that run's swing, so the row is not met
-  at the specified swing there. It was -31.3 to -34.8 dBc at the -20 C
-  crossings, because the wide input pair runs at a low overdrive once
-  calibrated.
+- The calibrated bandwidth is 301.5 to 303.7 MHz at the three corners. At
+  the crossings, run on earlier circuits (schematic biquad, commit
+  ``c808489``), it reached 325.6 and 327.1 MHz at 1.7 V and 85 C (tt and ff)
+  and fell to 281.3 MHz at ss, 1.9 V, -20 C; the crossings have not been run
+  on the present circuits.
+- HD3 at 200 mVpp-diff output is -35.6 dBc at ss and -35.8 dBc at ff, within
+  0.6 and 0.8 dB of the limit. It was -31.3 to -34.8 dBc at the -20 C
+  crossings of the earlier circuits, because the wide input pair runs at a
+  low overdrive once calibrated.
 - The gm cell's DC gain is 45.6 dB at code 63 at ff (46 wanted); ff
   calibrates near code 14.
 - Q moves with the MIM corners (0.557 at ss, 0.606 at ff), because node 1
   is mostly device and wiring capacitance.
 - ``vcm_ref``'s own mismatch (about 8 mV sigma) takes most of the 20 mV
-  common-mode budget: one of 8 samples of the whole circuit reads 23.6 mV,
+  common-mode budget: one of 8 samples of the whole circuit reads 25.7 mV,
   and the filter nodes reach -22.6 mV in 10 samples of ``cm_startup``.
-- The main-to-replica gm ratio spreads from -1.81% to +1.61% in 20
-  samples (1.5% wanted), and the tap difference is 47.7 mV at ss (49 to
-  51 mV).
+- The main-to-replica gm ratio spreads from -3.13% to +2.86% in 20
+  samples (1.5% wanted; ``tracking`` by hand), and the tap difference is
+  47.7 mV at ss (49 to 51 mV, sign-off run of commit ``1e4e4fa``).
 
 All rows
 --------

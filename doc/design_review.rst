@@ -334,8 +334,9 @@ done about each:
        SC packets would not settle and the loop would end low.
      - High, if the switches were gates
      - Not applicable as built. The switches are single lvt PMOS devices of
-       W = 40 um, and ``calloop`` at ss without mismatch ended within 0.6%
-       (with the first replica pair).
+       W = 80 um, about 150 ohm each at ss, so the plates settle within the
+       phases of the kit cells as laid (design-failure log, landing followed
+       the kit cells' delays at ss).
      - ``calloop``; ``whole`` at ss.
    * - The 0.63 us tail line lags the search, so the main cells' gm is up to
        31% off at ``done`` and takes 1.6 to 2.6 us to come within 0.5%.
@@ -355,12 +356,12 @@ done about each:
    * - The Cs account mixes sign conventions, and its chord term (-0.58%)
        is too small for the wider replica pair (about -1.8% by hand).
      - Bandwidth about 1 to 3% high
-     - Fixed. The account was made again for the cascoded integrator and
-       the present replica, with one sign convention (a positive term lands
-       the loop with more gm than Cs*fclk): chord compression +1.44%, tap
-       droop +0.64%, switches, settling and integrator +2.90%, replica to
-       main -0.27%, so Cs = 0.9545*gm_target/fclk (the calibration loop's
-       document, sizing of Cs).
+     - Fixed. The account is made with one sign convention (a positive term
+       lands the loop with more gm than Cs*fclk): chord compression +1.27%,
+       tap droop +1.29%, switches, settling and integrator +5.71% in the
+       loop's own bench, and +2.0% more in the whole circuit, so
+       Cs = gm_target/(1.1059*fclk) (the calibration loop's document, sizing
+       of Cs).
      - ``calloop``; row ``bandwidth`` at every corner.
    * - The node device shares (77% and 18%) move Q by -3.3% and +5.0% at
        the cap corners, against the +-2% budget, and group-delay variation
@@ -468,10 +469,11 @@ see. The findings and what was done about each:
      - Split in the model, not in Cs. The model bench takes the chord term
        at every code and corner, and splits the remainder into Cs's
        switches and settling (from probes on Cs's side of X in the search's
-       first trial, -1.3% at tt, -6.5% at ss, +3.9% at ff) and the
-       integrator's share, still one constant from the landing at tt
-       (+1.97%). The integrator's share is about 3% smaller at ff, where the
-       model is 2.67% off the transistors. Cs itself is unchanged.
+       first trial, +1.25% at tt, +2.59% at ss, +6.23% at ff with the
+       present switches) and the integrator's share, still one constant
+       from a landing at tt (+1.97%). The model is 0.12% (tt), 1.30% (ss)
+       and 2.94% (ff) off the transistors (``model`` by hand on the present
+       circuits), so ff is within 0.06% of the row's limit.
      - ``model`` bench (``droop_pct``, ``remainder_pct``, ``chord_pct``),
        row ``model_agreement``; ``calloop``; rows ``bandwidth`` and
        ``bandwidth_mismatch``; ``make crossings``.
@@ -613,8 +615,8 @@ placement are not entered yet.
    * - ss with the kit cells as laid: the phases shorten, Cs does not settle
        through its switches and X, and the search lands ten codes low.
      - High
-     - Open: wider switches with a doubled integrator X path, Cs from a new
-       account.
+     - Plate switches W = 80 um, integrator X path at 400 uA a side, Cs
+       6.37 pF from a new account.
      - Rows ``bandwidth``, ``hd3``; ``whole`` takes the extracted kit
        cells.
    * - HD3 read with 200 mVpp-diff at the source, about 196 mVpp at the

@@ -588,6 +588,62 @@ Search ended at code 62 in the whole circuit
    13 mV when the switched capacitor starts and recovers over about 1 us
    (``vcm_startup`` at tt), which shrinks the signal of the first bits.
 
+Landing followed the kit cells' delays at ss
+   With the kit's cells in ``phase_gen`` and ``logic_if`` taken from their
+   extracted layouts, ``whole`` at ss ended on code 45, 269.43 MHz, and HD3
+   of -32.914 dBc at 199.98 mVpp-diff output (circuits of commit
+   ``5caf0ae``), ten codes below the same deck with the plain netlists; tt
+   and ff moved by one code.
+
+   The cause was traced in fixed-code runs of the ``calloop`` circuit at ss
+   on the same circuits: its deck as sign-off writes it, with the code held,
+   one 102 ns transient of reset and eight integrate cycles, and the
+   integrator's output difference read at 100.5 ns, where zero is the loop's
+   balance (about 8 to 13 mV a code near the codes found; the search ends
+   two to three codes below the zero).
+
+   - Plain cells: -169.9, -36.9 and +24.6 mV at codes 45, 55 and 60, zero
+     near code 58. Extracted cells: -33.3, +98.0 and +151.8 mV, zero near
+     code 47.5.
+   - The extracted cells shorten phi1 from 4.30 to 3.72 ns and phi2 from
+     4.44 to 4.00 ns, through the slower delay chain of the non-overlap
+     latch.
+   - In both, each plate's voltage is still ramping when its phase ends:
+     it moves over about 2.5 ns, and X steps by about 40 mV at each dump.
+     One plate switch (lvt, W = 40 um, L = 0.35 um) has 297 ohm at ss with
+     1.05 V of source voltage (237 at tt, 202 at ff), two of them in series
+     with X's own impedance against 1.728 pF. Cs delivers a charge that
+     depends on the phase width, so the landing follows the cells' delays.
+
+   Attempts, in the same runs at code 55 (plain, then extracted cells):
+
+   1. All sixteen plate switches at W = 80 um: -178.2 and -217.3 mV; at
+      W = 120 um: -146.0 and -269.6 mV.
+   2. The integrator's X path at twice the current and width (X sources,
+      common-gate devices, sinks and their cascodes): -26.9 and +67.4 mV.
+   3. Both, switches at W = 80 um: -123.0 and -117.7 mV, 0.4 code apart.
+
+   Fix: the third attempt, with what it needs around it.
+
+   - The boost amplifiers' followers drive the wider common-gate devices,
+     so they carry twice the current. The boost loop then had 57.7 deg of
+     phase margin at tt with its 4x4 um cap (51.1 deg with the followers
+     as they were) and 60.5 deg with 5x5 um; it has 6x6 um, 62.9 deg at tt,
+     65.6 at ss and 72.5 at ff (``calamp``).
+   - The heavier switches slowed the phases: with ``inv_8`` top-plate
+     drivers the gap latches moved only 12.2 ps after phi2's plates opened
+     at ss (20 needed). ``inv_16`` top-plate and ``inv_12`` bottom-plate
+     drivers give 272 ps at ss, 150 at tt and 49 at ff, and the other three
+     phase rows hold at every corner (``phase_gen``).
+   - Fixed-code runs on these circuits with Cs at 6.64 pF put the loop's
+     zero with the extracted cells near code 35.7 at tt, 14.8 at ff and 68
+     at ss; with the plain cells the ss runs read -58.6 mV at code 63
+     against -44.2 mV extracted, 1.7 codes apart.
+   - ``whole`` with Cs at 6.64 pF ended on code 35 at tt (312.7 MHz,
+     24.16 mW, over the 24 mW power row), 63 at ss (307.39 MHz, HD3
+     -36.07 dBc) and 14 at ff (316.6 MHz), so Cs was sized again from its
+     account (calibration loop's document, sizing of Cs), to 6.37 pF.
+
 Whole circuit
 -------------
 
@@ -959,6 +1015,13 @@ the sign-off run named in the README's results.
    moves the tails' saturation at code 63 and the tail line's time
    constant. It is the next step.
 
+   With the DAC's unit groups written as grouped devices the samples draw
+   anew: -3.13% to +2.86%, 5 of 20 outside (``signoff sim`` by hand), where
+   the same seeds with separate units gave -1.81% to +1.61%, 3 outside. Two
+   groups of 51 and 50 units spread by 0.98% and 1.00% in their ratio over
+   200 seeds as separate and as grouped devices; twenty samples estimate a
+   sigma to about a third either way.
+
 ``tap_difference`` at ss
    The row needs 49 to 51 mV between the taps under the running switched
    capacitor.
@@ -992,46 +1055,3 @@ the sign-off run named in the README's results.
    The nodes stay within about 9 mV of ``vcm`` in every sample, and the
    rest is the 7.8 mV sigma of ``vcm`` itself, mostly its core amplifier's
    offset multiplied by about 6.2.
-
-``bandwidth`` and ``hd3`` at ss with the kit cells as laid
-   The rows need 282 to 318 MHz and at most -35 dBc at 200 mVpp-diff output
-   at every corner. ``whole`` now takes the kit's cells in ``phase_gen`` and
-   ``logic_if`` from their extracted layouts, and with them the search at ss
-   ends about ten codes lower than with the plain netlists (figures in
-   ``signoff/pending``).
-
-   The cause was traced in fixed-code runs of the ``calloop`` circuit at ss,
-   run by hand on the circuits of commit ``5caf0ae``: its deck as sign-off
-   writes it, with the code held, one 102 ns transient of reset and eight
-   integrate cycles, and the integrator's output difference read at
-   100.5 ns, where zero is the loop's balance (about 12 mV a code near the
-   codes found; the search ends two to three codes below the zero).
-
-   - Plain cells: -169.9, -36.9 and +24.6 mV at codes 45, 55 and 60, zero
-     near code 58. Extracted cells: -33.3, +98.0 and +151.8 mV, zero near
-     code 47.5.
-   - The extracted cells shorten phi1 from 4.30 to 3.72 ns and phi2 from
-     4.44 to 4.00 ns, through the slower delay chain of the non-overlap
-     latch.
-   - In both, each plate's voltage is still ramping when its phase ends:
-     it moves over about 2.5 ns, and X steps by about 40 mV at each dump.
-     One plate switch (lvt, W = 40 um, L = 0.35 um) has 297 ohm at ss with
-     1.05 V of source voltage (237 at tt, 202 at ff), two of them in series
-     with X's own impedance against 1.728 pF. Cs delivers a charge that
-     depends on the phase width, so the landing follows the cells' delays.
-
-   Attempts, in the same runs at code 55 (plain, then extracted cells):
-
-   1. All sixteen plate switches at W = 80 um: -178.2 and -217.3 mV; at
-      W = 120 um: -146.0 and -269.6 mV.
-   2. The integrator's X path at twice the current and width (X sources,
-      common-gate devices, sinks and their cascodes): -26.9 and +67.4 mV.
-   3. Both, switches at W = 80 um: -123.0 and -117.7 mV, 0.4 code apart.
-      The loop's zero with the extracted cells then lies near code 38.3 at
-      tt, 17.7 at ff and 68.5 at ss (fixed-code runs at 28, 34, 40; 10, 16;
-      55, 62), so Cs and its account in the calibration loop's documentation
-      have to be derived again, term by term, before the change can land.
-
-   The third attempt is the next step, with Cs sized from its account, the
-   integrator's phase margin (``calamp``) and the phase generator's rows
-   on the heavier switches, and ``calloop``'s mismatch run.

@@ -17,7 +17,7 @@ The signal path is two identical biquads, each a two-integrator loop of four tel
 
 ## Results
 
-The table is `spec/table.md` of the sign-off run of `signoff/nowlip.toml` in a clean-clone `.ci/run` of commit `1e4e4fa` (8 cores of this machine, 5508 s for the rows, 7017 s for the whole CI run). Both biquads are the drawn one, simulated from its extracted netlist. The other blocks are schematics with estimated wire loads; that is why sign-off marks the rows "on the schematic". In that run every bench took the kit's standard cells in `phase_gen` and `logic_if` from their plain netlists, with no junction areas and no wiring, and the HD3 rows were read with 200 mVpp-diff at the source, about 195 to 196 mVpp at the output. In that run the two `recal` rows were not measured, because the bench's ngspice runs hit a 30-minute limit inside the bench; `recal` run by hand at each corner on the same circuits gives a code change of 0 and 75 cycles for the second calibration. Since then `whole`, `recal`, `slowramp`, `linearity` and `drift` take those cells from the netlists that sign-off extracts from the kit's own cell layouts (`make extract`), and `whole` scales its tone so that the output's fundamental is 200 mVpp-diff before the window (rows `hd3_swing`, `slowramp_hd3_swing`). With the extracted cells, `whole` run by hand (`signoff sim`, circuits of commit `5caf0ae`) ends on code 45 at ss, where the bandwidth is 269.43 MHz and HD3 -32.914 dBc at 199.98 mVpp: both rows miss there, and are listed with their cause in `signoff/pending` and the design-failure log. tt (code 32, 303.71 MHz, -35.98 dBc) and ff (code 13, 311.89 MHz, -36.53 dBc) meet them. Rows still open are listed, with their reasons and best figures, in `signoff/pending`.
+The table is `spec/table.md` of the sign-off run of `signoff/nowlip.toml` in a clean-clone `.ci/run` of commit `1e4e4fa` (8 cores of this machine, 5508 s for the rows, 7017 s for the whole CI run). Both biquads are the drawn one, simulated from its extracted netlist. The other blocks are schematics with estimated wire loads; that is why sign-off marks the rows "on the schematic". Since that run `whole`, `recal`, `slowramp`, `linearity` and `drift` take the kit's standard cells in `phase_gen` and `logic_if` from the netlists that sign-off extracts from the kit's own cell layouts (`make extract`), and `whole` scales its tone so that the output's fundamental is 200 mVpp-diff before the window (rows `hd3_swing`, `slowramp_hd3_swing`). With those cells the calibration at ss had landed ten codes low; the plate switches of `sc_res` are now W = 80 um, the integrator's X path runs at 400 uA a side, the phase drivers are `inv_16` and `inv_12`, and Cs is 6.37 pF from its account (`doc/calibration.rst`). Since that run the DAC's unit groups are also written as grouped kit devices (`m` and `mult`), so its mismatch samples draw anew. `whole` run by hand on the present circuits gives the figures in the second table below. Rows still open are listed, with their reasons and best figures, in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -81,15 +81,15 @@ The drawn biquad's own configuration, `signoff/biquad.toml`, ended SIGNOFF PASS 
 
 The `model` bench of the same run fitted the model at each corner and put its calibrated bandwidth 0.12% (tt), 0.60% (ss) and 2.54% (ff) off the transistors' (`doc/model.rst`). The model's long records (PRBS eye, group delay over codes, calibration histograms) are in `doc/longruns.rst`, from models fitted on earlier circuits.
 
-The `whole` bench of the same run, per corner (the common mode is the worst signal node's over the tone window; HD3 with 200 mVpp-diff at the source):
+The `whole` bench run by hand on the present circuits (`signoff sim` without mismatch, one run a corner, with other runs sharing the machine; the common mode is the worst signal node's over the tone window; HD3 with the output's fundamental at 200 mVpp-diff):
 
 | Corner | Code | f-3dB (MHz) | Group-delay variation (%) | HD3 (dBc) | Tone gain (dB) | Power (mW) | CM error (mV) | Run time (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 33 | 306.7 | 5.79 | -36.5 | -0.14 | 23.4 | 8.8 | 1339 |
-| ss, 1.7 V, -20 C, high passives | 55 | 291.3 | 8.03 | -35.1 | -0.16 | 21.6 | 8.8 | 1282 |
-| ff, 1.9 V, 85 C, low passives | 14 | 316.6 | 2.81 | -37.2 | -0.16 | 24.5 | 13.3 | 1237 |
+| tt, 1.8 V, 27 C | 32 | 303.7 | 5.81 | -36.0 | -0.15 | 23.1 | 8.9 | 1662 |
+| ss, 1.7 V, -20 C, high passives | 60 | 301.5 | 7.95 | -35.6 | -0.15 | 22.8 | 8.7 | 1631 |
+| ff, 1.9 V, 85 C, low passives | 11 | 302.1 | 2.94 | -35.8 | -0.17 | 22.8 | 13.3 | 1552 |
 
-Calibration ends 75 reference cycles after `rst_n` at every corner, and the figures are read 300 ns after `done`. Run times are the bench's own, taken while other simulations shared the machine. After a 10 us supply ramp at ss (`slowramp`, 2740 s) the search lands on the same code 55 and the filter gives the same figures, and `escape` brings every node back within 9.2 mV of 1.05 V after it has been held at either rail.
+Calibration ends 75 reference cycles after `rst_n` at every corner, and the figures are read 300 ns after `done`. Run times are the bench's own, taken while other simulations shared the machine. In the sign-off run named above, after a 10 us supply ramp at ss (`slowramp`) the search landed on the same code as after the 100 ns ramp, and `escape` brought every node back within 9.2 mV of 1.05 V after it had been held at either rail.
 
 ![Filter at the calibrated code, tt](doc/plots/response_tt.png)
 ![Start-up calibration, tt](doc/plots/calibration_tt.png)
