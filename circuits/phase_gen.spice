@@ -7,7 +7,7 @@ Xg1 clk run en vss vss vddd vddd ckg sky130_fd_sc_hd__and3_1
 Xg2 ckg vss vss vddd vddd ckb sky130_fd_sc_hd__inv_1
 
 * non-overlap latch
-* The gap after the falling edge is about 0.42 ns at tt and 0.25 ns at ff. The gap after the
+* The gap after the falling edge is about 0.47 ns at tt and 0.30 ns at ff. The gap after the
 * rising edge has one more delay cell (Xd2c), about 0.8 ns at tt, because the gap latches
 * below must settle in it before half A closes onto X.
 Xn1 ckb d2 vss vss vddd vddd n1 sky130_fd_sc_hd__nor2_1

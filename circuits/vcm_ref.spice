@@ -257,7 +257,9 @@ XMDP vcm vgd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=4 ad=2.9 as=4.35 pd
 * 48 uA sink
 XMDK vcm vnb vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=1 nf=2 ad=0.87 as=1.74 pd=7.16 ps=14.32
 XRZD vcm vcz vss sky130_fd_pr__res_high_po_0p35 L=25
-XCDC vcz vgd sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1
+* The Miller cap is 35 um a side for the plate switches of W = 80 um on vcm: with 32 um the
+* loop kept 59.8 deg at ff, with 35 um 63.2 deg (vcm_loops).
+XCDC vcz vgd sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1
 
 * tap decoupling, floating across the taps for the differential packets
 * The MIM model ignores MF, so the 36 pF is five repeated plates. vrn has no grounded plate,

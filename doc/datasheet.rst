@@ -346,7 +346,7 @@ names another run.
   is mostly device and wiring capacitance.
 - ``vcm_ref``'s own mismatch (about 8 mV sigma) takes most of the 20 mV
   common-mode budget: one of 8 samples of the whole circuit reads 25.7 mV,
-  and the filter nodes reach -22.6 mV in 10 samples of ``cm_startup``.
+  and the filter nodes reach -25.6 mV in 10 samples of ``cm_startup`` (sign-off run of commit ``58daec8``).
 - The main-to-replica gm ratio spreads from -3.13% to +2.86% in 20
   samples (1.5% wanted; ``tracking`` by hand), and the tap difference is
   47.7 mV at ss (49 to 51 mV, sign-off run of commit ``1e4e4fa``).
@@ -354,10 +354,10 @@ names another run.
 All rows
 --------
 
-Every row of the sign-off run of commit ``1e4e4fa``, as sign-off printed it,
-except the two rows of ``recal``, whose runs hit a 30-minute limit inside the
-bench in that run. Run by hand at each corner on the same circuits, ``recal``
-gives code changes of 0 and 75 cycles for the second calibration.
+Every row of the sign-off run of commit ``58daec8`` in a clean-clone CI run,
+as sign-off printed it. The vcm buffer's phase margin missed at ff in that
+run (59.763 deg); its Miller cap is now 35 um a side, 63.2 deg at ff
+(``vcm_loops`` by hand).
 Sign-off marks a row "on the schematic" whenever any block of its bench is
 a schematic; in every row that simulates the filter both biquads are the
 extracted layout. The model's row is ``model_agreement``.

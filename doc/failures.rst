@@ -643,6 +643,11 @@ Landing followed the kit cells' delays at ss
      24.16 mW, over the 24 mW power row), 63 at ss (307.39 MHz, HD3
      -36.07 dBc) and 14 at ff (316.6 MHz), so Cs was sized again from its
      account (calibration loop's document, sizing of Cs), to 6.37 pF.
+   - The wider switches load ``vcm``, and the clean-clone CI run of commit
+     ``58daec8`` found ``vcm_ref``'s vcm buffer at 59.763 deg at ff (60
+     needed; 61.3 before). Its Miller cap went from 32 to 35 um a side:
+     65.2, 68.6 and 63.2 deg at tt, ss and ff (``vcm_loops`` by hand). A
+     longer zero resistor (30 and 35 squares) gave 49.8 and 40.3 deg at ff.
 
 Whole circuit
 -------------
@@ -1055,3 +1060,7 @@ the sign-off run named in the README's results.
    The nodes stay within about 9 mV of ``vcm`` in every sample, and the
    rest is the 7.8 mV sigma of ``vcm`` itself, mostly its core amplifier's
    offset multiplied by about 6.2.
+
+   With the DAC's unit groups written as grouped devices the samples draw
+   anew: -25.6 to +13.0 mV, 4 of 159 values outside (sign-off run of
+   commit ``58daec8``).

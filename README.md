@@ -17,69 +17,71 @@ The signal path is two identical biquads, each a two-integrator loop of four tel
 
 ## Results
 
-The table is `spec/table.md` of the sign-off run of `signoff/nowlip.toml` in a clean-clone `.ci/run` of commit `1e4e4fa` (8 cores of this machine, 5508 s for the rows, 7017 s for the whole CI run). Both biquads are the drawn one, simulated from its extracted netlist. The other blocks are schematics with estimated wire loads; that is why sign-off marks the rows "on the schematic". Since that run `whole`, `recal`, `slowramp`, `linearity` and `drift` take the kit's standard cells in `phase_gen` and `logic_if` from the netlists that sign-off extracts from the kit's own cell layouts (`make extract`), and `whole` scales its tone so that the output's fundamental is 200 mVpp-diff before the window (rows `hd3_swing`, `slowramp_hd3_swing`). With those cells the calibration at ss had landed ten codes low; the plate switches of `sc_res` are now W = 80 um, the integrator's X path runs at 400 uA a side, the phase drivers are `inv_16` and `inv_12`, and Cs is 6.37 pF from its account (`doc/calibration.rst`). Since that run the DAC's unit groups are also written as grouped kit devices (`m` and `mult`), so its mismatch samples draw anew. `whole` run by hand on the present circuits gives the figures in the second table below. Rows still open are listed, with their reasons and best figures, in `signoff/pending`.
+The table is `spec/table.md` of the sign-off run of `signoff/nowlip.toml` in a clean-clone `.ci/run` of commit `58daec8` (8 cores of this machine, 5632 s for the rows, 7013 s for the whole CI run). Both biquads are the drawn one, simulated from its extracted netlist. The other blocks are schematics with estimated wire loads; that is why sign-off marks the rows "on the schematic". `whole`, `recal`, `slowramp`, `linearity` and `drift` take the kit's standard cells in `phase_gen` and `logic_if` from the netlists that sign-off extracts from the kit's own cell layouts (`make extract`), and `whole` scales its tone so that the output's fundamental is 200 mVpp-diff before the window (rows `hd3_swing`, `slowramp_hd3_swing`). In that run the vcm buffer's phase margin missed at ff (59.763 deg, 60 needed; the wider plate switches load `vcm`), and the sign-off ended FAIL; its Miller cap is now 35 um a side, which gives 63.2 deg at ff and 65.2 and 68.6 deg at tt and ss (`vcm_loops` by hand), with `vcm_settling` at 9.18 mV at ff (10 allowed; `vcm_startup` by hand) and `vcm`'s and `cm_startup`'s rows as in the table. That change has not been through a clean-clone CI run. Rows still open are listed, with their reasons and best figures, in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Calibrated -3 dB bandwidth, extracted biquad | at least 282, at most 318 | 316.6 | MHz | ff | 291.25 | 316.6 | met on the schematic |
-| Group-delay variation, 30 MHz to the -3 dB frequency, after calibration | at most 10 | 8.0324 | % | ss | 2.8055 | 8.0324 | met on the schematic |
+| Calibrated -3 dB bandwidth, extracted biquad | at least 282, at most 318 | 303.71 | MHz | tt | 301.45 | 303.71 | met on the schematic |
+| Group-delay variation, 30 MHz to the -3 dB frequency, after calibration | at most 10 | 7.9475 | % | ss | 2.9437 | 7.9475 | met on the schematic |
 | Reference cycles from reset release to calibration done | at most 96 | 75 | cycles | tt | 75 | 75 | met on the schematic |
-| Output differential offset sigma, fixed-seed mismatch | at most 8 | 4.6797 | mV | tt, sigma of 30 samples | 4.6797 | 4.6797 | met on the schematic |
-| Tuning DAC differential nonlinearity, mismatch run | at most 0.5 | 0.1618 | LSB | tt sample 9 | 0.0385 | 0.1618 | met on the schematic |
+| Output differential offset sigma, fixed-seed mismatch | at most 8 | 4.3494 | mV | tt, sigma of 30 samples | 4.3494 | 4.3494 | met on the schematic |
+| Tuning DAC differential nonlinearity, mismatch run | at most 0.5 | 0.1512 | LSB | tt sample 9 | 0.0571 | 0.1512 | met on the schematic |
 | Tuning DAC monotonic over all 64 codes, mismatch run | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
-| HD3 at 200 mVpp-diff output and 50 MHz, after calibration | at most -35 | -35.091 | dBc | ss | -37.233 | -35.091 | met on the schematic |
-| Supply power, both supplies, after calibration | at most 24 | 23.423 | mW | tt | 23.423 | 23.423 | met on the schematic |
-| Gain of the 50 MHz tone through the whole circuit after calibration, typical | at least -1, at most 0.5 | -0.1441 | dB | tt | -0.1441 | -0.1441 | met on the schematic |
-| Gain of the 50 MHz tone through the whole circuit after calibration | at least -1.5, at most 0.5 | -0.1441 | dB | tt | -0.1607 | -0.1441 | met on the schematic |
+| HD3 at 200 mVpp-diff output and 50 MHz, after calibration | at most -35 | -35.583 | dBc | ss | -35.981 | -35.583 | met on the schematic |
+| Supply power, both supplies, after calibration | at most 24 | 23.052 | mW | tt | 23.052 | 23.052 | met on the schematic |
+| Gain of the 50 MHz tone through the whole circuit after calibration, typical | at least -1, at most 0.5 | -0.1485 | dB | tt | -0.1485 | -0.1485 | met on the schematic |
+| Gain of the 50 MHz tone through the whole circuit after calibration | at least -1.5, at most 0.5 | -0.1485 | dB | tt | -0.1714 | -0.1485 | met on the schematic |
 | Common-mode feedback loop phase margin, gm cells on the most loaded node | at least 60 | 68.984 | deg | ff | 68.984 | 102.4 | met on the schematic |
-| Calibration integrator amplifier phase margin in its feedback network | at least 60 | 64.446 | deg | tt | 64.446 | 99.934 | met on the schematic |
+| Calibration integrator amplifier phase margin in its feedback network | at least 60 | 62.534 | deg | tt | 62.534 | 72.056 | met on the schematic |
 | Bias reference settled within 2% after the supply settles, fast and slow ramps | at most 500 | 403.48 | ns | ss | 348.76 | 403.48 | met on the schematic |
-| Calibrated bandwidth, model against transistors | at most 3 | 2.5358 | % | ff | 0.1245 | 2.5358 | met on the schematic |
+| Calibrated bandwidth, model against transistors | at most 3 | 2.9377 | % | ff | 0.1172 | 2.9377 | met on the schematic |
 | Self-checking bench of the calibration logic around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs that are unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the hardened logic, slow and fast corners, 5% derate | at least 0 | 0.6698 | ns | tt | 0.6698 | 0.6698 | met |
 | Worst hold slack of the hardened logic, slow and fast corners, 5% derate | at least 0 | 0.1114 | ns | tt | 0.1114 | 0.1114 | met |
 | Routing and antenna violations of the hardened logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Calibrated -3 dB bandwidth within 3% | at least 291, at most 309 | 316.6 | MHz | ff | 291.25 | 316.6 | missed on the schematic (stretch) |
-| HD3 at 200 mVpp-diff output and 50 MHz, after calibration | at most -40 | -35.091 | dBc | ss | -37.233 | -35.091 | missed on the schematic (stretch) |
-| Filter cell's gm against eight replicas' at the same leg current, in the model's block runs, at the model's code | at least -1.5, at most 1.5 | 0.786 | % | ss | -0.3213 | 0.786 | met on the schematic |
+| Calibrated -3 dB bandwidth within 3% | at least 291, at most 309 | 303.71 | MHz | tt | 301.45 | 303.71 | met on the schematic (stretch) |
+| HD3 at 200 mVpp-diff output and 50 MHz, after calibration | at most -40 | -35.583 | dBc | ss | -35.981 | -35.583 | missed on the schematic (stretch) |
+| Worst common mode of the signal nodes off 1.05 V over the tone window, after a 10 us supply ramp | at most 20 | 8.71 | mV | ss | 8.71 | 8.71 | met on the schematic |
+| Calibrated code after a 10 us supply ramp against the code after a 100 ns ramp | at most 1 | 0 |  | ss | 0 | 0 | met on the schematic |
+| Calibrated -3 dB bandwidth after a 10 us supply ramp | at least 282, at most 318 | 301.45 | MHz | ss | 301.45 | 301.45 | met on the schematic |
+| Group-delay variation, 30 MHz to the -3 dB frequency, after a 10 us supply ramp | at most 10 | 7.9475 | % | ss | 7.9475 | 7.9475 | met on the schematic |
+| Reference cycles from reset release to calibration done, after a 10 us supply ramp | at most 96 | 75 | cycles | ss | 75 | 75 | met on the schematic |
+| Output fundamental of the HD3 tone after a 10 us supply ramp, set to 200 mVpp-diff | at least 198, at most 202 | 199.98 | mVpp | ss | 199.98 | 199.98 | met on the schematic |
+| HD3 of the 50 MHz tone after a 10 us supply ramp, 200 mVpp-diff at the output | at most -35 | -35.586 | dBc | ss | -35.586 | -35.586 | met on the schematic |
+| Gain of the 50 MHz tone through the whole circuit after a 10 us supply ramp | at least -1.5, at most 0.5 | -0.1507 | dB | ss | -0.1507 | -0.1507 | met on the schematic |
+| Code change of a second calibration after a 500 ns rst_n pulse | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Reference cycles of the second calibration after a 500 ns rst_n pulse | at most 96 | 75 | cycles | tt | 75 | 75 | met on the schematic |
+| Worst common mode of the signal nodes off 1.05 V over the tone window, mismatch run | at most 20 | 25.775 | mV | tt sample 6 | 7.802 | 25.775 | missed on the schematic |
+| Calibrated -3 dB bandwidth of the whole circuit, mismatch run | at least 282, at most 318 | 306.28 | MHz | tt sample 1 | 295.04 | 306.28 | met on the schematic |
+| Residual gm error of the calibration loop after the search, mismatch run | at least -2, at most 2 | 1.6712 | % | tt sample 5 | -1.1822 | 1.6712 | met on the schematic |
+| Common mode of every filter node off 1.05 V, as filter_cm_settling, mismatch run | at least -20, at most 20 | -25.567 | mV | tt sample 5 | -25.567 | 12.977 | missed on the schematic |
+| Filter cell's gm against eight replicas' at the same leg current, in the model's block runs, at the model's code | at least -1.5, at most 1.5 | 0.8426 | % | ss | -0.5049 | 0.8426 | met on the schematic |
 | DC gain of the gm cell in a biquad, codes 0, nominal and 63 | at least 46 | 45.628 | dB | ff | 45.628 | 58.45 | missed on the schematic |
 | Tail voltage of the input cell at code 63 with the DAC's own code-63 current, its gates at 1.05 V | at least 0.3 | 0.31952 | V | ss | 0.31952 | 0.33654 | met on the schematic |
 | Common mode of every filter node off 1.05 V at the end of each held code and 150 ns after an input common-mode step | at least -20, at most 20 | -9.465 | mV | ff | -9.465 | -3.695 | met on the schematic |
-| Common mode of every filter node off 1.05 V, as filter_cm_settling, mismatch run | at least -20, at most 20 | -22.632 | mV | tt sample 8 | -22.632 | 5.71 | missed on the schematic |
-| Worst common mode of the output, midpoint and both node-1 pairs off 1.05 V over the tone window | at most 20 | 13.253 | mV | ff | 8.761 | 13.253 | met on the schematic |
-| Worst common mode of the signal nodes off 1.05 V over the tone window, mismatch run | at most 20 | 23.639 | mV | tt sample 6 | 5.94 | 23.639 | missed on the schematic |
+| Worst common mode of the output, midpoint and both node-1 pairs off 1.05 V over the tone window | at most 20 | 13.324 | mV | ff | 8.686 | 13.324 | met on the schematic |
 | Common mode of every filter node off 1.05 V 3 us after release from forced states, codes 0 and 63 | at most 20 | 9.228 | mV | ff | 5.134 | 9.228 | met on the schematic |
-| Worst common mode of the signal nodes off 1.05 V over the tone window, after a 10 us supply ramp | at most 20 | 8.763 | mV | ss | 8.763 | 8.763 | met on the schematic |
-| Calibrated code after a 10 us supply ramp against the code after a 100 ns ramp | at most 1 | 0 |  | ss | 0 | 0 | met on the schematic |
-| Calibrated -3 dB bandwidth after a 10 us supply ramp | at least 282, at most 318 | 291.25 | MHz | ss | 291.25 | 291.25 | met on the schematic |
-| Group-delay variation, 30 MHz to the -3 dB frequency, after a 10 us supply ramp | at most 10 | 8.0324 | % | ss | 8.0324 | 8.0324 | met on the schematic |
-| Reference cycles from reset release to calibration done, after a 10 us supply ramp | at most 96 | 75 | cycles | ss | 75 | 75 | met on the schematic |
-| HD3 of the 50 MHz tone after a 10 us supply ramp, 200 mVpp-diff at the source | at most -35 | -35.092 | dBc | ss | -35.092 | -35.092 | met on the schematic |
-| Gain of the 50 MHz tone through the whole circuit after a 10 us supply ramp | at least -1.5, at most 0.5 | -0.1607 | dB | ss | -0.1607 | -0.1607 | met on the schematic |
-| Calibrated -3 dB bandwidth of the whole circuit, mismatch run | at least 282, at most 318 | 310.58 | MHz | tt sample 7 | 302.32 | 310.58 | met on the schematic |
-| Main cells' gm against eight times the replica's through both mirror chains, worst code, mismatch run | at least -1.5, at most 1.5 | -1.8146 | % | tt sample 4 | -1.8146 | 1.6054 | missed on the schematic |
-| Residual gm error of the calibration loop after the search, mismatch run | at least -2, at most 2 | 0.7538 | % | tt sample 6 | -0.1716 | 0.7538 | met on the schematic |
+| Output fundamental of the HD3 tone, set to 200 mVpp-diff before the window | at least 198, at most 202 | 200.06 | mVpp | ff | 200 | 200.06 | met on the schematic |
+| Main cells' gm against eight times the replica's through both mirror chains, worst code, mismatch run | at least -1.5, at most 1.5 | -3.1284 | % | tt sample 2 | -3.1284 | 2.8587 | missed on the schematic |
 | StrongARM input offset sigma, mismatch run | at most 3 | 2.9528 | mV | tt, sigma of 20 samples | 2.9528 | 2.9528 | met on the schematic |
-| Code change of a second calibration after a 500 ns rst_n pulse | at most 1 |  |  |  |  |  | not measured |
-| Reference cycles of the second calibration after a 500 ns rst_n pulse | at most 96 |  | cycles |  |  |  | not measured |
-| vcm_ref output against 1.05 V, switched capacitor running | at least -20, at most 20 | -6.051 | mV | ff | -6.051 | -2.019 | met on the schematic |
-| vcm_ref output against 1.05 V, mismatch run | at least -20, at most 20 | -15.727 | mV | tt sample 5 | -15.727 | 8.72 | met on the schematic |
-| vcm against its final value when the loop starts, 500 ns after the supply ramp | at least -10, at most 10 | 4.998 | mV | ff | 1.991 | 4.998 | met on the schematic |
-| Mean of vrp - vrn under the running switched capacitor | at least 49, at most 51 | 47.728 | mV | ss | 47.728 | 50.653 | missed on the schematic |
+| vcm_ref output against 1.05 V, switched capacitor running | at least -20, at most 20 | -5.99 | mV | ff | -5.99 | -1.969 | met on the schematic |
+| vcm_ref output against 1.05 V, mismatch run | at least -20, at most 20 | -15.682 | mV | tt sample 5 | -15.682 | 8.771 | met on the schematic |
+| vcm against its final value when the loop starts, 500 ns after the supply ramp | at least -10, at most 10 | 7.731 | mV | ff | 2.122 | 7.731 | met on the schematic |
+| Mean of vrp - vrn under the running switched capacitor | at least 49, at most 51 | 47.706 | mV | ss | 47.706 | 50.758 | missed on the schematic |
 | Phase margin of the vcm_ref bandgap core loop | at least 60 | 68.88 | deg | ss | 68.88 | 71.231 | met on the schematic |
-| Phase margin of the vcm_ref ladder regulator | at least 60 | 65.99 | deg | ff | 65.99 | 75.96 | met on the schematic |
-| Phase margin of the vcm buffer, switched capacitor parked and running | at least 60 | 61.291 | deg | ff | 61.291 | 67.346 | met on the schematic |
-| Phase margin of the vrp tap buffer, switched capacitor parked and running | at least 60 | 60.637 | deg | ff | 60.637 | 65.847 | met on the schematic |
-| Phase margin of the vrn tap buffer, switched capacitor parked and running | at least 60 | 69.082 | deg | ff | 69.082 | 82.672 | met on the schematic |
-| Non-overlap of the top-plate phases after both clock edges | at least 150 | 253.61 | ps | ff | 253.61 | 422.74 | met on the schematic |
-| Gap-latched controls settled before half A's top plate closes onto X | at least 100 | 132.17 | ps | ss | 132.17 | 446.81 | met on the schematic |
-| Gap-latched controls move only after the phi2 top plates have opened | at least 20 | 38.7 | ps | ff | 38.7 | 253.76 | met on the schematic |
-| Half A's polarity latched before its charge-phase bottom switch closes | at least 100 | 181.35 | ps | tt | 181.35 | 217.64 | met on the schematic |
+| Phase margin of the vcm_ref ladder regulator | at least 60 | 65.782 | deg | ff | 65.782 | 75.702 | met on the schematic |
+| Phase margin of the vcm buffer, switched capacitor parked and running | at least 60 | 59.763 | deg | ff | 59.763 | 66.406 | missed on the schematic |
+| Phase margin of the vrp tap buffer, switched capacitor parked and running | at least 60 | 60.568 | deg | ff | 60.568 | 65.81 | met on the schematic |
+| Phase margin of the vrn tap buffer, switched capacitor parked and running | at least 60 | 66.975 | deg | ff | 66.975 | 82.692 | met on the schematic |
+| Non-overlap of the top-plate phases after both clock edges | at least 150 | 299.9 | ps | ff | 299.9 | 499.83 | met on the schematic |
+| Gap-latched controls settled before half A's top plate closes onto X | at least 100 | 196.71 | ps | ss | 196.71 | 485.49 | met on the schematic |
+| Gap-latched controls move only after the phi2 top plates have opened | at least 20 | 49.03 | ps | ff | 49.03 | 272.02 | met on the schematic |
+| Half A's polarity latched before its charge-phase bottom switch closes | at least 100 | 301.94 | ps | ff | 301.94 | 505.38 | met on the schematic |
 
 The drawn biquad's own configuration, `signoff/biquad.toml`, ended SIGNOFF PASS in the same run: zero DRC errors in KLayout's deck and Magic's, LVS matched, 4,519 fF of extracted wiring in 44,658 um2, and the group-delay variation of two drawn biquads in cascade at the nominal code 6.45% at tt, 8.86% at ss and 2.62% at ff (at most 10%). Its planted layout fault (`pair_quarter_swapped`) was caught by LVS, and in `signoff/nowlip.toml` all four planted faults (`dac_msb_short`, `comparator_polarity`, `replica_one_seventh`, `loads_on_shared_line`) were caught.
 
-The `model` bench of the same run fitted the model at each corner and put its calibrated bandwidth 0.12% (tt), 0.60% (ss) and 2.54% (ff) off the transistors' (`doc/model.rst`). The model's long records (PRBS eye, group delay over codes, calibration histograms) are in `doc/longruns.rst`, from models fitted on earlier circuits.
+The `model` bench of the same run fitted the model at each corner and put its calibrated bandwidth 0.12% (tt), 1.30% (ss) and 2.94% (ff) off the transistors' (`doc/model.rst`). The model's long records (PRBS eye, group delay over codes, calibration histograms) are in `doc/longruns.rst`, from models fitted on earlier circuits.
 
 The `whole` bench run by hand on the present circuits (`signoff sim` without mismatch, one run a corner, with other runs sharing the machine; the common mode is the worst signal node's over the tone window; HD3 with the output's fundamental at 200 mVpp-diff):
 
