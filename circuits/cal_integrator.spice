@@ -26,9 +26,9 @@ XMBK vbk vbk vss vss sky130_fd_pr__nfet_01v8_lvt L=3 W=1 nf=1 ad=0.29 as=0.29 pd
 * X sources, 400 uA, feed the common-gate devices
 * Each dump moves X by the plate's charge over X's conductance, about twice the common-gate
 * device's gm with the boost. At 200 uA a side X was still moving when the shorter phases of
-* the kit cells as laid ended at ss, and the landing followed the phase widths; 400 uA a side
-* with the wider plate switches keeps the plain and the extracted cells' landings within
-* 1.3 codes at every corner (failure log, bandwidth and hd3 at ss).
+* the kit cells as laid ended at ss, and the landing followed the phase widths. With 400 uA a
+* side and the wider plate switches, fixed-code runs at ss put the plain and the extracted
+* cells' balance 1.7 codes apart (failure log, landing followed the kit cells' delays at ss).
 XMXP xp ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=160 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9
 XMXN xn ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=160 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9
 

@@ -21,7 +21,7 @@ Xb1 n1 vss vss vddd vddd p1 sky130_fd_sc_hd__buf_2
 Xb2 n2 vss vss vddd vddd p2 sky130_fd_sc_hd__buf_2
 
 * top-plate drivers
-* Each phase drives four plate switches of W = 80 um (about 1 pF of gate with its wire).
+* Each phase drives four plate switches of W = 80 um (near 1 pF of gate by W*L*Cox, not simulated).
 * inv_16 keeps the top plates opening ahead of the gap latches at ss; inv_8 left 12 ps.
 Xt1 p1 vss vss vddd vddd phi1_b sky130_fd_sc_hd__inv_16
 Xt2 p2 vss vss vddd vddd phi2_b sky130_fd_sc_hd__inv_16

@@ -14,10 +14,10 @@ XRV4 rinn rv_b vrp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.
 * current that puts the whole filter's -3 dB at 300 MHz at tt. The 1.1059 is where the whole
 * circuit lands at tt: chord compression +1.27%, tap droop +1.29%, and switches, X, the
 * integrator and the logic's timing +7.8% (calibration loop's document, sizing of Cs).
-* The switches are W = 80 um, about 150 ohm each at ss, so a plate and its two switches
-* settle with a time constant near 0.5 ns. At W = 40 um it was 1.0 ns, the plates were still
-* ramping when the 3.7 ns phases of the kit cells as laid ended at ss, and the landing
-* followed the cells' delays.
+* The switches are W = 80 um. At W = 40 um one switch had 297 ohm at ss, so a plate and its
+* two switches settled with about 1.0 ns, the plates were still ramping when the 3.7 ns phases
+* of the kit cells as laid ended, and the landing followed the cells' delays. Twice the width
+* halves that by scaling; no run measured the W = 80 um switch's resistance.
 * The bottom plates go to the taps through one switch each, so the
 * reversal costs no series resistance. pa_b/na_b already hold the phase.
 XCAP ap_t ap_b sky130_fd_pr__cap_mim_m3_1 W=28.07 L=28.07 MF=1

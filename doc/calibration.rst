@@ -309,8 +309,9 @@ sim``. A positive term means that the loop lands with more gm than Cs*fclk.
 The product is 1.1059, so the whole circuit settles at gm = 1.1059*Cs*fclk,
 in units of the replica's gm at the main leg's current. gm_target is that
 gm where the filter's -3 dB is 300 MHz at tt: the filter gives 306.57 MHz at
-code 33, where the replica's gm is 0.71994 mS, and its -3 dB follows the
-cells' gm at a fixed Q, so gm_target = 0.71994*300/306.57 = 0.7045 mS. This
+code 33, where the replica's gm is 0.71994 mS, and taking its -3 dB as
+proportional to the cells' gm at a fixed Q (an assumption over the 2% it is
+moved, not a separate run), gm_target = 0.71994*300/306.57 = 0.7045 mS. This
 takes the replica-to-main ratio and the drawn biquad's node capacitances
 from the filter itself, in place of the cell's design point. Cs is then
 0.7045 mS/(1.1059*100 MHz) = 6.37 pF, four plates of 1.593 pF, 28.07 um a

@@ -334,9 +334,9 @@ done about each:
        SC packets would not settle and the loop would end low.
      - High, if the switches were gates
      - Not applicable as built. The switches are single lvt PMOS devices of
-       W = 80 um, about 150 ohm each at ss, so the plates settle within the
-       phases of the kit cells as laid (design-failure log, landing followed
-       the kit cells' delays at ss).
+       W = 80 um, twice the width at which the plates were still ramping at
+       ss (design-failure log, landing followed the kit cells' delays at
+       ss); the row ``bandwidth`` holds at ss with them.
      - ``calloop``; ``whole`` at ss.
    * - The 0.63 us tail line lags the search, so the main cells' gm is up to
        31% off at ``done`` and takes 1.6 to 2.6 us to come within 0.5%.
