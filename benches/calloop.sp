@@ -100,12 +100,19 @@ Cwire_xn xn 0 20f
 .control
 set num_threads=1
 
-* successive approximation, one transient a bit
+* The search's end code: the highest code whose trial decides up, one transient a
+* trial, stepping from code 29 (the model bench's code at tt) until two neighbouring
+* codes decide apart (0 or 63 where every trial decides alike). Where the decision
+* falls monotonically with the code, as the replica's gm rises with it, this is the
+* code on which the successive approximation of tune_sar.sv ends (whole runs that
+* logic), in 2 to 4 transients for the codes 26 to 31 where the approximation takes 6.
+* (every vector that outlives a transient is made here, before the first analysis)
 let code = 0
-let bit = 32
+let up = -1
+let down = 64
+let trial = 29
 let valid = 1
-while bit >= 1
-  let trial = code + bit
+while down - up > 1
   alterparam code = $&trial
   reset
   tran 20p 116n
@@ -115,11 +122,18 @@ while bit >= 1
   let tend = time[npts-1]
   if tend < 115.9e-9
     let valid = 0
+    break
   end
   if cmpv > 0.9
-    let code = trial
+    let up = trial
+    let trial = trial + 1
+  else
+    let down = trial
+    let trial = trial - 1
   end
-  let bit = floor(bit/2)
+end
+if up >= 0
+  let code = up
 end
 
 * tap voltage over two + and two - cycles at the found code

@@ -74,7 +74,11 @@ Coutn outn 0 30f
 * control
 .control
 set num_threads=1
-tran 0.2n 10.4u 0 0.5n
+* Steps of at most 2 ns: the code and common-mode edges are the sources' own breakpoints. Against
+* 0.5 ns, the cm_error and cm_tracking figures moved by at most 14 uV, the recovery times (which no
+* row reads) by up to 10 ns, and the run took 77 s in place of 242 s (tt, by hand, on the circuits
+* of commit 58daec8).
+tran 0.2n 10.4u 0 2n
 let supply = -i(vvdd_lpf)
 wrdata cm_startup.txt v(xdut.xbq1.n1p) v(xdut.xbq1.n1n) v(xdut.midp) v(xdut.midn) v(xdut.xbq2.n1p) v(xdut.xbq2.n1n) v(outp) v(outn) v(vcm) v(vdd_lpf) supply
 .endc

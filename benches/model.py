@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""model: block runs at one corner, the model fitted to them, and its calibrated bandwidth against the transistors' (doc/model.rst)."""
+"""model: block runs at one corner, the model fitted to them, and its calibrated bandwidth against the transistors' (doc/model.rst).
+
+With the argument ratio it fits the model without the transistor search and prints its code and the
+main cell's gm against eight replicas' alone.
+"""
 
 import os
 import subprocess
@@ -254,16 +258,22 @@ def loop_charges(times, columns, vdd):
     return droop, float(conductance_sc), float(conductance_rep)
 
 
+def search_trial(folder, env, vdd, trial):
+    """One trial of the search on transistors: whether the comparator decides up, and the run's waves."""
+    simulate(folder, f"search_{trial}", search_deck(env, trial))
+    times, columns = read_wrdata(folder / f"search_{trial}.txt", 11)
+    if times[-1] < SEARCH_STOP * 0.999:
+        raise MeasureError(f"the search run at code {trial} ended at {times[-1]:.4g} s")
+    return columns[0][-1] > 0.5 * vdd, times, columns
+
+
 def transistor_search(folder, env, vdd):
     """The successive approximation on transistors, one run a bit, and the loop's charges from the first trial."""
     code, charges = 0, None
     for bit in reversed(range(model.BITS)):
         trial = code + (1 << bit)
-        simulate(folder, f"search_{trial}", search_deck(env, trial))
-        times, columns = read_wrdata(folder / f"search_{trial}.txt", 11)
-        if times[-1] < SEARCH_STOP * 0.999:
-            raise MeasureError(f"the search run at code {trial} ended at {times[-1]:.4g} s")
-        if columns[0][-1] > 0.5 * vdd:
+        up, times, columns = search_trial(folder, env, vdd, trial)
+        if up:
             code = trial
         if charges is None:
             charges = loop_charges(times, columns, vdd)
@@ -397,11 +407,39 @@ def fitted_model(blocks, charges, noise_density, frequency, fit_responses):
     return nowlip, residue
 
 
+def ratio_only(folder, env, vdd):
+    """The model from the block runs, the first trial's charges and the fit codes' AC alone: its code and
+    the main cell's gm against eight replicas'. The transistor search, which only the agreement with the
+    transistors needs, is not run; the figures are the ones that the full bench prints."""
+    simulate(folder, "blocks", blocks_deck(env))
+    simulate(folder, "cell", cell_deck(env))
+    blocks = read_blocks(folder)
+    _, times, columns = search_trial(folder, env, vdd, FIRST_TRIAL)
+    charges = loop_charges(times, columns, vdd)
+    simulate(folder, "filter", filter_deck(env, vdd, list(FIT_CODES)))
+    responses = {code: read_filter(folder, code) for code in FIT_CODES}
+    frequency = responses[FIT_CODES[0]][0]
+    simulate(folder, "noise", noise_deck(env, vdd))
+    nowlip, _ = fitted_model(blocks, charges, cell_noise(folder), frequency, [responses[code][1] for code in FIT_CODES])
+    model_code = nowlip.calibrate()
+    leg = nowlip.main_dac.current(model_code)
+    ratio = nowlip.main_gm(leg) / (model.MAIN_TO_REPLICA * nowlip.replica_gm(leg)) - 1
+    print(f"model_code = {model_code}")
+    print(f"replica_in_loop_pct = {100 * (nowlip.replica_in_loop - 1):.4f}")
+    print(f"ratio_pct = {100 * ratio:.4f}")
+
+
 def main():
     started = time.monotonic()
+    if sys.argv[1:] not in ([], ["ratio"]):
+        sys.exit("usage: model.py [ratio]")
     env = environment()
     folder = Path(env["dir"])
     vdd = float(env["vdd"])
+    if sys.argv[1:] == ["ratio"]:
+        ratio_only(folder, env, vdd)
+        print(f"run_s = {time.monotonic() - started:.1f}")
+        return
 
     simulate(folder, "blocks", blocks_deck(env))
     simulate(folder, "cell", cell_deck(env))

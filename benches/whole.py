@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """whole: supply ramp, reset, calibration and a 50 MHz tone through NOWLIP, then AC at the found code.
 
-With the argument recal it runs no tone, pulses rst_n low for 500 ns after done and calibrates again.
-With slowramp the supplies ramp in 10 us, and a second run with the 100 ns ramp gives the code
+At the corners the same transient then takes the tone off, pulses rst_n low for 500 ns and
+calibrates again; a mismatch sample stops after the tone. With slowramp the supplies ramp in 10 us, and a second run with the 100 ns ramp gives the code
 that the slow ramp must reach.
 """
 
@@ -41,7 +41,8 @@ TONE = 50e6
 TONE_PERIODS = 4
 # The filter's nodes are back within 20 mV about 220 ns after a large code step.
 SETTLE_AFTER_DONE = 300e-9
-SECOND_RESET_AT = RESET_AT + CYCLE_BUDGET * PERIOD + 40e-9
+# The second calibration: the tone off at the end of its window, rst_n low 20 ns later for 500 ns
+SECOND_RESET_AFTER_TONE = 20e-9
 SECOND_RESET_LOW = 500e-9
 SOURCE_OHMS = 100
 CLOCK_OHMS = 50
@@ -129,12 +130,12 @@ cload_outp outp vss {load_farads()}
 cload_outn outn vss {load_farads()}"""
 
 
-def reset_wave(vddd, again, released=RESET_AT):
-    """rst_n from the source: released once, or released, pulsed low for 500 ns after the first calibration and released again."""
+def reset_wave(vddd, released, second=None):
+    """rst_n from the source: released once, or released, pulsed low for 500 ns from second and released again."""
     points = [(0, 0), (released, 0), (released + EDGE, vddd)]
-    if again:
-        back = SECOND_RESET_AT + SECOND_RESET_LOW
-        points += [(SECOND_RESET_AT, vddd), (SECOND_RESET_AT + EDGE, 0), (back, 0), (back + EDGE, vddd)]
+    if second is not None:
+        back = second + SECOND_RESET_LOW
+        points += [(second, vddd), (second + EDGE, 0), (back, 0), (back + EDGE, vddd)]
     return " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
 
 
@@ -144,11 +145,12 @@ def tone_adjust_times(first):
     return [first + index * spacing for index in range(ADJUSTS)]
 
 
-def amplitude_control(adjust_times):
-    """Control lines: stop at each time, read the fundamental over the periods before it, scale both sources."""
+def amplitude_control(adjust_times, tone_off=None):
+    """Control lines: stop at each time, read the fundamental over the periods before it, scale both
+    sources; then, where tone_off is given, stop there and set both sources to the common mode."""
     if not adjust_times:
         return "tran 0.5n {stop} 0 0.5n"
-    stops = "\n".join(f"stop when time = {at:.6g}" for at in adjust_times)
+    stops = "\n".join([f"stop when time = {at:.6g}" for at in adjust_times] + ([f"stop when time = {tone_off:.9g}"] if tone_off else []))
     steps = []
     for at in adjust_times:
         steps.append(f"""let t_to = {at:.6g}
@@ -165,19 +167,33 @@ echo "tone adjust at $&t_to: output fundamental $&tone_peak V peak, source $&ton
 alter @vinp[sin] = [ {VCM} $&tone_amp {TONE:g} 0 0 0 ]
 alter @vinn[sin] = [ {VCM} $&tone_ampn {TONE:g} 0 0 0 ]
 resume""")
+    if tone_off:
+        steps.append(f"""echo "tone off at {tone_off:.9g}"
+alter @vinp[sin] = [ {VCM} 0 {TONE:g} 0 0 0 ]
+alter @vinn[sin] = [ {VCM} 0 {TONE:g} 0 0 0 ]
+resume""")
     return f"""let tone_amp = {TONE_PEAK_PER_SIDE}
 {stops}
 tran 0.5n {{stop}} 0 0.5n
 """ + "\n".join(steps)
 
 
-def transient_deck(env, vdd, vddd, stop, again=False, ramp=RAMP, tone=True, adjust_times=()):
-    peak = TONE_PEAK_PER_SIDE if tone and not again else 0
+def window_mark(at):
+    """A source whose corner makes the simulator take a time point at the tone window's end."""
+    if at is None:
+        return ""
+    return f"* a time point at the tone window's end\nvwindow window_mark 0 pwl(0 0 {at:.9g} 0 {at + 1e-9:.9g} 1)\n"
+
+
+def transient_deck(env, vdd, vddd, stop, ramp=RAMP, tone=True, adjust_times=(), tone_off=None, second_reset=None):
+    peak = TONE_PEAK_PER_SIDE if tone else 0
     clock_start = ramp + 5e-9
     released = ramp + RESET_AFTER_RAMP
     bits = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
     analog = " ".join(LOGIC_OUTPUTS)
-    title = "two calibrations with a reset pulse between them" if again else "reset, calibration and a 50 MHz tone" if peak else "reset and calibration"
+    title = "reset, calibration and a 50 MHz tone" if peak else "reset and calibration"
+    if second_reset is not None:
+        title += ", then a reset pulse and a second calibration"
     return f"""* whole: {title} at {env['corner']}
 {includes(env)}
 
@@ -191,9 +207,10 @@ vground vss 0 0
 * reference clock and reset
 vclock clock_source 0 pulse(0 {vddd} {clock_start} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
 rclock clock_source clk_ref {CLOCK_OHMS}
-vreset reset_source 0 pwl({reset_wave(vddd, again, released)})
+vreset reset_source 0 pwl({reset_wave(vddd, released, second_reset)})
 rreset reset_source rst_n {CLOCK_OHMS}
 
+{window_mark(adjust_times[-1] + ADJUST_SETTLE + TONE_PERIODS / TONE if peak and adjust_times else None)}
 * input tone
 vinp inp_source 0 dc {VCM} sin({VCM} {peak} {TONE} 0 0 0)
 vinn inn_source 0 dc {VCM} sin({VCM} {-peak} {TONE} 0 0 0)
@@ -218,7 +235,7 @@ alogic_out [{bits}] [{analog}] logic_out
 .options method=gear reltol=1e-3 klu
 .control
 set num_threads=1
-{amplitude_control(adjust_times if peak else ()).replace("{stop}", f"{stop:.6g}")}
+{amplitude_control(adjust_times if peak else (), tone_off).replace("{stop}", f"{stop:.9g}")}
 rusage time
 wrdata transient.txt v(clk_ref) v(rst_n) v(done) v(cmp) v(inp_source) v(inn_source) v(outp) v(outn) i(vsupply) i(vsupplyd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 wrdata nodes.txt {NODE_VECTORS}
@@ -274,40 +291,51 @@ def code_at(time_axis, bits, at, half):
     return sum(int(np.interp(at, time_axis, bit) > half) << index for index, bit in enumerate(bits))
 
 
-def recalibration(folder, env, vdd, vddd):
-    """Two calibrations with a 500 ns rst_n pulse between them: both cycle counts and codes."""
-    released_again = SECOND_RESET_AT + SECOND_RESET_LOW + EDGE
-    stop = released_again + CYCLE_BUDGET * PERIOD + 20e-9
-    simulate(folder, "recal", transient_deck(env, vdd, vddd, stop, again=True))
-    time_axis, columns = read_wrdata(folder / "transient.txt", 16)
-    clock, reset, done, bits = columns[0], columns[1], columns[2], columns[10:]
+def mismatch_sample(env):
+    """Whether this run is a mismatch sample: its header switches the kit's mismatch on."""
+    try:
+        text = Path(env["header"]).read_text()
+    except OSError as error:
+        sys.exit(f"whole: cannot read the run's header: {error}")
+    return ".param MC_MM_SWITCH=1" in text
 
-    half = vddd / 2
-    first_cycles = measure.calibration_cycles(time_axis, reset, done, clock, half)
-    first_code = code_at(time_axis, bits, SECOND_RESET_AT, half)
+
+def second_calibration(time_axis, clock, reset, done, bits, half, first_code, second_reset):
+    """The second calibration after the rst_n pulse from second_reset: its cycles and codes."""
+    released_again = second_reset + SECOND_RESET_LOW + EDGE
     if np.interp(released_again - 10e-9, time_axis, done) > half:
         raise MeasureError("done is still high at the end of the second reset pulse")
-    second_cycles = measure.calibration_cycles(time_axis, reset, done, clock, half, after=SECOND_RESET_AT + EDGE)
+    second_cycles = measure.calibration_cycles(time_axis, reset, done, clock, half, after=second_reset + EDGE)
     second_code = code_at(time_axis, bits, time_axis[-1], half)
-    print(f"cal_cycles_first = {first_cycles}")
     print(f"cal_cycles_second = {second_cycles}")
-    print(f"code_first = {first_code}")
     print(f"code_second = {second_code}")
     print(f"recal_code_change = {abs(second_code - first_code)}")
 
 
-def tone_run(folder, env, vdd, vddd, ramp):
-    """Calibration from the supply ramp, the tone 300 ns after done and the AC run at the found code."""
+def tone_run(folder, env, vdd, vddd, ramp, again=False):
+    """Calibration from the supply ramp, the tone 300 ns after done and the AC run at the found code;
+    with again, the tone off, a 500 ns rst_n pulse and a second calibration in the same transient."""
     released = ramp + RESET_AFTER_RAMP
     adjusts = tone_adjust_times(released + CYCLE_BUDGET * PERIOD + SETTLE_AFTER_DONE)
-    stop = adjusts[-1] + ADJUST_SETTLE + TONE_PERIODS / TONE
-    simulate(folder, "transient", transient_deck(env, vdd, vddd, stop, ramp=ramp, adjust_times=adjusts))
-    time_axis, (clock, reset, done, _, inp, inn, outp, outn, supply, supplyd, *bits) = read_wrdata(folder / "transient.txt", 16)
+    window_stop = adjusts[-1] + ADJUST_SETTLE + TONE_PERIODS / TONE
+    stop, tone_off, second_reset = window_stop, None, None
+    if again:
+        tone_off = window_stop
+        second_reset = window_stop + SECOND_RESET_AFTER_TONE
+        stop = second_reset + SECOND_RESET_LOW + EDGE + CYCLE_BUDGET * PERIOD + 20e-9
+    simulate(folder, "transient", transient_deck(env, vdd, vddd, stop, ramp=ramp, adjust_times=adjusts,
+                                                 tone_off=tone_off, second_reset=second_reset))
+    full_axis, full_columns = read_wrdata(folder / "transient.txt", 16)
+    # the tone's figures from the run up to the end of its window, which the run marks with a time point
+    kept = full_axis <= window_stop * (1 + 1e-9)
+    time_axis = full_axis[kept]
+    clock, reset, done, _, inp, inn, outp, outn, supply, supplyd, *bits = (column[kept] for column in full_columns)
+    if abs(time_axis[-1] - window_stop) > 1e-12:
+        raise MeasureError(f"the run has no time point at the tone window's end, {window_stop:.6g} s")
 
     half = vddd / 2
     cycles = measure.calibration_cycles(time_axis, reset, done, clock, half)
     finished = measure.crossing(time_axis, done, half, after=released)
-    window_stop = time_axis[-1]
     if window_stop - TONE_PERIODS / TONE < finished + 20e-9:
         raise MeasureError("the run ends before the tone window clears the end of calibration")
     code = code_at(time_axis, bits, window_stop, half)
@@ -357,6 +385,9 @@ def tone_run(folder, env, vdd, vddd, ramp):
     if op_offsets[worst_side] > HELD_VOLTS:
         raise MeasureError(f"the AC run's operating point has {worst_side} {1e3 * op_offsets[worst_side]:.1f} mV from the state "
                            f"that the transient holds, so its response is not the calibrated filter's")
+    if again:
+        full_clock, full_reset, full_done = full_columns[0], full_columns[1], full_columns[2]
+        second_calibration(full_axis, full_clock, full_reset, full_done, full_columns[10:], half, code, second_reset)
     return code
 
 
@@ -373,10 +404,10 @@ def fast_ramp_code(folder, env, vdd, vddd):
 
 def main():
     started = time.monotonic()
-    modes = {(): "tone", ("recal",): "recal", ("slowramp",): "slowramp"}
+    modes = {(): "tone", ("slowramp",): "slowramp"}
     mode = modes.get(tuple(sys.argv[1:]))
     if mode is None:
-        sys.exit("usage: whole.py [recal|slowramp]")
+        sys.exit("usage: whole.py [slowramp]")
     env = environment()
     folder = Path(env["dir"])
     _, replaced = kit_cells_extracted(env)
@@ -385,15 +416,14 @@ def main():
     vddd = logic_supply(vdd)
     if not COSIM.is_file():
         sys.exit(f"whole: {COSIM.relative_to(ROOT)} is missing; run make cosim")
-    if mode == "recal":
-        recalibration(folder, env, vdd, vddd)
-    elif mode == "slowramp":
+    if mode == "slowramp":
         code = tone_run(folder, env, vdd, vddd, SLOW_RAMP)
         reference = fast_ramp_code(folder, env, vdd, vddd)
         print(f"code_fast_ramp = {reference}")
         print(f"code_change = {abs(code - reference)}")
     else:
-        tone_run(folder, env, vdd, vddd, RAMP)
+        # The second calibration is a corner figure; the mismatch samples stop after the tone.
+        tone_run(folder, env, vdd, vddd, RAMP, again=not mismatch_sample(env))
     print(f"run_s = {time.monotonic() - started:.1f}")
 
 

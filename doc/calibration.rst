@@ -129,8 +129,11 @@ Mismatch
 
 The ``calloop`` bench runs the loop alone on transistors: the bias block, the
 DAC with both legs, the replica, Cs, the integrator, the comparator and the
-phase generator. It searches six bits, one transient a bit, and then
-measures the replica's small-signal gm with its tail fed from the DAC's main
+phase generator. It finds the search's end code one transient a trial,
+stepping from code 29 until two neighbouring codes decide apart; where the
+decision falls monotonically with the code this is the code on which the
+six-bit successive approximation ends (``whole`` runs the logic's own search).
+It then measures the replica's small-signal gm with its tail fed from the DAC's main
 leg at the found code. ``gm_error_pct`` is that gm against the loop's target
 (see Sizing of Cs below).
 

@@ -169,13 +169,16 @@ rises and ``done`` rises 75 reference cycles (750 ns) later at every corner.
 The filter's tails then settle within about 300 ns, so the output meets its
 figures about 1.05 us after ``rst_n`` rises. A later ``rst_n`` pulse of
 500 ns calibrates again, in the same 75 cycles and to the same code at tt,
-ss and ff (rows ``recalibration_time`` and ``recalibration_code``, ``recal``
-run by hand at each corner on the circuits of commit ``1e4e4fa``).
+ss and ff (rows ``recalibration_time`` and ``recalibration_code``, in the
+clean-clone CI run of commit ``58daec8``; ``whole`` runs this second
+calibration at each corner after its tone, with the inputs at their common
+mode).
 
 The filter has one operating point, and it reaches it from a 10 us supply
 ramp as from a 100 ns one: after a 10 us ramp at ss the search lands on the
-same code (55) and the filter meets the rows of the ``whole`` bench, with
-8.8 mV of common-mode error over the tone window (rows ``slowramp_*``).
+same code (60) and the filter meets the rows of the ``whole`` bench, with
+8.71 mV of common-mode error over the tone window (rows ``slowramp_*``, in
+the clean-clone CI run of commit ``58daec8``).
 Held away from it, with the second biquad's outputs at 0.15 V or at 1.6 V or
 with every signal node at 0 V or at vdd, it returns within 20 mV of 1.05 V
 within 1.51 us of release at codes 0 and 63 at every corner, and within

@@ -178,13 +178,14 @@ hand. No circuit was simulated in that review.
      - High
      - Fixed. The latches are held open while ``run`` is low, so the
        logic's idle values (integrator in reset) reach the loop.
-     - ``whole``; ``recal`` runs a second calibration after ``done``.
+     - ``whole``, which at each corner runs a second calibration after
+       ``done`` and the tone.
    * - No minimum ``rst_n`` width is given, and the loop is off after
        ``done``, so a short pulse leaves it 50 ns to start.
      - Medium
      - The datasheet requires ``rst_n`` low for at least 500 ns on every
        reset.
-     - ``recal``: a 500 ns ``rst_n`` pulse after ``done`` and a second
+     - ``whole``: a 500 ns ``rst_n`` pulse after the tone and a second
        calibration at every corner (rows ``recalibration_code``, at most one
        code of change, and ``recalibration_time``).
    * - The replica's loads follow ``vcmc``, which moves with the main tail
@@ -352,7 +353,8 @@ done about each:
        replica's cascode gate line ``vbcn`` during the search, which ended
        the whole circuit's search at code 62 at tt; the replica makes its
        own cascode bias from its DAC leg.
-     - ``whole`` and ``recal`` at every corner; ``cm_startup``.
+     - ``whole`` with its second calibration at every corner;
+       ``cm_startup``.
    * - The Cs account mixes sign conventions, and its chord term (-0.58%)
        is too small for the wider replica pair (about -1.8% by hand).
      - Bandwidth about 1 to 3% high

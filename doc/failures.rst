@@ -704,6 +704,38 @@ recal cut by the bench's own limit
    ``whole``, 60 for ``recal`` and 20 for ``model``, whose own runs had
    900 s. Run by hand, ``recal`` took 1594 to 1702 s a corner.
 
+CI past its 7200 s
+   The CI run of commit ``b9bdac7`` on landing did not finish within its
+   7200 s; the clean-clone run of commit ``58daec8`` on 8 cores of this
+   machine's kind had taken 7013 s. The rows are bound by the cores: the run
+   folders of that run's rows span 44537 s in all (5632 s of rows on 8
+   cores), and its planted faults took 1301 s more, because the replica
+   fault ran the whole model bench, transistor search and all, at three
+   corners two at a time. The fix removes repeated runs and keeps every
+   row's circuit and stimulus:
+
+   - ``whole`` runs the second calibration at the corners in its own
+     transient, after the tone, with the inputs at their common mode; the
+     separate bench repeated whole's first calibration (7023 s of the
+     44537). By hand, three corners at once, the merged runs took 2467 to
+     2574 s and gave the same codes, bandwidths and second calibrations
+     (75 cycles, no code change) as that CI run.
+   - ``calloop`` finds the search's end code by stepping from code 29, in
+     2 to 4 trials for the codes 26 to 31 of its samples, where the
+     approximation takes 6. Samples 5 and 10 by hand: codes 26 and 31 and
+     gm errors of 1.6712% and -0.2940%, as in that CI run.
+   - ``model_ratio`` reads the model bench run without the transistor
+     search (114.5 s at tt by hand, ratio 0.0918% as in the full bench);
+     the replica fault runs only that, and gives -11.40% at tt.
+   - ``cm_startup`` takes steps of at most 2 ns (77 s in place of 242 s at
+     tt, figures within 14 uV).
+
+   Tried and left: calloop's transients at 50 ps steps in place of 20 ps
+   (450 s in place of 675 s for sample 1) moved the integrator's output at
+   the strobe by 2 mV, 0.15 of a code step, and the tap droop from 0.99% to
+   0.88%; ``vcm`` at 2 ns steps ran as long as at 0.5 ns (245 and 248 s),
+   its clock edges setting the steps.
+
 Misses at the crossings (open)
    All sixteen crossings of ``make crossings`` ran on commit ``c808489``
    (the circuits of the sign-off run named in the README). Twelve of them

@@ -42,7 +42,11 @@ which is what makes the search land on the nearest code.
 
 The replica-to-main ratio is the cell's gm against eight replicas' at the same
 leg current (``ratio_pct``). A mismatch draw multiplies the cell's gm by
-``1 + tracking_error``.
+``1 + tracking_error``. The row ``model_ratio`` reads ``ratio_pct`` from the
+bench run as ``model.py ratio``, which fits the same model from the block runs,
+the first trial's charges and the fit codes' AC without the transistor search
+(0.0918% at tt, as the full bench gives in the clean-clone CI run of commit
+``58daec8``; signoff sim by hand).
 
 The calibration loop
 --------------------

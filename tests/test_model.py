@@ -239,3 +239,9 @@ def test_loop_charges_of_the_wrong_sign_fail():
     times, columns = loop_waves(-0.705e-3, 0.701e-3)
     with pytest.raises(MeasureError, match="expected signs"):
         bench.loop_charges(times, columns, 1.8)
+
+
+def test_the_model_bench_takes_ratio_or_nothing(monkeypatch):
+    monkeypatch.setattr(sys, "argv", ["model.py", "search"])
+    with pytest.raises(SystemExit, match="usage"):
+        bench.main()

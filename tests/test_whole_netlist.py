@@ -104,3 +104,43 @@ def test_a_netlist_without_kit_cells_fails(tmp_path):
     netlist.write_text(EXTRACTED)
     with pytest.raises(SystemExit, match="holds no kit cell"):
         whole.kit_cells_extracted({"netlist": str(netlist), "dir": str(tmp_path)})
+
+
+def test_the_second_calibration_follows_the_tone_with_a_500_ns_pulse(monkeypatch):
+    monkeypatch.setattr(whole, "includes", lambda env: "* includes")
+    adjusts = whole.tone_adjust_times(1.8e-6)
+    window_stop = adjusts[-1] + whole.ADJUST_SETTLE + whole.TONE_PERIODS / whole.TONE
+    second = window_stop + whole.SECOND_RESET_AFTER_TONE
+    deck = whole.transient_deck(ENV, 1.7, 1.7, 4e-6, adjust_times=adjusts, tone_off=window_stop, second_reset=second)
+    control = deck[deck.index(".control"):]
+    assert control.count("resume") == whole.ADJUSTS + 1
+    assert f"stop when time = {window_stop:.9g}" in control
+    assert "alter @vinp[sin] = [ 1.05 0 " in control and "alter @vinn[sin] = [ 1.05 0 " in control
+    lines = {line.split()[0]: line for line in deck.splitlines() if line.strip() and not line.startswith("*")}
+    reset = [float(value) for value in lines["vreset"].split("pwl(")[1].rstrip(")").split()]
+    falls = [time for time, level, after in zip(reset[0::2], reset[1::2], reset[3::2]) if level > 0 and after == 0]
+    rises = [time for time, level, after in zip(reset[2::2], reset[3::2], reset[5::2]) if level == 0 and after > 0]
+    assert falls == [pytest.approx(second)]
+    assert rises[-1] - falls[0] == pytest.approx(whole.SECOND_RESET_LOW, abs=1e-9)
+    mark = [float(value) for value in lines["vwindow"].split("pwl(")[1].rstrip(")").split()]
+    assert mark[2] == pytest.approx(window_stop, abs=1e-15)
+
+
+def test_a_run_without_a_second_calibration_has_one_release(monkeypatch):
+    monkeypatch.setattr(whole, "includes", lambda env: "* includes")
+    deck = whole.transient_deck(ENV, 1.7, 1.7, 2e-6, adjust_times=whole.tone_adjust_times(1.8e-6))
+    lines = {line.split()[0]: line for line in deck.splitlines() if line.strip() and not line.startswith("*")}
+    reset = [float(value) for value in lines["vreset"].split("pwl(")[1].rstrip(")").split()]
+    assert len(reset) == 6 and "tone off" not in deck
+
+
+@pytest.mark.parametrize("switch, sample", [(0, False), (1, True)])
+def test_a_mismatch_sample_is_told_by_its_header(tmp_path, switch, sample):
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n.param MC_MM_SWITCH={switch}\n.param MC_PR_SWITCH=0\n")
+    assert whole.mismatch_sample({"header": str(header)}) is sample
+
+
+def test_an_unreadable_header_fails(tmp_path):
+    with pytest.raises(SystemExit, match="cannot read the run's header"):
+        whole.mismatch_sample({"header": str(tmp_path / "absent.spice")})

@@ -17,7 +17,7 @@ The signal path is two identical biquads, each a two-integrator loop of four tel
 
 ## Results
 
-The table is `spec/table.md` of the sign-off run of `signoff/nowlip.toml` in a clean-clone `.ci/run` of commit `58daec8` (8 cores of this machine, 5632 s for the rows, 7013 s for the whole CI run). Both biquads are the drawn one, simulated from its extracted netlist. The other blocks are schematics with estimated wire loads; that is why sign-off marks the rows "on the schematic". `whole`, `recal`, `slowramp`, `linearity` and `drift` take the kit's standard cells in `phase_gen` and `logic_if` from the netlists that sign-off extracts from the kit's own cell layouts (`make extract`), and `whole` scales its tone so that the output's fundamental is 200 mVpp-diff before the window (rows `hd3_swing`, `slowramp_hd3_swing`). In that run the vcm buffer's phase margin missed at ff (59.763 deg, 60 needed; the wider plate switches load `vcm`), and the sign-off ended FAIL; its Miller cap is now 35 um a side, which gives 63.2 deg at ff and 65.2 and 68.6 deg at tt and ss (`vcm_loops` by hand), with `vcm_settling` at 9.18 mV at ff (10 allowed; `vcm_startup` by hand) and `vcm`'s and `cm_startup`'s rows as in the table. That change has not been through a clean-clone CI run. Rows still open are listed, with their reasons and best figures, in `signoff/pending`.
+The table is `spec/table.md` of the sign-off run of `signoff/nowlip.toml` in a clean-clone `.ci/run` of commit `58daec8` (8 cores of this machine, 5632 s for the rows, 7013 s for the whole CI run). Both biquads are the drawn one, simulated from its extracted netlist. The other blocks are schematics with estimated wire loads; that is why sign-off marks the rows "on the schematic". `whole`, `slowramp`, `linearity` and `drift` take the kit's standard cells in `phase_gen` and `logic_if` from the netlists that sign-off extracts from the kit's own cell layouts (`make extract`), and `whole` scales its tone so that the output's fundamental is 200 mVpp-diff before the window (rows `hd3_swing`, `slowramp_hd3_swing`). In that run the vcm buffer's phase margin missed at ff (59.763 deg, 60 needed; the wider plate switches load `vcm`), and the sign-off ended FAIL; its Miller cap is now 35 um a side, which gives 63.2 deg at ff and 65.2 and 68.6 deg at tt and ss (`vcm_loops` by hand), with `vcm_settling` at 9.18 mV at ff (10 allowed; `vcm_startup` by hand) and `vcm`'s and `cm_startup`'s rows as in the table. Since that run, and to bring CI within its time, `whole` also runs the recalibration rows' second calibration in its own transient at the corners, `calloop` finds the search's end code by stepping from code 29, `model_ratio` reads the model fitted without the transistor search, and `cm_startup` takes steps of at most 2 ns (design-failure log, "CI past its 7200 s"; hand runs there gave the table's figures for these rows). These changes have not been through a clean-clone CI run. Rows still open are listed, with their reasons and best figures, in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
