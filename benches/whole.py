@@ -312,6 +312,15 @@ def second_calibration(time_axis, clock, reset, done, bits, half, first_code, se
     print(f"recal_code_change = {abs(second_code - first_code)}")
 
 
+def tone_window(time_axis, window_stop):
+    """The points of the run up to the tone window's end, which the run marks with a time point, and
+    that end as the simulator wrote it, so that every window read up to it lies inside the points."""
+    kept = time_axis <= window_stop * (1 + 1e-9)
+    if not kept.any() or abs(time_axis[kept][-1] - window_stop) > 1e-12:
+        raise MeasureError(f"the run has no time point at the tone window's end, {window_stop:.6g} s")
+    return kept, float(time_axis[kept][-1])
+
+
 def tone_run(folder, env, vdd, vddd, ramp, again=False):
     """Calibration from the supply ramp, the tone 300 ns after done and the AC run at the found code;
     with again, the tone off, a 500 ns rst_n pulse and a second calibration in the same transient."""
@@ -326,12 +335,10 @@ def tone_run(folder, env, vdd, vddd, ramp, again=False):
     simulate(folder, "transient", transient_deck(env, vdd, vddd, stop, ramp=ramp, adjust_times=adjusts,
                                                  tone_off=tone_off, second_reset=second_reset))
     full_axis, full_columns = read_wrdata(folder / "transient.txt", 16)
-    # the tone's figures from the run up to the end of its window, which the run marks with a time point
-    kept = full_axis <= window_stop * (1 + 1e-9)
+    # the tone's figures from the run up to the end of its window
+    kept, window_stop = tone_window(full_axis, window_stop)
     time_axis = full_axis[kept]
     clock, reset, done, _, inp, inn, outp, outn, supply, supplyd, *bits = (column[kept] for column in full_columns)
-    if abs(time_axis[-1] - window_stop) > 1e-12:
-        raise MeasureError(f"the run has no time point at the tone window's end, {window_stop:.6g} s")
 
     half = vddd / 2
     cycles = measure.calibration_cycles(time_axis, reset, done, clock, half)

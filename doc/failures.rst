@@ -736,6 +736,14 @@ CI past its 7200 s
    0.88%; ``vcm`` at 2 ns steps ran as long as at 0.5 ns (245 and 248 s),
    its clock edges setting the steps.
 
+Tone window past the run's last point
+   In the clean-clone CI run of commit ``7de401e`` (4756 s in all, 4432 s
+   of rows and 267 s of planted faults), ``slowramp`` gave no value: its
+   tone window ended at the time that the bench computed, which lay one
+   step of the float above the last point as the simulator wrote it, and
+   the power's window check refused it. The window now ends on the run's
+   own point at the mark, and a test holds the slow ramp's end.
+
 Misses at the crossings (open)
    All sixteen crossings of ``make crossings`` ran on commit ``c808489``
    (the circuits of the sign-off run named in the README). Twelve of them

@@ -144,3 +144,25 @@ def test_a_mismatch_sample_is_told_by_its_header(tmp_path, switch, sample):
 def test_an_unreadable_header_fails(tmp_path):
     with pytest.raises(SystemExit, match="cannot read the run's header"):
         whole.mismatch_sample({"header": str(tmp_path / "absent.spice")})
+
+
+def test_the_tone_window_ends_on_the_point_that_the_run_wrote():
+    np = pytest.importorskip("numpy")
+    from nowlip import measure
+    # the slow ramp's window end, which the simulator writes one step of the float below
+    released = whole.SLOW_RAMP + whole.RESET_AFTER_RAMP
+    adjusts = whole.tone_adjust_times(released + whole.CYCLE_BUDGET * whole.PERIOD + whole.SETTLE_AFTER_DONE)
+    window_stop = adjusts[-1] + whole.ADJUST_SETTLE + whole.TONE_PERIODS / whole.TONE
+    written = float(f"{window_stop:.10e}")
+    assert written < window_stop
+    time_axis = np.array([0.0, 1e-6, written - 1e-11, written, written + 5e-10])
+    kept, end = whole.tone_window(time_axis, window_stop)
+    assert end == written and kept.tolist() == [True, True, True, True, False]
+    samples = np.ones_like(time_axis[kept])
+    assert measure.power_mw(time_axis[kept], [(samples, 1.0)], end - 1e-6, end) == pytest.approx(1e3)
+
+
+def test_a_run_without_the_window_mark_fails():
+    np = pytest.importorskip("numpy")
+    with pytest.raises(whole.MeasureError, match="no time point at the tone window's end"):
+        whole.tone_window(np.array([0.0, 1e-6, 2e-6]), 1.5e-6)
