@@ -170,15 +170,15 @@ The filter's tails then settle within about 300 ns, so the output meets its
 figures about 1.05 us after ``rst_n`` rises. A later ``rst_n`` pulse of
 500 ns calibrates again, in the same 75 cycles and to the same code at tt,
 ss and ff (rows ``recalibration_time`` and ``recalibration_code``, in the
-clean-clone CI run of commit ``58daec8``; ``whole`` runs this second
+clean-clone CI run of commit ``da7a4c0``; ``whole`` runs this second
 calibration at each corner after its tone, with the inputs at their common
 mode).
 
 The filter has one operating point, and it reaches it from a 10 us supply
 ramp as from a 100 ns one: after a 10 us ramp at ss the search lands on the
 same code (60) and the filter meets the rows of the ``whole`` bench, with
-8.71 mV of common-mode error over the tone window (rows ``slowramp_*``, in
-the clean-clone CI run of commit ``58daec8``).
+8.68 mV of common-mode error over the tone window (rows ``slowramp_*``, in
+the clean-clone CI run of commit ``da7a4c0``).
 Held away from it, with the second biquad's outputs at 0.15 V or at 1.6 V or
 with every signal node at 0 V or at vdd, it returns within 20 mV of 1.05 V
 within 1.51 us of release at codes 0 and 63 at every corner, and within
@@ -317,11 +317,10 @@ hand on the circuits of commit ``1e4e4fa``), which is +0.8% and -2.2%. The
 group-delay variation is 5.99%, 5.80% and 5.13% there. A new ``rst_n`` pulse
 recalibrates.
 
-With 8 mismatch samples at tt (``whole`` by hand on the present circuits,
-before the kit cells' parallel fingers were written as one device) the
-calibrated bandwidth lies between 290.9 and 306.0 MHz at codes 29 to 34,
-and the worst common mode of the signal nodes over the tone window between
-8.0 and 25.7 mV (one sample over 20 mV). The figures are
+With 8 mismatch samples at tt (``whole`` in the clean-clone CI run of
+commit ``da7a4c0``) the calibrated bandwidth lies between 295.0 and
+306.3 MHz at codes 29 to 33, and the worst common mode of the signal nodes
+over the tone window between 7.8 and 25.8 mV (one sample over 20 mV). The figures are
 read 300 ns after ``done``, when the filter's tail line has settled through
 its RC. The sixteen crossings of the supply, temperature, passive and load
 ranges are recorded in the crossings document, with the cases that miss;
@@ -348,8 +347,8 @@ names another run.
 - Q moves with the MIM corners (0.557 at ss, 0.606 at ff), because node 1
   is mostly device and wiring capacitance.
 - ``vcm_ref``'s own mismatch (about 8 mV sigma) takes most of the 20 mV
-  common-mode budget: one of 8 samples of the whole circuit reads 25.7 mV,
-  and the filter nodes reach -25.6 mV in 10 samples of ``cm_startup`` (sign-off run of commit ``58daec8``).
+  common-mode budget: one of 8 samples of the whole circuit reads 25.8 mV,
+  and the filter nodes reach -25.6 mV in 10 samples of ``cm_startup`` (sign-off run of commit ``da7a4c0``).
 - The main-to-replica gm ratio spreads from -3.13% to +2.86% in 20
   samples (1.5% wanted; ``tracking`` by hand), and the tap difference is
   47.7 mV at ss (49 to 51 mV, sign-off run of commit ``1e4e4fa``).
@@ -357,10 +356,8 @@ names another run.
 All rows
 --------
 
-Every row of the sign-off run of commit ``58daec8`` in a clean-clone CI run,
-as sign-off printed it. The vcm buffer's phase margin missed at ff in that
-run (59.763 deg); its Miller cap is now 35 um a side, 63.2 deg at ff
-(``vcm_loops`` by hand).
+Every row of the sign-off run of commit ``da7a4c0`` in a clean-clone CI run,
+as sign-off printed it.
 Sign-off marks a row "on the schematic" whenever any block of its bench is
 a schematic; in every row that simulates the filter both biquads are the
 extracted layout. The model's row is ``model_agreement``.

@@ -722,13 +722,19 @@ CI past its 7200 s
      (75 cycles, no code change) as that CI run.
    - ``calloop`` finds the search's end code by stepping from code 29, in
      2 to 4 trials for the codes 26 to 31 of its samples, where the
-     approximation takes 6. Samples 5 and 10 by hand: codes 26 and 31 and
-     gm errors of 1.6712% and -0.2940%, as in that CI run.
+     approximation takes 6. All 10 samples of the clean-clone CI run of
+     commit ``da7a4c0`` ended on the codes and gm errors that the
+     approximation gave in the run of ``58daec8``.
    - ``model_ratio`` reads the model bench run without the transistor
-     search (114.5 s at tt by hand, ratio 0.0918% as in the full bench);
-     the replica fault runs only that, and gives -11.40% at tt.
+     search (99 to 108 s a corner, the full bench's ratio at each corner
+     in the run of ``da7a4c0``); the replica fault runs only that, and gives
+     -10.78% to -11.77%.
    - ``cm_startup`` takes steps of at most 2 ns (77 s in place of 242 s at
      tt, figures within 14 uV).
+
+   The clean-clone CI run of commit ``da7a4c0`` took 4632 s: 4285 s of
+   rows and 283 s of planted faults, with ``whole`` at 2428 to 2517 s a
+   corner and 1286 to 1353 s a sample, and every row as before.
 
    Tried and left: calloop's transients at 50 ps steps in place of 20 ps
    (450 s in place of 675 s for sample 1) moved the integrator's output at

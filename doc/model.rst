@@ -44,9 +44,10 @@ The replica-to-main ratio is the cell's gm against eight replicas' at the same
 leg current (``ratio_pct``). A mismatch draw multiplies the cell's gm by
 ``1 + tracking_error``. The row ``model_ratio`` reads ``ratio_pct`` from the
 bench run as ``model.py ratio``, which fits the same model from the block runs,
-the first trial's charges and the fit codes' AC without the transistor search
-(0.0918% at tt, as the full bench gives in the clean-clone CI run of commit
-``58daec8``; signoff sim by hand).
+the first trial's charges and the fit codes' AC without the transistor search.
+In the clean-clone CI run of commit ``da7a4c0`` both gave 0.0918% at tt,
+0.8426% at ss and -0.5049% at ff, and the planted one-seventh replica gave
+-11.40%, -10.78% and -11.77%.
 
 The calibration loop
 --------------------
