@@ -407,26 +407,35 @@ def fitted_model(blocks, charges, noise_density, frequency, fit_responses):
     return nowlip, residue
 
 
-def ratio_only(folder, env, vdd):
-    """The model from the block runs, the first trial's charges and the fit codes' AC alone: its code and
-    the main cell's gm against eight replicas'. The transistor search, which only the agreement with the
-    transistors needs, is not run; the figures are the ones that the full bench prints."""
+def model_runs(folder, env, vdd, search=True):
+    """The block runs, the loop's charges, the filter's AC and the cell's noise, and the model fitted to them.
+
+    With search, the successive approximation on transistors gives the charges from its first trial
+    and the transistor code, whose AC is run too; without it, the first trial alone gives the charges.
+    """
     simulate(folder, "blocks", blocks_deck(env))
     simulate(folder, "cell", cell_deck(env))
     blocks = read_blocks(folder)
-    _, times, columns = search_trial(folder, env, vdd, FIRST_TRIAL)
-    charges = loop_charges(times, columns, vdd)
-    simulate(folder, "filter", filter_deck(env, vdd, list(FIT_CODES)))
-    responses = {code: read_filter(folder, code) for code in FIT_CODES}
-    frequency = responses[FIT_CODES[0]][0]
+    if search:
+        transistor_code, charges = transistor_search(folder, env, vdd)
+    else:
+        transistor_code = None
+        _, times, columns = search_trial(folder, env, vdd, FIRST_TRIAL)
+        charges = loop_charges(times, columns, vdd)
+    codes = sorted(set(FIT_CODES) | ({transistor_code} if search else set()))
+    simulate(folder, "filter", filter_deck(env, vdd, codes))
+    responses = {code: read_filter(folder, code) for code in codes}
+    frequency = responses[codes[0]][0]
     simulate(folder, "noise", noise_deck(env, vdd))
-    nowlip, _ = fitted_model(blocks, charges, cell_noise(folder), frequency, [responses[code][1] for code in FIT_CODES])
-    model_code = nowlip.calibrate()
-    leg = nowlip.main_dac.current(model_code)
-    ratio = nowlip.main_gm(leg) / (model.MAIN_TO_REPLICA * nowlip.replica_gm(leg)) - 1
-    print(f"model_code = {model_code}")
-    print(f"replica_in_loop_pct = {100 * (nowlip.replica_in_loop - 1):.4f}")
-    print(f"ratio_pct = {100 * ratio:.4f}")
+    density = cell_noise(folder)
+    nowlip, residue = fitted_model(blocks, charges, density, frequency, [responses[code][1] for code in FIT_CODES])
+    return blocks, transistor_code, responses, frequency, density, nowlip, residue
+
+
+def gm_ratio(nowlip, code):
+    """The main cell's gm against eight replicas' at the main leg's current at code."""
+    leg = nowlip.main_dac.current(code)
+    return nowlip.main_gm(leg) / (model.MAIN_TO_REPLICA * nowlip.replica_gm(leg)) - 1
 
 
 def main():
@@ -437,22 +446,16 @@ def main():
     folder = Path(env["dir"])
     vdd = float(env["vdd"])
     if sys.argv[1:] == ["ratio"]:
-        ratio_only(folder, env, vdd)
+        # the model without the transistor search, which only the agreement with the transistors needs
+        *_, nowlip, _ = model_runs(folder, env, vdd, search=False)
+        model_code = nowlip.calibrate()
+        print(f"model_code = {model_code}")
+        print(f"replica_in_loop_pct = {100 * (nowlip.replica_in_loop - 1):.4f}")
+        print(f"ratio_pct = {100 * gm_ratio(nowlip, model_code):.4f}")
         print(f"run_s = {time.monotonic() - started:.1f}")
         return
 
-    simulate(folder, "blocks", blocks_deck(env))
-    simulate(folder, "cell", cell_deck(env))
-    blocks = read_blocks(folder)
-    transistor_code, charges = transistor_search(folder, env, vdd)
-    codes = sorted(set(FIT_CODES) | {transistor_code})
-    simulate(folder, "filter", filter_deck(env, vdd, codes))
-    responses = {code: read_filter(folder, code) for code in codes}
-    frequency = responses[codes[0]][0]
-    simulate(folder, "noise", noise_deck(env, vdd))
-    density = cell_noise(folder)
-
-    nowlip, residue = fitted_model(blocks, charges, density, frequency, [responses[code][1] for code in FIT_CODES])
+    blocks, transistor_code, responses, frequency, density, nowlip, residue = model_runs(folder, env, vdd)
     model_code = nowlip.calibrate()
     transistor_bandwidth = measure.f3db(frequency, responses[transistor_code][1])
     model_bandwidth = nowlip.bandwidth(model_code, frequency)
@@ -472,9 +475,7 @@ def main():
     print(f"droop_pct = {100 * nowlip.loop.droop:.4f}")
     print(f"remainder_pct = {100 * nowlip.loop.remainder:.4f}")
     print(f"replica_in_loop_pct = {100 * (nowlip.replica_in_loop - 1):.4f}")
-    leg = nowlip.main_dac.current(model_code)
-    ratio = nowlip.main_gm(leg) / (model.MAIN_TO_REPLICA * nowlip.replica_gm(leg)) - 1
-    print(f"ratio_pct = {100 * ratio:.4f}")
+    print(f"ratio_pct = {100 * gm_ratio(nowlip, model_code):.4f}")
     print(f"chord_pct = {100 * (gm_rep[model_code] / chord[model_code] - 1):.4f}")
     print(f"f0_mhz = {stage.f0 / 1e6:.3f}")
     print(f"q = {stage.q:.4f}")

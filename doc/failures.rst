@@ -725,6 +725,10 @@ CI past its 7200 s
      approximation takes 6. All 10 samples of the clean-clone CI run of
      commit ``da7a4c0`` ended on the codes and gm errors that the
      approximation gave in the run of ``58daec8``.
+     Its first cut made ``code`` with ``let`` after the loop, which put it
+     in the last transient's plot; the taps run that followed found no such
+     vector, and ngspice's error would have voided the run. Every vector
+     that outlives a transient is now made before the first analysis.
    - ``model_ratio`` reads the model bench run without the transistor
      search (99 to 108 s a corner, the full bench's ratio at each corner
      in the run of ``da7a4c0``); the replica fault runs only that, and gives
