@@ -77,10 +77,10 @@ Xb6 lone 0 0 vddd vddd run sky130_fd_sc_hd__buf_2
 Xb7 lone 0 0 vddd vddd cal_en sky130_fd_sc_hd__buf_2
 * four copies of the sc_res capacitor for Cs
 Vcs cs 0 dc 0 ac 1
-XCS1 cs 0 sky130_fd_pr__cap_mim_m3_1 W=28.07 L=28.07 MF=1
-XCS2 cs 0 sky130_fd_pr__cap_mim_m3_1 W=28.07 L=28.07 MF=1
-XCS3 cs 0 sky130_fd_pr__cap_mim_m3_1 W=28.07 L=28.07 MF=1
-XCS4 cs 0 sky130_fd_pr__cap_mim_m3_1 W=28.07 L=28.07 MF=1
+XCS1 cs 0 sky130_fd_pr__cap_mim_m3_1 W=28.49 L=28.49 MF=1
+XCS2 cs 0 sky130_fd_pr__cap_mim_m3_1 W=28.49 L=28.49 MF=1
+XCS3 cs 0 sky130_fd_pr__cap_mim_m3_1 W=28.49 L=28.49 MF=1
+XCS4 cs 0 sky130_fd_pr__cap_mim_m3_1 W=28.49 L=28.49 MF=1
 
 * device under test
 Xrep rinp rinn mp mn irep vcm cal_en vdd 0 gm_replica

@@ -26,10 +26,10 @@ import whole  # noqa: E402
 # Codes at which the filter's AC fits the biquad; the found codes lie between them at every corner.
 FIT_CODES = (12, 56)
 # The integrator's and its reset's share of the balance, which no block run isolates: at tt
-# the transistors land at code 34, where the replica's in-loop chord gm lies 1.48% to 2.45%
-# above Cs's in-loop conductance (model bench at tt, run by hand on commit c1f744b's circuits),
-# and the middle of that code step is taken.
-INTEGRATOR = 0.0197
+# the transistors land at code 30, where the replica's in-loop chord gm lies 0.64% to 1.75%
+# above Cs's in-loop conductance (model bench at tt, run by hand on the circuits with the
+# commutation switches of two 1 um devices a type), and the middle of that code step is taken.
+INTEGRATOR = 0.0119
 # Each side of Cint (cal_integrator), which scales the plate voltage and so the comparator's offset.
 CINT = 0.82e-12
 # Plates move 4.5 mV for 12 mV of the replica's offset and 18.7 mV for a code step of about
@@ -112,18 +112,46 @@ Vrn vx rn 0
 Vrp vx rp 0"""
 
 
+# The main pairs as the cells hold them: each under a cascode of the cell's size on a gate line
+# built as lpf_bias builds vbcn (a copy of the pair on vcm, a tail copy and the diode, fed with
+# 0.2 of itail), with the drains on vcm, as the replica runs under its own. The tracking bench
+# holds their drains on a 0.7 V source. At ff the model's bandwidth at its code is 311.04 MHz
+# with the cascodes and 311.23 MHz without (model bench by hand); the ratio moves by 0.01%.
+TRACKING_MAIN_DRAINS = "Vn{k} vdr an{k} 0\nVp{k} vdr ap{k} 0"
+MAIN_CASCODES = """XKA{k} cn{k} vbcm an{k} vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=64 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.22
+XKB{k} cp{k} vbcm ap{k} vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=64 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.22
+Vn{k} vx cn{k} 0
+Vp{k} vx cp{k} 0"""
+MAIN_CASCODE_BIAS = """XMRPm vdd vcmi rtm rtm sky130_fd_pr__nfet_01v8_lvt L=0.4 W=6.22 nf=1 ad=1.8 as=1.8 pd=13.02 ps=13.02
+XMRSm rtm itail vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=24 nf=6 ad=3.48 as=4.64 pd=1.74 ps=10.32
+XMCDm vbcm vbcm rtm vss sky130_fd_pr__nfet_01v8_lvt L=0.8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCNm vcpm itail vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCPm vcpm vcpm vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=20 nf=4 ad=2.9 as=3.63 pd=22.9 ps=28.6
+XMCLm vbcm vcpm vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=48 nf=8 ad=6.96 as=8.12 pd=50 ps=60"""
+
+
+def main_cascoded(circuit):
+    """The tracking bench's circuit with the main pairs under their cascodes, drains on vcm."""
+    for k in range(1, 9):
+        drains = TRACKING_MAIN_DRAINS.format(k=k)
+        if drains not in circuit:
+            raise MeasureError("the tracking bench's main drain lines have changed; the model bench cannot add the cascodes")
+        circuit = circuit.replace(drains, MAIN_CASCODES.format(k=k))
+    return circuit + "\n" + MAIN_CASCODE_BIAS + "\n"
+
+
 def blocks_deck(env):
     circuit = circuit_of("tracking.sp")
     if TRACKING_REPLICA not in circuit:
         raise MeasureError("the tracking bench's replica lines have changed; the model bench cannot swap in the loop's replica")
     return f"""* model blocks: DAC legs, main and replica gm over the codes, and Cs, at {env['corner']}
 {header(env)}
-{circuit.replace(TRACKING_REPLICA, LOOP_REPLICA)}
+{main_cascoded(circuit.replace(TRACKING_REPLICA, LOOP_REPLICA))}
 Vcs cs 0 dc 0 ac 1
-XCS1 cs 0 sky130_fd_pr__cap_mim_m3_1 W=28.07 L=28.07 MF=1
-XCS2 cs 0 sky130_fd_pr__cap_mim_m3_1 W=28.07 L=28.07 MF=1
-XCS3 cs 0 sky130_fd_pr__cap_mim_m3_1 W=28.07 L=28.07 MF=1
-XCS4 cs 0 sky130_fd_pr__cap_mim_m3_1 W=28.07 L=28.07 MF=1
+XCS1 cs 0 sky130_fd_pr__cap_mim_m3_1 W=28.49 L=28.49 MF=1
+XCS2 cs 0 sky130_fd_pr__cap_mim_m3_1 W=28.49 L=28.49 MF=1
+XCS3 cs 0 sky130_fd_pr__cap_mim_m3_1 W=28.49 L=28.49 MF=1
+XCS4 cs 0 sky130_fd_pr__cap_mim_m3_1 W=28.49 L=28.49 MF=1
 .control
 set num_threads=1
 {SMALL_SIGNAL_SWEEPS}

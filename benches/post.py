@@ -321,9 +321,9 @@ def phase_gen(folder):
 
 
 # The loop settles at Cs*fclk/account, by the account of Cs in the calibration loop's
-# documentation: chord compression (+1.27%), tap droop (+1.29%) and the switches, X and
-# integrator (+5.71%) put the replica's gm above Cs*fclk.
-ACCOUNT = 0.9223
+# documentation: chord compression (+1.32%), tap droop (+1.43%) and the switches, X and
+# integrator (+4.65%) put the replica's gm above Cs*fclk.
+ACCOUNT = 0.9298
 REFERENCE_HZ = 100e6
 # the plates sample the taps at the end of the charge phases near 69.4 and 79.4 ns
 TAP_SAMPLES = (69.4e-9, 79.4e-9)

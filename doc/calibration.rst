@@ -277,7 +277,7 @@ Sizing of Cs
 The loop settles where the charge that the replica delivers in a cycle equals
 the charge that Cs removes. Cs is sized from the terms that move that balance
 away from Cs*fclk, each taken from a run at tt without mismatch on the present
-circuits with Cs at 6.64 pF (plates of 28.66 um), run by hand with ``signoff
+circuits with Cs at 6.56 pF (plates of 28.49 um), run by hand with ``signoff
 sim``. A positive term means that the loop lands with more gm than Cs*fclk.
 
 .. list-table::
@@ -287,41 +287,51 @@ sim``. A positive term means that the loop lands with more gm than Cs*fclk.
      - Value
      - Run that gives it
    * - Chord compression of the replica at 50 mV
-     - +1.27%
-     - ``calloop``, ``chord_pct`` -1.27 at the found code 33 (two operating
-       points against the small-signal gm)
+     - +1.32%
+     - ``calloop``, ``chord_pct`` -1.3191 at the found code 30 (two
+       operating points against the small-signal gm)
    * - Tap droop, plates sampling the end of the charge phase against the
        replica's mean drive
-     - +1.29%
+     - +1.43%
      - ``calloop``, ``tap_droop_pct``
    * - Half LSB on the replica's leg
-     - +0.48% of gm at code 33, centred by the search, so 0 in the mean
+     - +0.53% of gm at code 30, centred by the search, so 0 in the mean
      - ``calloop``, ``half_lsb_pct``
    * - Switch resistance, settling, parasitics on X and the integrator, in
        the calibration loop's own bench
-     - +5.71% (+-0.4% from where the balance falls within the code step)
-     - ``calloop``: the landing at 1.0842 times Cs*fclk (0.71994 mS against
-       0.66401 mS) divided by the two terms above
+     - +4.65% (+-0.5% from where the balance falls within the code step)
+     - ``calloop``: the landing at 1.0755 times Cs*fclk (0.70572 mS against
+       0.6562 mS) divided by the two terms above
    * - The whole circuit against that bench: the kit cells as laid, the
        logic's 300 ps, the top level's wiring
-     - +2.0%
-     - ``whole``: code 35 and 312.7 MHz against the filter's 306.57 MHz at
-       code 33 (``model`` bench's filter run), so the whole circuit lands
-       at 1.1059 times Cs*fclk
+     - +2.14%
+     - ``whole``: code 32 and 303.71 MHz against the filter's 297.36 MHz at
+       code 30, so the whole circuit lands at 1.0985 times Cs*fclk
 
-The product is 1.1059, so the whole circuit settles at gm = 1.1059*Cs*fclk,
+The filter's 297.36 MHz at code 30 lies on the line between two ``whole``
+runs at tt on these circuits, code 25 with 281.47 MHz (Cs at 6.37 pF) and
+code 32 with 303.71 MHz; the filter's own cells and biquads are the same in
+both, so its -3 dB at a code does not depend on where the loop lands.
+
+The product is 1.0985, so the whole circuit settles at gm = 1.0985*Cs*fclk,
 in units of the replica's gm at the main leg's current. gm_target is that
-gm where the filter's -3 dB is 300 MHz at tt: the filter gives 306.57 MHz at
-code 33, where the replica's gm is 0.71994 mS, and taking its -3 dB as
-proportional to the cells' gm at a fixed Q (an assumption over the 2% it is
-moved, not a separate run), gm_target = 0.71994*300/306.57 = 0.7045 mS. This
-takes the replica-to-main ratio and the drawn biquad's node capacitances
-from the filter itself, in place of the cell's design point. Cs is then
-0.7045 mS/(1.1059*100 MHz) = 6.37 pF, four plates of 1.593 pF, 28.07 um a
-side (C = 2.00 fF/um2 times the area plus 0.605 fF/um times the side,
-fitted to two of the kit's sizes). ``calloop`` holds its own result against
-Cs*fclk/0.9223, the product of its own three terms, since the bench has
-neither the logic nor the extracted cells.
+gm where the filter's -3 dB is 300 MHz at tt: the replica's gm is
+0.70572 mS at code 30, where the filter gives 297.36 MHz, and taking its
+-3 dB as proportional to the cells' gm at a fixed Q (an assumption over the
+1% it is moved, not a separate run), gm_target = 0.70572*300/297.36 =
+0.7120 mS. This takes the replica-to-main ratio and the drawn biquad's node
+capacitances from the filter itself, in place of the cell's design point.
+The account then asks 0.7120 mS/(1.0985*100 MHz) = 6.48 pF. Cs is 6.56 pF,
+four plates of 1.641 pF, 28.49 um a side (C = 2.00 fF/um2 times the area
+plus 0.605 fF/um times the side, fitted to two of the kit's sizes; the
+``calloop`` bench's AC of four copies reads 0.6562 mS at 100 MHz). That is
+1.2% above the account: tt lands at 303.71 MHz, and ss at 299.46 MHz on code
+59, where HD3 is -35.42 dBc. ss calibrates about 1.4% lower than tt against
+the filter's need, and HD3 at ss worsens at lower codes (-34.91 dBc at code
+56 with the 1 um replica cascode diode), so Cs keeps ss near its upper codes.
+``calloop`` holds its own result against Cs*fclk/0.9298, the product of its
+own three terms, since the bench has neither the logic nor the extracted
+cells.
 
 The remainder terms are what is left of two landings, not separate block
 measurements. The plate switches are W = 80 um and the integrator's X path
@@ -329,6 +339,10 @@ runs at 400 uA a side; with 40 um switches and 200 uA the calibration
 loop's remainder was +2.90%, smaller because Cs did not settle within the
 phases and delivered less charge, by an amount that followed the phase
 widths (design-failure log, landing followed the kit cells' delays at ss).
+With commutation switches of one 1 um device a type and the replica's
+earlier cascodes it was +5.71%, larger because the switches' resistance
+lowers the replica's charge that reaches the plates (design-failure log,
+calibration at low supply and high temperature).
 
 Results
 -------
@@ -356,37 +370,44 @@ on the present circuits, with other runs sharing the machine.
      - not run
    * - ``calamp``
      - ``pm_deg``
-     - 62.9
-     - 65.6
-     - 72.5
+     - 64.3
+     - 66.9
+     - 74.5
    * - ``calamp``
      - ``swing_v``
-     - 0.127
-     - 0.336
-     - 0.293
+     - 0.100
+     - 0.313
+     - 0.359
+   * - ``calloop``, no mismatch
+     - code, ``gm_error_pct``
+     - 30, 0.00 with the account above
+     - not run
+     - not run
    * - ``calloop``, 10 samples
      - ``gm_error_pct``
-     - -1.18 to +1.67 (codes 26 to 31)
+     - not run on the present circuits
      - not run
      - not run
    * - ``model``, no mismatch
      - transistor code, f-3dB (MHz)
-     - 29, 294.3
-     - 59, 299.56
+     - 30, 297.54
+     - not run on the present circuits
      - 11, 302.16
 
 ``calloop`` and ``model`` take the kit cells from their plain netlists and
 land two codes or so below ``whole``, which takes them from their extracted
 layouts (the sizing of Cs above).
 
-The paragraph that follows comes from runs on earlier circuits (the
-first plate switches and integrator X path) and has not been repeated.
-
-At tt, 1.7 V and 85 C the loop lands at code 46 with the replica's gm
-0.12% above its target (``chord_pct`` -0.93 and ``tap_droop_pct`` 0.09,
-against -1.28 and 0.79 at tt and 27 C), and
-``tracking`` gives -1.56% to +1.32% in its 20 samples, so the loop holds
-the replica's gm at the hot crossing too. The tracking row is missed at
+At tt, 1.7 V and 85 C the whole circuit calibrates to code 37 and
+308.07 MHz (row ``bandwidth_low_supply_hot``; ``whole`` by hand with
+``signoff sim``, the second calibration left out). The loop's balance there
+depends on the replica's pair running where the main pairs run, and on the
+commutation switches, whose resistance rises with temperature and as the
+logic supply falls; the design-failure log (calibration at low supply and
+high temperature) has the runs. On the circuits of commit ``c808489``,
+before the DAC's unit groups were written as grouped devices, ``tracking``
+gave -1.56% to +1.32% in 20 samples at that crossing (-1.81% to +1.61% at
+27 C with the same seeds). The tracking row is missed at
 27 C. The mirrors run in moderate inversion (gm/ID near 9.4 at the nominal
 code and more below it), and most of the variance is the replica's chain
 (its 72 um2 diode and 54 um2 tail); the design-failure log holds the

@@ -32,7 +32,7 @@ tails through a code step.
 While ``rst_n`` is low the calibration loop is powered with its clock phases
 stopped. A one-eighth replica of the gm cell, driven with 50 mV from the
 taps of ``vcm_ref``, delivers its current into a gain-boosted common-gate
-integrator, and a switched capacitor Cs of 6.37 pF clocked at 100 MHz takes
+integrator, and a switched capacitor Cs of 6.56 pF clocked at 100 MHz takes
 the same charge back when the replica's gm equals Cs times fclk. The replica
 has its own mirror leg, its loads and its cascode bias follow that leg, so
 it does not wait for the filter. The difference integrates over 8 reference
@@ -189,7 +189,8 @@ Characteristics
 ---------------
 
 Figures of ``whole`` run by hand at each corner (``signoff sim`` without
-mismatch, one run a corner, the circuits of this revision), with the kit's
+mismatch, one run a corner, the circuits of this revision, the second
+calibration left out), with the kit's
 standard cells in ``phase_gen`` and ``logic_if`` from their extracted layouts
 and HD3 read with the output's fundamental set to 200 mVpp-diff. Both biquads
 come from the drawn biquad's extracted netlist. The other blocks are
@@ -207,19 +208,19 @@ sign-off run of commit ``1e4e4fa``, whose filter is the present one. Typical is 
      - Unit
      - Limit
    * - Calibrated -3 dB bandwidth
-     - 301.5
+     - 299.5
      - 303.7
      - 302.1
      - MHz
      - 282 to 318
    * - Group-delay variation, 30 MHz to f-3dB
-     - 7.95
+     - 7.96
      - 5.81
      - 2.94
      - %
      - at most 10
    * - HD3, 200 mVpp-diff at the output, 50 MHz
-     - -35.6
+     - -35.4
      - -36.0
      - -35.8
      - dBc
@@ -237,7 +238,7 @@ sign-off run of commit ``1e4e4fa``, whose filter is the present one. Typical is 
      - cycles
      - at most 96
    * - Supply power after calibration
-     - 22.8
+     - 22.6
      - 23.1
      - 22.8
      - mW
@@ -249,7 +250,7 @@ sign-off run of commit ``1e4e4fa``, whose filter is the present one. Typical is 
      - mV
      - at most 20
    * - Calibrated code
-     - 60
+     - 59
      - 32
      - 11
      -
@@ -324,8 +325,8 @@ over the tone window between 7.8 and 25.8 mV (one sample over 20 mV). The figure
 read 300 ns after ``done``, when the filter's tail line has settled through
 its RC. The sixteen crossings of the supply, temperature, passive and load
 ranges are recorded in the crossings document, with the cases that miss;
-they ran on commit ``c808489`` with the biquad on its schematic and have not
-been run on the drawn biquad.
+they ran on commit ``c808489`` with the biquad on its schematic. Eight of the
+sixteen ran again by hand on the present circuits (known limits below).
 
 Known limits of this revision
 -----------------------------
@@ -333,15 +334,19 @@ Known limits of this revision
 Figures from the hand runs of the characteristics above unless a line
 names another run.
 
-- The calibrated bandwidth is 301.5 to 303.7 MHz at the three corners. At
-  the crossings, run on earlier circuits (schematic biquad, commit
-  ``c808489``), it reached 325.6 and 327.1 MHz at 1.7 V and 85 C (tt and ff)
-  and fell to 281.3 MHz at ss, 1.9 V, -20 C; the crossings have not been run
-  on the present circuits.
-- HD3 at 200 mVpp-diff output is -35.6 dBc at ss and -35.8 dBc at ff, within
-  0.6 and 0.8 dB of the limit. It was -31.3 to -34.8 dBc at the -20 C
-  crossings of the earlier circuits, because the wide input pair runs at a
-  low overdrive once calibrated.
+- The calibrated bandwidth is 299.5 to 303.7 MHz at the three corners and
+  308.1 MHz at tt, 1.7 V, 85 C (``whole`` by hand on the present circuits,
+  the second calibration left out). At seven more supply and temperature
+  points run the same way it lies between 292.1 and 305.9 MHz (tt at 1.8 V
+  and 85 C, 1.7 V and 27 C and 1.9 V and 85 C; ss at 1.7 V and 85 C and
+  1.9 V and -20 C; ff at 1.7 V and 85 C and 1.9 V and -20 C). At ff, 1.7 V,
+  85 C the worst signal node's common mode is 23.2 mV (20 allowed). The
+  other crossings ran only on earlier circuits (crossings document).
+- HD3 at 200 mVpp-diff output is -35.4 dBc at ss and -35.8 dBc at ff, within
+  0.4 and 0.8 dB of the limit (``whole`` by hand on the present circuits).
+  It was -31.3 to -34.8 dBc at the -20 C crossings of the earlier circuits
+  and is -29.6 dBc at ff, 1.9 V, -20 C on the present ones, because the wide
+  input pair runs at a low overdrive once calibrated.
 - The gm cell's DC gain is 45.6 dB at code 63 at ff (46 wanted); ff
   calibrates near code 14.
 - Q moves with the MIM corners (0.557 at ss, 0.606 at ff), because node 1

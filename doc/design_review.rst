@@ -359,11 +359,11 @@ done about each:
        is too small for the wider replica pair (about -1.8% by hand).
      - Bandwidth about 1 to 3% high
      - Fixed. The account is made with one sign convention (a positive term
-       lands the loop with more gm than Cs*fclk): chord compression +1.27%,
-       tap droop +1.29%, switches, settling and integrator +5.71% in the
-       loop's own bench, and +2.0% more in the whole circuit, so
-       Cs = gm_target/(1.1059*fclk) (the calibration loop's document, sizing
-       of Cs).
+       lands the loop with more gm than Cs*fclk): chord compression +1.32%,
+       tap droop +1.43%, switches, settling and integrator +4.65% in the
+       loop's own bench, and +2.14% more in the whole circuit, so
+       gm_target/(1.0985*fclk) is 6.48 pF; Cs is 6.56 pF, 1.2% above, for
+       HD3 at ss (the calibration loop's document, sizing of Cs).
      - ``calloop``; row ``bandwidth`` at every corner.
    * - The node device shares (77% and 18%) move Q by -3.3% and +5.0% at
        the cap corners, against the +-2% budget, and group-delay variation
@@ -597,8 +597,8 @@ Review of the drawn filter
 A fresh reviewer read the netlists, benches, sign-off configuration and
 records of the filter with its drawn biquad, and ran nothing. The table
 holds its findings on the second DC state and on HD3 read at the source,
-and a row on the kit cells' extracted netlists. Its findings on the code's move with the supply, Q
-against the MIM corners, the tuning range at the hot crossings and the
+a row on the kit cells' extracted netlists and its finding on the code's move with the supply.
+Its findings on Q against the MIM corners, the tuning range at the hot crossings and the
 placement are not entered yet.
 
 .. list-table::
@@ -618,9 +618,15 @@ placement are not entered yet.
        through its switches and X, and the search lands ten codes low.
      - High
      - Plate switches W = 80 um, integrator X path at 400 uA a side, Cs
-       6.37 pF from a new account.
+       sized again from its account.
      - Rows ``bandwidth``, ``hd3``; ``whole`` takes the extracted kit
        cells.
+   * - The code follows the supply at tt and 85 C; at 1.7 V the loop
+       landed 17% fast.
+     - High
+     - Replica cascodes at one eighth of the main ones on their own
+       mirror, commutation switches doubled, Cs 6.56 pF.
+     - Row ``bandwidth_low_supply_hot``.
    * - HD3 read with 200 mVpp-diff at the source, about 196 mVpp at the
        output, so the ss figure passed below the specified swing.
      - Medium

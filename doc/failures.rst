@@ -649,6 +649,87 @@ Landing followed the kit cells' delays at ss
      65.2, 68.6 and 63.2 deg at tt, ss and ff (``vcm_loops`` by hand). A
      longer zero resistor (30 and 35 squares) gave 49.8 and 40.3 deg at ff.
 
+Calibration at low supply and high temperature
+   ``whole`` at tt with vdd and vddd at 1.7 V and 85 C, on the circuits of
+   commit ``857190d``, ended on code 56 with 352.19 MHz (282 to 318
+   allowed). The ``whole`` figures here come from runs by hand with
+   ``signoff sim``, one corner or crossing a run; the runs after this first
+   one left the second calibration out. The filter needs about code 34 there: the same bench on the
+   mended loop gave 297.11 MHz at code 33 and 308.07 MHz at code 37.
+
+   The cause was traced in fixed-code runs of the ``calloop`` circuit, with
+   the code held, one 101 ns transient of reset and eight integrate cycles,
+   the plates' difference read at 100 ns (zero is the loop's balance) and
+   the kit's models as sign-off includes them:
+
+   - The zero lay near code 32.0 at tt, 1.8 V, 27 C and near 50.1 at tt,
+     1.7 V, 85 C: 18 codes apart, where the filter needs about 4.
+   - Operating points: the replica's pair drains sat 86 mV below the main
+     pairs' at 1.7 V and 85 C. Its cascodes (4 um, L = 0.3) ran at twice
+     the main cascodes' density under a gate line that ``XCL`` holds about
+     0.22 V below vdd there.
+   - With the first fix below, the supplies split by block at 85 C and code
+     39, each moved alone from 1.8 to 1.7 V: 50.3 mV in all, of which the
+     logic supply (phase generator, comparator clock and their drivers)
+     26.5 mV, the replica 15.3, the DAC and bias 10.1 (which move the main
+     cells too), Cs 1.4 and the integrator 0.
+
+   Attempts, as zeros at tt, 1.8 V, 27 C and at 1.7 V, 85 C:
+
+   1. Replica cascodes at one eighth of the main ones (8 um, L = 0.25):
+      29.2 and 39.3.
+   2. With 1, ``XCL`` twice as wide: 27.2 and 36.3, both moved.
+   3. With 1, the integrator's sink cascode gate lower (its diode 2 and
+      4 um wide): 40.9 and 39.5 at 1.7 V, 85 C, the wrong way.
+   4. With 1, as a probe, no buffer delay between the commutation states:
+      the logic supply's share 25.1 mV against 26.5, so not the dead time.
+   5. With 1, the commutation switches at twice and four times the width:
+      27.9 and 34.3, and 27.4 and 32.5; at twice the width the logic
+      supply's share falls to 14.7 mV. The signal current crosses these
+      switches, and their drop sits on yp and yn at each swap.
+   6. With 1, as a probe, the replica's cascodes on the main cells' line:
+      29.8 and 38.1.
+
+   Fix: 1 and 5 at twice the width (two 1 um devices a type, as the reset
+   short), then the replica's cascode diode and Cs.
+
+   - ``whole`` with Cs at 6.37 pF then ended on code 25 at tt (281.47 MHz,
+     HD3 -34.188 dBc), 52 at ss (284.92 MHz, -34.208 dBc), 8 at ff
+     (286.79 MHz, -34.653 dBc) and 33 at 1.7 V, 85 C (297.11 MHz). The
+     narrow switches had raised every landing, most at 1.7 V, 85 C and at
+     ss, and Cs had been sized with them.
+   - With Cs at 6.56 pF (plates of 28.49 um): 32 at tt (303.71 MHz,
+     -35.98 dBc), 56 at ss (293.32 MHz, -34.909 dBc, over the HD3 row),
+     10 at ff (297.11 MHz) and 37 at 1.7 V, 85 C (308.07 MHz).
+   - The replica's pair drains still sat 37 to 49 mV above the main pairs'
+     at tt, ss and ff. A wider cascode diode (1.25 um) put them within
+     7 mV there, and moved the zero by 1.6 codes at tt, 2.8 at ss and 2.0
+     at 1.7 V, 85 C, but ``whole`` then ended on code 40 at 1.7 V, 85 C
+     (315.89 MHz): there the diode's source, on the loads' gate line, went
+     into triode and held the drains 37 mV below the main pairs'.
+   - The diode now takes its current from a PMOS mirror of its own at about
+     a sixth of the loads' density, and at 1.2 um it puts the drains within
+     8 mV of the main pairs' at tt, ss, ff and 1.7 V, 85 C. Fixed-code runs
+     at ss and at 1.7 V, 85 C: +78.7 and +11.7 mV at codes 56 and 37,
+     against +52.8 and +14.1 mV with the 1 um diode.
+   - ``whole`` on these circuits: code 32 at tt (303.71 MHz, -35.98 dBc),
+     59 at ss (299.46 MHz, -35.418 dBc), 11 at ff (302.11 MHz,
+     -35.803 dBc) and 37 at tt, 1.7 V, 85 C (308.07 MHz). At the other
+     crossings: tt 1.8 V 85 C 33 (299.42 MHz), tt 1.7 V 27 C 33
+     (303.71 MHz), tt 1.9 V 85 C 32 (298.82 MHz), ss 1.7 V 85 C 63
+     (292.06 MHz), ss 1.9 V -20 C 53 (293.77 MHz), ff 1.9 V -20 C 10
+     (301.66 MHz, HD3 -29.649 dBc at the code it ended on before this
+     change too) and ff 1.7 V 85 C 13 (305.94 MHz, a listed miss before);
+     there the worst signal node's common mode reads 23.19 mV (20 allowed).
+   - The model followed: its integrator share, taken at tt, fell from
+     1.97% to 1.19% (model document). The model's replica-to-main ratio
+     moved by about -1% at every corner (-0.86, -0.25 and -1.61% at tt, ss
+     and ff in ``model.py ratio`` by hand, against +0.09, +0.84 and -0.50%
+     in the CI run of commit ``da7a4c0``), which puts ff past the row's
+     1.5%. The block runs now hold the main pairs under cascodes of their
+     own, as the cells do; that moved the ratio by 0.01% and the model's
+     bandwidth error at ff from 3.00% to 2.94% (model bench at ff by hand).
+
 Whole circuit
 -------------
 
@@ -797,7 +878,12 @@ Misses at the crossings (open)
    feedback cell's tail out of saturation while its fed-forward loads
    pushed into node 1. It was a snapshot of the relaxation described under
    the signal path, which the loads that follow each cell's tail remove.
-   The crossings have not been run again on the present circuits.
+   Eight of the sixteen crossings ran again by hand on the present circuits
+   (the calibration loop's list, calibration at low supply and high
+   temperature), and their bandwidths are met. On the circuits of commit
+   ``857190d`` the hot case's excess came from the loop, not the filter: the
+   loop landed 18 codes from the filter's need there. The other eight
+   crossings have not been run again.
 
 Layout
 ------

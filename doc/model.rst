@@ -85,7 +85,7 @@ documentation, Sizing of Cs):
      - the first trial of the transistor search, through probes on
        Cs's side of X
    * - Integrator and its reset
-     - ``integrator``, a constant of +1.97%
+     - ``integrator``, a constant of +1.19%
      - the landing at tt (see below)
    * - Replica to main
      - the cell's and the replica's gm laws
@@ -97,8 +97,11 @@ replica's charges demodulated over the eight cycles, the balance still fell
 two codes short of the transistors' landing at tt, because the integrator and
 its reset add to the plates what the currents at X do not show. No block run
 isolates that share, so we take it, once, from the model bench at tt: the
-transistors land at code 34, where the replica's in-loop chord gm is 1.48% to
-2.45% above Cs's in-loop conductance, and the middle of that code step is used.
+transistors land at code 30, where the replica's in-loop chord gm is 0.64% to
+1.75% above Cs's in-loop conductance, and the middle of that code step is used
+(run by hand on the circuits with the commutation switches of two 1 um
+devices a type; with one device a type the share was 1.48% to 2.45%, at code
+34 on the circuits of commit ``c1f744b``).
 At ss and ff the same constant is kept, which is where the model's error
 comes from.
 
