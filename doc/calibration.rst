@@ -385,7 +385,8 @@ on the present circuits, with other runs sharing the machine.
      - not run
    * - ``calloop``, 10 samples
      - ``gm_error_pct``
-     - not run on the present circuits
+     - +0.22 to +1.82 (codes 28 to 32), clean-clone CI run of commit
+       ``daf1c0d``
      - not run
      - not run
    * - ``model``, no mismatch

@@ -170,15 +170,15 @@ The filter's tails then settle within about 300 ns, so the output meets its
 figures about 1.05 us after ``rst_n`` rises. A later ``rst_n`` pulse of
 500 ns calibrates again, in the same 75 cycles and to the same code at tt,
 ss and ff (rows ``recalibration_time`` and ``recalibration_code``, in the
-clean-clone CI run of commit ``da7a4c0``; ``whole`` runs this second
+clean-clone CI run of commit ``daf1c0d``; ``whole`` runs this second
 calibration at each corner after its tone, with the inputs at their common
 mode).
 
 The filter has one operating point, and it reaches it from a 10 us supply
 ramp as from a 100 ns one: after a 10 us ramp at ss the search lands on the
-same code (60) and the filter meets the rows of the ``whole`` bench, with
-8.68 mV of common-mode error over the tone window (rows ``slowramp_*``, in
-the clean-clone CI run of commit ``da7a4c0``).
+same code (59) and the filter meets the rows of the ``whole`` bench, with
+8.71 mV of common-mode error over the tone window (rows ``slowramp_*``, in
+the clean-clone CI run of commit ``daf1c0d``).
 Held away from it, with the second biquad's outputs at 0.15 V or at 1.6 V or
 with every signal node at 0 V or at vdd, it returns within 20 mV of 1.05 V
 within 1.51 us of release at codes 0 and 63 at every corner, and within
@@ -319,9 +319,9 @@ group-delay variation is 5.99%, 5.80% and 5.13% there. A new ``rst_n`` pulse
 recalibrates.
 
 With 8 mismatch samples at tt (``whole`` in the clean-clone CI run of
-commit ``da7a4c0``) the calibrated bandwidth lies between 295.0 and
-306.3 MHz at codes 29 to 33, and the worst common mode of the signal nodes
-over the tone window between 7.8 and 25.8 mV (one sample over 20 mV). The figures are
+commit ``daf1c0d``) the calibrated bandwidth lies between 295.9 and
+306.0 MHz at codes 32 and 33, and the worst common mode of the signal nodes
+over the tone window between 7.8 and 25.6 mV (one sample over 20 mV). The figures are
 read 300 ns after ``done``, when the filter's tail line has settled through
 its RC. The sixteen crossings of the supply, temperature, passive and load
 ranges are recorded in the crossings document, with the cases that miss;
@@ -348,12 +348,16 @@ names another run.
   and is -29.6 dBc at ff, 1.9 V, -20 C on the present ones, because the wide
   input pair runs at a low overdrive once calibrated.
 - The gm cell's DC gain is 45.6 dB at code 63 at ff (46 wanted); ff
-  calibrates near code 14.
+  calibrates near code 11.
 - Q moves with the MIM corners (0.557 at ss, 0.606 at ff), because node 1
   is mostly device and wiring capacitance.
 - ``vcm_ref``'s own mismatch (about 8 mV sigma) takes most of the 20 mV
-  common-mode budget: one of 8 samples of the whole circuit reads 25.8 mV,
-  and the filter nodes reach -25.6 mV in 10 samples of ``cm_startup`` (sign-off run of commit ``da7a4c0``).
+  common-mode budget: one of 8 samples of the whole circuit reads 25.6 mV,
+  and the filter nodes reach -25.6 mV in 10 samples of ``cm_startup``
+  (sign-off run of commit ``daf1c0d``).
+- The model's replica-to-main gm ratio is -1.61% at ff (1.5% wanted, same
+  run), so the planted fault that draws the replica at one seventh is not
+  judged there.
 - The main-to-replica gm ratio spreads from -3.13% to +2.86% in 20
   samples (1.5% wanted; ``tracking`` by hand), and the tap difference is
   47.7 mV at ss (49 to 51 mV, sign-off run of commit ``1e4e4fa``).
@@ -361,7 +365,7 @@ names another run.
 All rows
 --------
 
-Every row of the sign-off run of commit ``da7a4c0`` in a clean-clone CI run,
+Every row of the sign-off run of commit ``daf1c0d`` in a clean-clone CI run,
 as sign-off printed it.
 Sign-off marks a row "on the schematic" whenever any block of its bench is
 a schematic; in every row that simulates the filter both biquads are the

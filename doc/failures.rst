@@ -654,8 +654,9 @@ Calibration at low supply and high temperature
    commit ``857190d``, ended on code 56 with 352.19 MHz (282 to 318
    allowed). The ``whole`` figures here come from runs by hand with
    ``signoff sim``, one corner or crossing a run; the runs after this first
-   one left the second calibration out. The filter needs about code 34 there: the same bench on the
-   mended loop gave 297.11 MHz at code 33 and 308.07 MHz at code 37.
+   one left the second calibration out. The filter needs about code 34
+   there: the same bench on the mended loop gave 297.11 MHz at code 33 and
+   308.07 MHz at code 37.
 
    The cause was traced in fixed-code runs of the ``calloop`` circuit, with
    the code held, one 101 ns transient of reset and eight integrate cycles,
@@ -684,9 +685,10 @@ Calibration at low supply and high temperature
    4. With 1, as a probe, no buffer delay between the commutation states:
       the logic supply's share 25.1 mV against 26.5, so not the dead time.
    5. With 1, the commutation switches at twice and four times the width:
-      27.9 and 34.3, and 27.4 and 32.5; at twice the width the logic
-      supply's share falls to 14.7 mV. The signal current crosses these
-      switches, and their drop sits on yp and yn at each swap.
+      27.9 and 34.3, and about 27.4 (one code run) and 32.5; at twice the
+      width the logic supply's share falls to 14.7 mV. The signal current
+      crosses these switches, and their drop sits on yp and yn at each
+      swap.
    6. With 1, as a probe, the replica's cascodes on the main cells' line:
       29.8 and 38.1.
 
@@ -718,8 +720,8 @@ Calibration at low supply and high temperature
      crossings: tt 1.8 V 85 C 33 (299.42 MHz), tt 1.7 V 27 C 33
      (303.71 MHz), tt 1.9 V 85 C 32 (298.82 MHz), ss 1.7 V 85 C 63
      (292.06 MHz), ss 1.9 V -20 C 53 (293.77 MHz), ff 1.9 V -20 C 10
-     (301.66 MHz, HD3 -29.649 dBc at the code it ended on before this
-     change too) and ff 1.7 V 85 C 13 (305.94 MHz, a listed miss before);
+     (301.66 MHz, HD3 -29.649 dBc) and ff 1.7 V 85 C 13 (305.94 MHz, a
+     listed miss before);
      there the worst signal node's common mode reads 23.19 mV (20 allowed).
    - The model followed: its integrator share, taken at tt, fell from
      1.97% to 1.19% (model document). The model's replica-to-main ratio
@@ -729,6 +731,9 @@ Calibration at low supply and high temperature
      1.5%. The block runs now hold the main pairs under cascodes of their
      own, as the cells do; that moved the ratio by 0.01% and the model's
      bandwidth error at ff from 3.00% to 2.94% (model bench at ff by hand).
+     The clean-clone CI run of commit ``daf1c0d`` gave the same ratios, and
+     sign-off could not judge the planted replica fault, whose row this is
+     (``signoff/pending``).
 
 Whole circuit
 -------------

@@ -17,69 +17,70 @@ The signal path is two identical biquads, each a two-integrator loop of four tel
 
 ## Results
 
-The table is `spec/table.md` of the sign-off run of `signoff/nowlip.toml` in a clean-clone `.ci/run` of commit `da7a4c0` (8 cores of this machine, 4285 s for the rows, 283 s for the planted faults, 4632 s for the whole CI run). Both biquads are the drawn one, simulated from its extracted netlist. The other blocks are schematics with estimated wire loads; that is why sign-off marks the rows "on the schematic". `whole`, `slowramp`, `linearity` and `drift` take the kit's standard cells in `phase_gen` and `logic_if` from the netlists that sign-off extracts from the kit's own cell layouts (`make extract`), and `whole` scales its tone so that the output's fundamental is 200 mVpp-diff before the window (rows `hd3_swing`, `slowramp_hd3_swing`). At each corner `whole` goes on after its tone with a 500 ns `rst_n` pulse and a second calibration (rows `recalibration_code` and `recalibration_time`); its mismatch samples stop after the tone. The nowlip configuration ended SIGNOFF OPEN: the rows still missed are listed, with their reasons and best figures, in `signoff/pending`.
+The table is `spec/table.md` of the sign-off run of `signoff/nowlip.toml` in a clean-clone `.ci/run` of commit `daf1c0d` (8 cores of this machine, 2625 s for the rows, 146 s for the planted faults, 2820 s for the whole CI run). Both biquads are the drawn one, simulated from its extracted netlist. The other blocks are schematics with estimated wire loads; that is why sign-off marks the rows "on the schematic". `whole`, `slowramp`, `linearity` and `drift` take the kit's standard cells in `phase_gen` and `logic_if` from the netlists that sign-off extracts from the kit's own cell layouts (`make extract`), and `whole` scales its tone so that the output's fundamental is 200 mVpp-diff before the window (rows `hd3_swing`, `slowramp_hd3_swing`). At each corner `whole` goes on after its tone with a 500 ns `rst_n` pulse and a second calibration (rows `recalibration_code` and `recalibration_time`); its mismatch samples stop after the tone. The row `bandwidth_low_supply_hot` runs `whole` once more, at tt with 1.7 V and 85 C. The nowlip configuration ended SIGNOFF FAIL in that run: every row that failed was listed in `signoff/pending`, but the planted fault `replica_one_seventh` could not be judged, because its row `model_ratio` fails without it at ff; the fault is listed there now too.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Calibrated -3 dB bandwidth, extracted biquad | at least 282, at most 318 | 303.71 | MHz | tt | 301.45 | 303.71 | met on the schematic |
-| Group-delay variation, 30 MHz to the -3 dB frequency, after calibration | at most 10 | 7.9475 | % | ss | 2.9437 | 7.9475 | met on the schematic |
+| Calibrated -3 dB bandwidth, extracted biquad | at least 282, at most 318 | 303.71 | MHz | tt | 299.46 | 303.71 | met on the schematic |
+| Group-delay variation, 30 MHz to the -3 dB frequency, after calibration | at most 10 | 7.9641 | % | ss | 2.9437 | 7.9641 | met on the schematic |
 | Reference cycles from reset release to calibration done | at most 96 | 75 | cycles | tt | 75 | 75 | met on the schematic |
 | Output differential offset sigma, fixed-seed mismatch | at most 8 | 4.3494 | mV | tt, sigma of 30 samples | 4.3494 | 4.3494 | met on the schematic |
 | Tuning DAC differential nonlinearity, mismatch run | at most 0.5 | 0.1512 | LSB | tt sample 9 | 0.0571 | 0.1512 | met on the schematic |
 | Tuning DAC monotonic over all 64 codes, mismatch run | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
-| HD3 at 200 mVpp-diff output and 50 MHz, after calibration | at most -35 | -35.584 | dBc | ss | -35.981 | -35.584 | met on the schematic |
+| HD3 at 200 mVpp-diff output and 50 MHz, after calibration | at most -35 | -35.418 | dBc | ss | -35.98 | -35.418 | met on the schematic |
 | Supply power, both supplies, after calibration | at most 24 | 23.052 | mW | tt | 23.052 | 23.052 | met on the schematic |
 | Gain of the 50 MHz tone through the whole circuit after calibration, typical | at least -1, at most 0.5 | -0.1485 | dB | tt | -0.1485 | -0.1485 | met on the schematic |
 | Gain of the 50 MHz tone through the whole circuit after calibration | at least -1.5, at most 0.5 | -0.1485 | dB | tt | -0.1714 | -0.1485 | met on the schematic |
 | Common-mode feedback loop phase margin, gm cells on the most loaded node | at least 60 | 68.946 | deg | ff | 68.946 | 102.4 | met on the schematic |
-| Calibration integrator amplifier phase margin in its feedback network | at least 60 | 62.534 | deg | tt | 62.534 | 72.056 | met on the schematic |
+| Calibration integrator amplifier phase margin in its feedback network | at least 60 | 64.256 | deg | tt | 64.256 | 74.458 | met on the schematic |
 | Bias reference settled within 2% after the supply settles, fast and slow ramps | at most 500 | 403.48 | ns | ss | 348.76 | 403.48 | met on the schematic |
-| Calibrated bandwidth, model against transistors | at most 3 | 2.9377 | % | ff | 0.1172 | 2.9377 | met on the schematic |
+| Calibrated bandwidth, model against transistors | at most 3 | 2.9377 | % | ff | 0.1206 | 2.9377 | met on the schematic |
 | Self-checking bench of the calibration logic around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs that are unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the hardened logic, slow and fast corners, 5% derate | at least 0 | 0.6698 | ns | tt | 0.6698 | 0.6698 | met |
 | Worst hold slack of the hardened logic, slow and fast corners, 5% derate | at least 0 | 0.1114 | ns | tt | 0.1114 | 0.1114 | met |
 | Routing and antenna violations of the hardened logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Calibrated -3 dB bandwidth within 3% | at least 291, at most 309 | 303.71 | MHz | tt | 301.45 | 303.71 | met on the schematic (stretch) |
-| HD3 at 200 mVpp-diff output and 50 MHz, after calibration | at most -40 | -35.584 | dBc | ss | -35.981 | -35.584 | missed on the schematic (stretch) |
-| Worst common mode of the signal nodes off 1.05 V over the tone window, after a 10 us supply ramp | at most 20 | 8.682 | mV | ss | 8.682 | 8.682 | met on the schematic |
+| Calibrated -3 dB bandwidth within 3% | at least 291, at most 309 | 303.71 | MHz | tt | 299.46 | 303.71 | met on the schematic (stretch) |
+| HD3 at 200 mVpp-diff output and 50 MHz, after calibration | at most -40 | -35.418 | dBc | ss | -35.98 | -35.418 | missed on the schematic (stretch) |
+| Worst common mode of the signal nodes off 1.05 V over the tone window, after a 10 us supply ramp | at most 20 | 8.705 | mV | ss | 8.705 | 8.705 | met on the schematic |
 | Calibrated code after a 10 us supply ramp against the code after a 100 ns ramp | at most 1 | 0 |  | ss | 0 | 0 | met on the schematic |
-| Calibrated -3 dB bandwidth after a 10 us supply ramp | at least 282, at most 318 | 301.45 | MHz | ss | 301.45 | 301.45 | met on the schematic |
-| Group-delay variation, 30 MHz to the -3 dB frequency, after a 10 us supply ramp | at most 10 | 7.9475 | % | ss | 7.9475 | 7.9475 | met on the schematic |
+| Calibrated -3 dB bandwidth after a 10 us supply ramp | at least 282, at most 318 | 299.46 | MHz | ss | 299.46 | 299.46 | met on the schematic |
+| Group-delay variation, 30 MHz to the -3 dB frequency, after a 10 us supply ramp | at most 10 | 7.9641 | % | ss | 7.9641 | 7.9641 | met on the schematic |
 | Reference cycles from reset release to calibration done, after a 10 us supply ramp | at most 96 | 75 | cycles | ss | 75 | 75 | met on the schematic |
 | Output fundamental of the HD3 tone after a 10 us supply ramp, set to 200 mVpp-diff | at least 198, at most 202 | 199.97 | mVpp | ss | 199.97 | 199.97 | met on the schematic |
-| HD3 of the 50 MHz tone after a 10 us supply ramp, 200 mVpp-diff at the output | at most -35 | -35.586 | dBc | ss | -35.586 | -35.586 | met on the schematic |
-| Gain of the 50 MHz tone through the whole circuit after a 10 us supply ramp | at least -1.5, at most 0.5 | -0.1506 | dB | ss | -0.1506 | -0.1506 | met on the schematic |
+| HD3 of the 50 MHz tone after a 10 us supply ramp, 200 mVpp-diff at the output | at most -35 | -35.42 | dBc | ss | -35.42 | -35.42 | met on the schematic |
+| Gain of the 50 MHz tone through the whole circuit after a 10 us supply ramp | at least -1.5, at most 0.5 | -0.1529 | dB | ss | -0.1529 | -0.1529 | met on the schematic |
+| Calibrated -3 dB bandwidth, extracted biquad, typical transistors at 1.7 V and 85 C | at least 282, at most 318 | 308.07 | MHz | tt temp=85 vdd=1.7 vddd=1.7 | 308.07 | 308.07 | met on the schematic |
 | Code change of a second calibration after a 500 ns rst_n pulse | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Reference cycles of the second calibration after a 500 ns rst_n pulse | at most 96 | 75 | cycles | tt | 75 | 75 | met on the schematic |
-| Worst common mode of the signal nodes off 1.05 V over the tone window, mismatch run | at most 20 | 25.758 | mV | tt sample 6 | 7.799 | 25.758 | missed on the schematic |
-| Calibrated -3 dB bandwidth of the whole circuit, mismatch run | at least 282, at most 318 | 306.28 | MHz | tt sample 1 | 295.04 | 306.28 | met on the schematic |
-| Residual gm error of the calibration loop after the search, mismatch run | at least -2, at most 2 | 1.6712 | % | tt sample 5 | -1.1822 | 1.6712 | met on the schematic |
+| Worst common mode of the signal nodes off 1.05 V over the tone window, mismatch run | at most 20 | 25.558 | mV | tt sample 6 | 7.786 | 25.558 | missed on the schematic |
+| Calibrated -3 dB bandwidth of the whole circuit, mismatch run | at least 282, at most 318 | 306 | MHz | tt sample 1 | 295.94 | 306 | met on the schematic |
+| Residual gm error of the calibration loop after the search, mismatch run | at least -2, at most 2 | 1.8238 | % | tt sample 4 | 0.224 | 1.8238 | met on the schematic |
 | Common mode of every filter node off 1.05 V, as filter_cm_settling, mismatch run | at least -20, at most 20 | -25.564 | mV | tt sample 5 | -25.564 | 12.983 | missed on the schematic |
-| Filter cell's gm against eight replicas' at the same leg current, in the model's block runs, at the model's code | at least -1.5, at most 1.5 | 0.8426 | % | ss | -0.5049 | 0.8426 | met on the schematic |
+| Filter cell's gm against eight replicas' at the same leg current, in the model's block runs, at the model's code | at least -1.5, at most 1.5 | -1.6118 | % | ff | -1.6118 | -0.2547 | missed on the schematic |
 | DC gain of the gm cell in a biquad, codes 0, nominal and 63 | at least 46 | 45.628 | dB | ff | 45.628 | 58.45 | missed on the schematic |
 | Tail voltage of the input cell at code 63 with the DAC's own code-63 current, its gates at 1.05 V | at least 0.3 | 0.31952 | V | ss | 0.31952 | 0.33654 | met on the schematic |
 | Common mode of every filter node off 1.05 V at the end of each held code and 150 ns after an input common-mode step | at least -20, at most 20 | -9.474 | mV | ff | -9.474 | -3.694 | met on the schematic |
-| Worst common mode of the output, midpoint and both node-1 pairs off 1.05 V over the tone window | at most 20 | 13.327 | mV | ff | 8.661 | 13.327 | met on the schematic |
+| Worst common mode of the output, midpoint and both node-1 pairs off 1.05 V over the tone window | at most 20 | 13.32 | mV | ff | 8.683 | 13.32 | met on the schematic |
 | Common mode of every filter node off 1.05 V 3 us after release from forced states, codes 0 and 63 | at most 20 | 9.228 | mV | ff | 5.134 | 9.228 | met on the schematic |
 | Output fundamental of the HD3 tone, set to 200 mVpp-diff before the window | at least 198, at most 202 | 200.06 | mVpp | ff | 199.99 | 200.06 | met on the schematic |
 | Main cells' gm against eight times the replica's through both mirror chains, worst code, mismatch run | at least -1.5, at most 1.5 | -3.1284 | % | tt sample 2 | -3.1284 | 2.8587 | missed on the schematic |
 | StrongARM input offset sigma, mismatch run | at most 3 | 2.9528 | mV | tt, sigma of 20 samples | 2.9528 | 2.9528 | met on the schematic |
-| vcm_ref output against 1.05 V, switched capacitor running | at least -20, at most 20 | -5.99 | mV | ff | -5.99 | -1.97 | met on the schematic |
-| vcm_ref output against 1.05 V, mismatch run | at least -20, at most 20 | -15.682 | mV | tt sample 5 | -15.682 | 8.771 | met on the schematic |
-| vcm against its final value when the loop starts, 500 ns after the supply ramp | at least -10, at most 10 | 9.18 | mV | ff | 3.536 | 9.18 | met on the schematic |
-| Mean of vrp - vrn under the running switched capacitor | at least 49, at most 51 | 47.706 | mV | ss | 47.706 | 50.758 | missed on the schematic |
+| vcm_ref output against 1.05 V, switched capacitor running | at least -20, at most 20 | -5.989 | mV | ff | -5.989 | -1.969 | met on the schematic |
+| vcm_ref output against 1.05 V, mismatch run | at least -20, at most 20 | -15.682 | mV | tt sample 5 | -15.682 | 8.772 | met on the schematic |
+| vcm against its final value when the loop starts, 500 ns after the supply ramp | at least -10, at most 10 | 9.16 | mV | ff | 3.499 | 9.16 | met on the schematic |
+| Mean of vrp - vrn under the running switched capacitor | at least 49, at most 51 | 47.681 | mV | ss | 47.681 | 50.729 | missed on the schematic |
 | Phase margin of the vcm_ref bandgap core loop | at least 60 | 68.88 | deg | ss | 68.88 | 71.231 | met on the schematic |
-| Phase margin of the vcm_ref ladder regulator | at least 60 | 65.812 | deg | ff | 65.812 | 75.714 | met on the schematic |
-| Phase margin of the vcm buffer, switched capacitor parked and running | at least 60 | 63.239 | deg | ff | 63.239 | 68.553 | met on the schematic |
-| Phase margin of the vrp tap buffer, switched capacitor parked and running | at least 60 | 60.561 | deg | ff | 60.561 | 65.818 | met on the schematic |
-| Phase margin of the vrn tap buffer, switched capacitor parked and running | at least 60 | 67.466 | deg | ff | 67.466 | 82.678 | met on the schematic |
-| Non-overlap of the top-plate phases after both clock edges | at least 150 | 299.9 | ps | ff | 299.9 | 499.83 | met on the schematic |
-| Gap-latched controls settled before half A's top plate closes onto X | at least 100 | 196.71 | ps | ss | 196.71 | 485.49 | met on the schematic |
-| Gap-latched controls move only after the phi2 top plates have opened | at least 20 | 49.03 | ps | ff | 49.03 | 272.02 | met on the schematic |
-| Half A's polarity latched before its charge-phase bottom switch closes | at least 100 | 301.94 | ps | ff | 301.94 | 505.38 | met on the schematic |
+| Phase margin of the vcm_ref ladder regulator | at least 60 | 65.813 | deg | ff | 65.813 | 75.738 | met on the schematic |
+| Phase margin of the vcm buffer, switched capacitor parked and running | at least 60 | 63.243 | deg | ff | 63.243 | 68.635 | met on the schematic |
+| Phase margin of the vrp tap buffer, switched capacitor parked and running | at least 60 | 60.514 | deg | ff | 60.514 | 65.771 | met on the schematic |
+| Phase margin of the vrn tap buffer, switched capacitor parked and running | at least 60 | 67.218 | deg | ff | 67.218 | 82.666 | met on the schematic |
+| Non-overlap of the top-plate phases after both clock edges | at least 150 | 299.85 | ps | ff | 299.85 | 499.58 | met on the schematic |
+| Gap-latched controls settled before half A's top plate closes onto X | at least 100 | 160.86 | ps | ss | 160.86 | 461.06 | met on the schematic |
+| Gap-latched controls move only after the phi2 top plates have opened | at least 20 | 49.02 | ps | ff | 49.02 | 271.85 | met on the schematic |
+| Half A's polarity latched before its charge-phase bottom switch closes | at least 100 | 301.95 | ps | ff | 301.95 | 505.38 | met on the schematic |
 
-The drawn biquad's own configuration, `signoff/biquad.toml`, ended SIGNOFF PASS in the same run: zero DRC errors in KLayout's deck and Magic's, LVS matched, 4,519 fF of extracted wiring in 44,658 um2, and the group-delay variation of two drawn biquads in cascade at the nominal code 6.45% at tt, 8.86% at ss and 2.62% at ff (at most 10%). Its planted layout fault (`pair_quarter_swapped`) was caught by LVS, and in `signoff/nowlip.toml` all four planted faults (`dac_msb_short`, `comparator_polarity`, `replica_one_seventh`, `loads_on_shared_line`) were caught.
+The drawn biquad's own configuration, `signoff/biquad.toml`, ended SIGNOFF PASS in the same run: zero DRC errors in KLayout's deck and Magic's, LVS matched, 4,519 fF of extracted wiring in 44,658 um2, and the group-delay variation of two drawn biquads in cascade at the nominal code 6.45% at tt, 8.86% at ss and 2.62% at ff (at most 10%). Its planted layout fault (`pair_quarter_swapped`) was caught by LVS, and in `signoff/nowlip.toml` three of its four planted faults (`dac_msb_short`, `comparator_polarity`, `loads_on_shared_line`) were caught; `replica_one_seventh` was not judged (its row fails without it, above).
 
 The `model` bench of the same run fitted the model at each corner and put its calibrated bandwidth 0.12% (tt), 1.30% (ss) and 2.94% (ff) off the transistors' (`doc/model.rst`). The model's long records (PRBS eye, group delay over codes, calibration histograms) are in `doc/longruns.rst`, from models fitted on earlier circuits.
 
