@@ -27,8 +27,9 @@ import whole  # noqa: E402
 FIT_CODES = (12, 56)
 # The integrator's and its reset's share of the balance, which no block run isolates: at tt
 # the transistors land at code 30, where the replica's in-loop chord gm lies 0.64% to 1.75%
-# above Cs's in-loop conductance (model bench at tt, run by hand on the circuits with the
-# commutation switches of two 1 um devices a type), and the middle of that code step is taken.
+# above Cs's in-loop conductance (model bench at tt, run by hand with those two shares printed,
+# on the circuits with the commutation switches of two 1 um devices a type), and the middle of
+# that code step is taken.
 INTEGRATOR = 0.0119
 # Each side of Cint (cal_integrator), which scales the plate voltage and so the comparator's offset.
 CINT = 0.82e-12
@@ -115,8 +116,9 @@ Vrp vx rp 0"""
 # The main pairs as the cells hold them: each under a cascode of the cell's size on a gate line
 # built as lpf_bias builds vbcn (a copy of the pair on vcm, a tail copy and the diode, fed with
 # 0.2 of itail), with the drains on vcm, as the replica runs under its own. The tracking bench
-# holds their drains on a 0.7 V source. At ff the model's bandwidth at its code is 311.04 MHz
-# with the cascodes and 311.23 MHz without (model bench by hand); the ratio moves by 0.01%.
+# holds their drains on a 0.7 V source. At ff the model bench by hand gave 311.04 MHz at the
+# model's code with the cascodes; the model fitted by an earlier run at ff without them, taken
+# again with this INTEGRATOR, gives 311.23 MHz. The ratio at code 13 moves by about 0.01%.
 TRACKING_MAIN_DRAINS = "Vn{k} vdr an{k} 0\nVp{k} vdr ap{k} 0"
 MAIN_CASCODES = """XKA{k} cn{k} vbcm an{k} vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=64 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.22
 XKB{k} cp{k} vbcm ap{k} vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=64 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.22

@@ -729,8 +729,10 @@ Calibration at low supply and high temperature
      and ff in ``model.py ratio`` by hand, against +0.09, +0.84 and -0.50%
      in the CI run of commit ``da7a4c0``), which puts ff past the row's
      1.5%. The block runs now hold the main pairs under cascodes of their
-     own, as the cells do; that moved the ratio by 0.01% and the model's
-     bandwidth error at ff from 3.00% to 2.94% (model bench at ff by hand).
+     own, as the cells do; that moved the ratio by about 0.01% and the
+     model's bandwidth error at ff to 2.94% (model bench at ff by hand),
+     against 3.00% from the model that a run without them had fitted,
+     taken again with the new integrator share.
      The clean-clone CI run of commit ``daf1c0d`` gave the same ratios, and
      sign-off could not judge the planted replica fault, whose row this is
      (``signoff/pending``).
